@@ -1,0 +1,42 @@
+# mobcap-sizer build
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+LEAVES := layout/lib.tcl layout/ag_half.tcl layout/mirror.tcl
+SIZES := design/memcap/sizes.tcl
+
+.PHONY: all netlist layout test write lock clean
+
+all: netlist layout
+
+# netlists written from the sizes, beside the committed copies
+netlist: build/written/netlist/vdta.spice
+
+build/written/netlist/vdta.spice: $(SIZES) spec/memcap.toml tool/netlist.tcl tool/spec.tcl bin/mobcap-sizer
+	tclsh bin/mobcap-sizer write --out build/written
+
+# layout of the VDTA and its leaf cells
+layout: build/gds/vdta.gds
+
+build/gds/vdta.gds: layout/vdta.tcl $(LEAVES) $(SIZES) tool/netlist.tcl
+	mkdir -p build/layout build/gds
+	$(MAGIC) layout/vdta.tcl > build/layout/vdta.log 2>&1 || { tail -20 build/layout/vdta.log; exit 1; }
+	test -s $@
+
+# tests, then the whole sign-off on what was just built
+test: all
+	tclsh tests/all.tcl
+	signoff run signoff/memcap.toml
+
+# rewrite the committed generated files from the sizes and the specification
+write:
+	tclsh bin/mobcap-sizer write
+
+# copy the locked specification; CI never runs this
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,139 @@
+# gm_ac: -3 dB frequencies from the AC data of benches/gm_ac.sp
+#
+# Usage: tclsh benches/gm_ac.tcl [DIR]   (DIR defaults to $SIGNOFF_DIR)
+#
+# Each data file holds, for every output, columns of frequency and |i_out|
+# with the input at 1 V. The -3 dB point is taken against the value at the
+# lowest frequency, interpolated on log scales. Any defect in a file stops
+# the script with a non-zero exit before any figure is printed.
+
+namespace eval gm_ac {}
+
+# Frequencies and one magnitude list per output
+proc gm_ac::load {path} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set fh [open $path]
+    set text [::read $fh]
+    close $fh
+    set freqs {}
+    set columns {}
+    set count 0
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        incr count
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 2 || [llength $fields] % 2} {
+            error "$path line $count: expected pairs of frequency and value, got '$line'"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
+                error "$path line $count: '$field' is not a number"
+            }
+        }
+        set freq [lindex $fields 0]
+        foreach {f value} $fields {
+            if {$f != $freq} {
+                error "$path line $count: the outputs disagree on the frequency"
+            }
+            if {$value < 0} {
+                error "$path line $count: negative magnitude $value"
+            }
+        }
+        if {[llength $freqs] && $freq <= [lindex $freqs end]} {
+            error "$path line $count: frequency $freq does not increase"
+        }
+        if {[llength $columns] && [llength $columns] != [llength $fields] / 2} {
+            error "$path line $count: the number of outputs changes"
+        }
+        lappend freqs $freq
+        set index 0
+        foreach {f value} $fields {
+            if {[llength $columns] <= $index} {
+                lappend columns [list $value]
+            } else {
+                lset columns $index [concat [lindex $columns $index] $value]
+            }
+            incr index
+        }
+    }
+    if {[llength $freqs] < 2} {
+        error "$path holds [llength $freqs] frequencies, too few for a -3 dB point"
+    }
+    return [list $freqs $columns]
+}
+
+# Low-frequency value and -3 dB frequency of one output, in Hz
+proc gm_ac::corner {freqs values} {
+    set g0 [lindex $values 0]
+    if {$g0 <= 0} {
+        error "the output carries no current at [lindex $freqs 0] Hz"
+    }
+    set target [expr {$g0 / sqrt(2.0)}]
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set g [lindex $values $i]
+        if {$g < $target} {
+            set f1 [lindex $freqs [expr {$i - 1}]]
+            set f2 [lindex $freqs $i]
+            set g1 [lindex $values [expr {$i - 1}]]
+            if {$g <= 0} {
+                return [list $g0 $f2]
+            }
+            set share [expr {(log($target) - log($g1)) / (log($g) - log($g1))}]
+            return [list $g0 [expr {exp(log($f1) + $share * (log($f2) - log($f1)))}]]
+        }
+    }
+    error "no -3 dB point below [lindex $freqs end] Hz"
+}
+
+# Lowest -3 dB frequency over the outputs of one file, with each g_m
+proc gm_ac::worst {path} {
+    lassign [load $path] freqs columns
+    set result {}
+    set lowest ""
+    foreach values $columns {
+        lassign [corner $freqs $values] g0 f3
+        lappend result $g0
+        if {$lowest eq "" || $f3 < $lowest} {
+            set lowest $f3
+        }
+    }
+    return [list $lowest $result]
+}
+
+# Read every file before printing, so that a defect anywhere prints nothing
+proc gm_ac::main {dir} {
+    set lines {}
+    lassign [worst [file join $dir gm_f.dat]] f3 gains
+    lappend lines [format "gmf_f3db_mhz = %.4g" [expr {$f3 / 1e6}]]
+    lappend lines [format "gmf_ms = %.4g" [expr {[lindex $gains 0] * 1e3}]]
+    foreach end {low high} {
+        lassign [worst [file join $dir gm_s_$end.dat]] f3 gains
+        lappend lines [format "gms_f3db_mhz = %.4g" [expr {$f3 / 1e6}]]
+        lappend lines [format "gms_${end}_ms = %.4g" [expr {[lindex $gains 0] * 1e3}]]
+    }
+    puts [join $lines \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] > 1} {
+        puts stderr "usage: tclsh benches/gm_ac.tcl \[DIR\]"
+        exit 2
+    }
+    if {[llength $argv]} {
+        set dir [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set dir $env(SIGNOFF_DIR)
+    } else {
+        puts stderr "gm_ac: give the run folder or set SIGNOFF_DIR"
+        exit 2
+    }
+    if {[catch {gm_ac::main $dir} message]} {
+        puts stderr "gm_ac: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,47 @@
+* vdta_op: quiescent supply current and output offsets of the VDTA
+.include design/memcap/bias.spice
+
+* split supplies about ground
+vdd vdd 0 {vdd/2}
+vss vss 0 {-vdd/2}
+
+* tail gate voltages from replica fingers fed by the bias references
+xrepf vbf vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w={rep_w} l={rep_l}
+irepf vbf vss {ibf}
+xreps vbs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w={rep_w} l={rep_l}
+ireps vbs vss {ibs_low}
+.csparam ibs_high={ibs_high}
+.csparam ibf={ibf}
+.csparam ibs_low={ibs_low}
+
+* inputs and outputs at ground
+vp p 0 0
+vn n 0 0
+vz z 0 0
+vzc zc 0 0
+vxp xp 0 0
+vxa xa 0 0
+vxb xb 0 0
+xdut p n z zc xp xa xb vbf vbs 0 vdd vss vdta
+
+.control
+* supply current without the two replica branches, then output offsets
+op
+let idd_low_ua = (-i(vdd) - ibf - ibs_low) * 1e6
+print idd_low_ua
+let offset_zc_ua = i(vzc) * 1e6
+print offset_zc_ua
+let offset_z_ua = i(vz) * 1e6
+print offset_z_ua
+let offset_xp_low_ua = i(vxp) * 1e6
+print offset_xp_low_ua
+alter ireps dc = $&ibs_high
+op
+let idd_high_ua = (-i(vdd) - ibf - ibs_high) * 1e6
+print idd_high_ua
+let offset_xp_high_ua = i(vxp) * 1e6
+print offset_xp_high_ua
+let offset_xa_high_ua = i(vxa) * 1e6
+print offset_xa_high_ua
+.endc
+.end

@@ -1,0 +1,40 @@
+# VDTA device sizes
+#
+# The size step of mobcap-sizer will write this file from the specification.
+# Until that step exists the file is edited directly. The netlist writer
+# (tool/netlist.tcl) and the layout scripts (layout/*.tcl) both read it, so a
+# change here reaches the schematic and the layout together.
+#
+# Every device is low-Vt: at 1.62 V and -40 C the regular pfet_01v8 needs
+# about 0.9 V of gate drive, which leaves no headroom for the AG cell (see the
+# design review table).
+
+# finger width and length of each device class, in um
+dict set sizes class bias_p   {model pfet w 0.5 l 1.0}
+dict set sizes class bias_n   {model nfet w 0.5 l 1.0}
+dict set sizes class ref_n    {model nfet w 0.5 l 4.0}
+dict set sizes class follow_p {model pfet w 1.0 l 0.35}
+dict set sizes class follow_n {model nfet w 1.0 l 0.15}
+dict set sizes class core_p   {model pfet w 2.0 l 0.35}
+dict set sizes class core_n   {model nfet w 2.0 l 0.15}
+dict set sizes class mirror_p {model pfet w 1.0 l 0.35}
+dict set sizes class mirror_n {model nfet w 1.0 l 0.3}
+
+# fingers in one half of an AG cell; each cell is two mirrored halves
+#   tail      follower bias, the M9 of the reference, per side
+#   ref       PMOS feeding the NMOS bias diode
+#   vc        PMOS feeding the FVF reference diode
+#   bias_n    NMOS follower bias, per side, and the NMOS bias diode
+#   refdiode  FVF reference diode
+dict set sizes half f {tail 2 ref 2 vc 1 bias_n 2 refdiode 1
+                       follow_p 2 follow_n 1 core_p 4 core_n 2}
+dict set sizes half s {tail 2 ref 2 vc 1 bias_n 2 refdiode 1
+                       follow_p 2 follow_n 1 core_p 4 core_n 2}
+
+# fingers of each mirror: diode, FVF follower and its bias, and the copies
+#   fvf     PMOS bias of the FVF follower (class bias_p)
+#   sink    NMOS that returns the FVF bias current (class bias_n)
+#   full    zc and x+
+#   scaled  z and copy A, full/m
+#   state   copy B, k times full
+dict set sizes mirror {diode 4 follower 1 fvf 2 sink 2 full 12 scaled 4 state 1}

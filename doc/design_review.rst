@@ -1,0 +1,368 @@
+Design review table
+===================
+
+The memcapacitor emulator is built around one VDTA made of two
+Arbel–Goldminz transconductance cells on the sky130A PDK. The first cell
+(g_mF) is controlled by the voltage on C2 through its PMOS tail M9, and the
+second cell (g_mS) is tuned by V_BS through its own PMOS tail. This table
+lists every failure case found against the plan (mobcap-sizer architecture)
+and during sizing of the VDTA. For each case it gives the severity, the change
+made to the design or the reason why there is none, and the testbench or run
+that must show the case is closed.
+
+Only the VDTA core, its layout and its gm_ac testbench exist so far. Most covering tests
+belong to later parts of the work, and the status column says "not yet run"
+for every test that has not been run. When you add a testbench or fault that
+covers a row, update that row's status to name the run.
+
+Parts of the work
+-----------------
+
+The parts are numbered as in the plan, section Order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 32
+
+   * - Part
+     - Content
+     - State
+   * - 1
+     - VDTA core (half AG cell, mirror, VDTA with the 1/m and k copies and
+       the PMOS-tail V_BS control) with the gm_ac testbench
+     - Built. DRC, LVS and PEX pass, and gm_ac meets both bandwidth rows on
+       the extracted VDTA
+   * - 2
+     - Fit and prediction of the tool, with its tests and the Eq. 12 fault
+     - Not built
+   * - 3
+     - Emulator study: ideal model against the tool, mode switch, RESET and
+       HOLD, Z servo, C2 conductance budget, pinch bound attempts
+     - Not started
+   * - 4
+     - Emulator top with MiM units and guard ring, every memcap testbench and
+       fault
+     - Not built
+   * - 5
+     - Register cell and tile, pattern testbenches, N-curves and their faults
+     - Not built
+   * - 6
+     - Hand-over views: symbol, LEF, Verilog-A model, datasheet
+     - Not built
+   * - 7
+     - Corner crossings outside CI, and release
+     - Not started
+
+Findings on the plan
+--------------------
+
+The ten rows below are the findings of the Design review of the architecture,
+numbered as there. The failing cases were worked there by hand and with short
+ngspice runs of ideal VDTA models and single devices. Their figures are quoted
+from that document and were not repeated for this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 26 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 1
+     - With Figure 1a of the reference wired as drawn, C1 integrates
+       i_in + g_mS v_z, which puts a pole at +g_mS/C1 on Z. An ideal model
+       at g_mF = g_mS = 1 mS and C1 = 5 pF diverges within a few hundred
+       nanoseconds.
+     - Blocks every emulator row.
+     - Copy A of x- is returned to Z, where it cancels the x+ current, so C1
+       integrates the input current alone. Copy A is present in the VDTA now
+       (output XA). Its connection to Z is made in the emulator top.
+     - Ideal model deck of both topologies kept as a test case. Loop
+       testbench on the extracted emulator.
+     - Parts 3 and 4, not yet run.
+   * - 2
+     - In inverting mode the input is on n. If zc stays on the input node it
+       delivers +g_mF v_in into IN, and the port becomes a negative
+       conductance that oscillates with any input capacitance.
+     - Blocks inverting mode.
+     - MODE exchanges z with zc and x+ with x- as well, which keeps a
+       positive conductance g_mF at the port. Transmission gates or switched
+       mirror copies are chosen in the emulator study.
+     - Loop testbench in inverting mode with the extracted input capacitance,
+       at every corner.
+     - Parts 3 and 4, not yet run.
+   * - 3
+     - A bias device cannot give C2 both a rest value and a 20 µs memory.
+       The memory needs G_C2 of at most 5 nS/w (50 nS at w = 10 %), while a
+       plain copy B shows 45 to 700 nS and 36 to 141 nA of imbalance. A bias
+       strong enough to hold the rest value erases the state, and a 2 mV
+       rest offset on Z moves V_C2 far off in 20 µs.
+     - Blocks the memory rows.
+     - RESET ties C2 to V_BF0 before operation and HOLD isolates C2 during
+       idle. A slow servo holds v_z at the null of copy B, and copy B becomes
+       a cascoded long-channel copy. The plan's C2 budget (section Budgets)
+       applies. In the VDTA now, copy B is one plain finger (k = 1/12) and is
+       not yet cascoded or long.
+     - .op and .ac at every corner printing the conductance of and current
+       into C2 at idle. Memory testbench at 27 °C at all five corners, also
+       with ±10 nA injected at Z.
+     - Parts 3 and 4, not yet run.
+   * - 4
+     - C_M at the origin falls with g_mS. With the NMOS tail of the
+       reference, g_mS rises with V_BS, so the tuning ratio comes out near
+       0.5. Quartering M9 scales K_F at both ends and leaves the ratio
+       unchanged.
+     - Blocks the tuning row and breaks the faults check.
+     - V_BS drives the PMOS tail of the second cell, so C_M rises with V_BS.
+       This is built in the VDTA now. The M9 fault keeps its tuning entry and
+       its miss is listed, because K_F cancels in the ratio.
+     - Tuning testbench at both V_BS ends, on the clean design and with the
+       M9 patch. Ideal deck with both ratios kept as a test case.
+     - Parts 3 and 4, not yet run.
+   * - 5
+     - An agreement figure on port voltage counts the series term
+       i_in/g_mF as error (31 to 34 % at g_mS = 1 mS). Reaching 20 % would
+       need g_mS near 1.7 mS and about 1.4 mA of supply, so the supply and agreement
+       rows exclude each other.
+     - Blocks the supply or the agreement rows, and breaks the M9 fault.
+     - The agreement figure compares C_M^-1 after the series term is
+       removed, with g_mF taken from the fit at the simulated V_C2. The
+       design is sized for the supply row, and the pinch row carries the
+       bound.
+     - Agreement testbench on the extracted netlist at tt and at the
+       extremes. The M9 patch must fail ``agreement_typical``.
+     - Parts 2 and 4, not yet run.
+   * - 6
+     - At m = 1, v_z peaks at 0.637 V. At ss, 1.62 V and 125 °C an NMOS pair
+       is 90 % steered at 0.17 to 0.36 V and gives 19 to 52 % of its
+       small-signal current at that peak. The z output is left with 0.21 V of
+       V_SD at 571 µA, and its copies are 9 to 38 % low.
+     - Blocks the agreement row at ss and distorts the supply and pinch
+       rows.
+     - z and copy A are scaled by 1/m with m = 3 (4 mirror fingers against
+       12 for zc and x+), so v_z = q/(m C1). The tool and Eq. 5 use m C1.
+       This is built in the VDTA now.
+     - DC sweep of the extracted second cell over ±v_z,peak at ss, 1.62 V
+       and 125 °C, printing large-signal over small-signal g_m. Loop
+       testbench printing v_z,peak.
+     - Parts 3 and 4, not yet run.
+   * - 7
+     - A cosine started at t = 0 gives σ a mean of I_m/ω² (85 mV on C2 at
+       k = 0.05). Settling to 2 % takes 2.65 τ_C2, which is 44 s a run at
+       τ = 7 µs and about 1,000 s at the τ the memory row needs. The 95 loop
+       runs then exceed the CI budget.
+     - Breaks CI or biases the agreement figure.
+     - Periodic start. RESET is released at t = 0 with a cosine input, and q
+       and σ are integrated from the same t = 0 in the circuit and in the
+       prediction. Figures are taken over the fifth period, and a run whose
+       mean V_C2 moves by more than 1 mV between periods 4 and 5 gives no
+       figure.
+     - Timed memcap ``signoff run`` on 2 cores with 40 samples. Tool test of
+       the prediction against the ideal deck within 1 %.
+     - Parts 2 and 4, not yet run.
+   * - 8
+     - The drift cannot exceed the share written, so a 1.5 % write passes
+       the memory row even with full decay. With C2 shorted, C_M never
+       changes and the drift is zero.
+     - False pass on the memory row. The C2 short would show only as a
+       missing figure.
+     - The memory testbench prints ``cm_written_pct``, bound by the
+       specification's ``memory_write`` row, and the C2-short fault names
+       that row.
+     - C2-short fault run showing ``cm_written_pct`` near 0. A test case with
+       a 5 µS leak and a 1.5 % write, which must fail.
+     - Part 4, not yet run.
+   * - 9
+     - An RWL cut in the leaf cell floats M8 in all 64 cells. Through 0.6 fF
+       of coupling to the live RWL, RBL still discharges (1.3 mV at ff, 76 mV
+       at ss), and the pattern test may still read correctly.
+     - Breaks the faults check.
+     - The patch cuts one word's RWL in the tile script, between its pin and
+       the first cell.
+     - Fault run at all three register corners showing ``bit_errors`` above 0
+       with ``bits_read`` = 128.
+     - Part 5, not yet run.
+   * - 10
+     - A budget of 4 I_x,peak/π leaves out the quiescent current and the
+       reference branches. A 100 MHz mirror pole at ss, 125 °C needs 20 to
+       50 µA in each branch, 160 to 400 µA over the outputs.
+     - Reduces the margin on the supply row.
+     - The budget is counted branch by branch as signal floor, quiescent
+       current and reference branches. Row S3 shows that the VDTA as sized
+       now does not fit it.
+     - Supply figure at all 45 corner, temperature and supply points beside
+       the branch budget in the emulator study.
+     - Parts 3 and 4, not yet run.
+
+Cases from the second review
+----------------------------
+
+The two rows below are the cases of the second review of the plan (Cases
+from a second review of the plan), numbered as there. That review worked from
+the plan and the specification alone and simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 26 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 1
+     - Only the tuning testbench fixes V_BS, and its row needs g_mS to change
+       by at least 2 over the range. The supply row can pass at the high-V_BS
+       end while the low end draws too much, and the g_mS bandwidth row can
+       pass at the low end while the mirror poles fall to about half at the
+       high end.
+     - False pass on the supply and g_mS bandwidth rows over the tuning
+       range.
+     - The design inputs give the V_BS range as the reference current of one
+       tail finger, 3.0 µA (low V_BS) and 0.5 µA (high V_BS). The gm_ac
+       testbench runs the second cell at both ends and prints
+       ``gms_f3db_mhz`` for each, so both ends are judged against the
+       bandwidth row. The loop and agreement testbenches must do the same.
+       They do not exist yet, and the supply half of the case is on the
+       sign-off pending list.
+     - gm_ac at both V_BS ends on the extracted VDTA at ss, 125 °C. Loop and
+       agreement testbenches at both V_BS ends.
+     - Part 1 for gm_ac, run on the extracted VDTA (run A in the last
+       section). The worst ``gms_f3db_mhz`` is 107.6 MHz, at the high-V_BS
+       end and 1.62 V. Part 4 for loop and agreement, not yet run.
+   * - 2
+     - With a servo or leak on Z, a charge-balanced train leaves a small
+       opposite v_z after the last pulse, and copy B integrates it until the
+       written shift is gone. At a servo time constant of 1.6 µs, a 10 %
+       write followed by 5 µs of idle before HOLD keeps about 0.4 %. The
+       memory testbench asserts HOLD right after the train and would not show
+       this.
+     - Loss of the written state in use while both memory rows pass.
+     - Not built yet. The port table and the datasheet must give a maximum
+       delay from the last pulse to HOLD, short against the servo time
+       constant, and the memory testbench must run at that delay. The case
+       is on the sign-off pending list.
+     - Memory testbench with HOLD asserted at the maximum delay.
+     - Parts 3, 4 and 6, not yet run.
+
+Findings from the VDTA sizing
+-----------------------------
+
+The rows below were found while the VDTA of part 1 was sized and laid out,
+by the runs listed in the last section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 26 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - S1
+     - At 1.62 V and -40 °C the regular pfet_01v8 needs about 0.86 to 0.90 V
+       of gate drive at 100 nA per square (ss and sf), and nfet_01v8 about
+       0.72 V. A PMOS and an NMOS gate-source drop in series then exceed the
+       1.62 V supply, and a PMOS with its gate at ground (0.81 V of
+       source-gate voltage) does not conduct at all.
+     - Blocks every emulator row at the low supply and cold temperature, so
+       the supply row cannot pass at all 45 points.
+     - Every VDTA device is the low-Vt flavour. At the same point
+       pfet_01v8_lvt needs about 0.50 to 0.56 V and nfet_01v8_lvt about 0.52
+       to 0.66 V, which leaves room. The request for part 1 and the plan
+       (section VDTA sizing flow) name nfet_01v8 and pfet_01v8. The low-Vt
+       devices are a deliberate departure from both, for this reason.
+     - gm_ac testbench at ss, 125 °C on the extracted VDTA. Supply row at all
+       45 points by the loop testbench.
+     - Part 1 for gm_ac, run on the extracted VDTA (run A): both bandwidth
+       rows are met at ss, 125 °C and every supply. Part 4 for the loop
+       testbench, not yet run.
+   * - S2
+     - In the plain AG cell the PMOS core transistor sits between X and an
+       NMOS diode, and that path holds two NMOS gate-source drops. A random
+       search over 120 sizings found no point with more than 36 mV of
+       saturation margin at all five corners.
+     - Blocks every emulator row, because no sizing of the plain cell stays
+       in saturation at every corner.
+     - The NMOS mirror input is a flipped voltage follower (FVF) current
+       sensor, which holds its input about 0.15 to 0.2 V above VSS whatever
+       the process skew. Its reference comes from a long diode of low
+       strength. A sink of the FVF bias current at the sensor input keeps
+       that current out of the copies. Systematic output offsets remain,
+       caused by channel-length modulation between the diodes and the
+       copies: 5 to 25 µA at x+ and 6 to 13 µA at zc over the five corners
+       (run B). The Z servo and the emulator study must handle them.
+     - gm_ac testbench on the extracted VDTA. Offset handling in the Z servo
+       and the emulator study.
+     - Part 1 for gm_ac, run on the extracted VDTA (run A). Part 3 for the
+       offsets, not yet run.
+   * - S3
+     - With the second cell at its low-V_BS end, the extracted VDTA draws
+       0.58 mA of quiescent current at ss, 125 °C and 1.98 V, and 0.73 mA at
+       ff, 125 °C and 1.98 V, where the low-Vt PMOS threshold is near zero
+       (run B). The class-AB signal current adds about 0.3 mA, so the
+       specification's 0.75 mA supply row is exceeded.
+     - Blocks the supply row as the VDTA is sized now.
+     - None yet. The emulator study must rebalance g_mF, g_mS and the V_BS
+       range against the branch budget of finding 10.
+     - Branch budget in the emulator study. Supply figure at all 45 points
+       by the loop testbench.
+     - Parts 3 and 4, not yet run.
+   * - S4
+     - The first VDTA layout carried a metal2 bus for every net in every row
+       across the whole half cell, and the FVF bias devices sat in the AG
+       cell, far from their mirrors. Its extracted netlist gave 182 MHz for
+       g_mF and 54.5 MHz for g_mS at the high-V_BS end, against 502 and
+       177 MHz on the schematic.
+     - Fails the g_mS bandwidth row.
+     - The FVF bias devices moved into the mirror cell, so the FVF gate node
+       stays inside it. The rows of the half cell are ordered so that the A
+       nets and the B nets each stay within three adjacent rows. A bus now
+       spans only its stubs and its track, and only one bus of each net runs
+       on to the mirror axis. Wiring fell from 1030 fF to 627 fF.
+     - gm_ac on the extracted VDTA.
+     - Part 1, run A: 298.4 MHz for g_mF and 107.6 MHz for g_mS at the worst
+       point.
+   * - S5
+     - The tuning row needs C_M at the highest V_BS over C_M at the lowest of
+       at least 2, and that ratio equals the ratio of g_mS at the two ends.
+       On the extracted VDTA at ss, 125 °C the ratio is only 1.58 at 1.62 V
+       and 1.83 at 1.98 V (``gms_low_ms`` over ``gms_high_ms``, run A),
+       while the g_mS bandwidth at the high-V_BS end has only 7.6 % of
+       margin. A wider V_BS range would cost that bandwidth, and more current
+       at the low-V_BS end would cost supply.
+     - Expected to fail the tuning row at ss.
+     - None yet. The emulator study must make g_mS follow the tail current
+       more closely (a core nearer weak inversion) or find another balance,
+       with the tuning, bandwidth and supply rows judged together at both
+       V_BS ends.
+     - Tuning testbench at both V_BS ends at every corner.
+     - Parts 3 and 4, not yet run.
+
+What was run
+------------
+
+Only the following runs stand behind this table:
+
+- Run A: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the layout and
+  netlist that ``make`` built from the committed sizes. DRC, LVS and PEX of
+  the VDTA pass, and the gm_ac testbench ran on the extracted netlist at ss,
+  125 °C and 1.62, 1.8 and 1.98 V, with the second cell at both ends of the
+  V_BS range. The earlier figures of row S4 come from the same command on the
+  first layout.
+- Run B: ``signoff sim signoff/memcap.toml vdta_op`` at the five corners, and
+  again with ``--corner ss --at vdd=1.98`` and with
+  ``--corner ff --at temp=125 --at vdd=1.98``, on the extracted VDTA.
+- The sizing runs behind rows S1 and S2: gate drive of the regular and
+  low-Vt devices at 1.62 V and -40 °C, and the random search over 120
+  sizings of the plain AG cell. These were exploratory decks and are not
+  kept in the repository.
+
+Nothing else was run. None of the tests of parts 2 to 7 exist yet, and every
+row marked "not yet run" has no result.

@@ -1,0 +1,129 @@
+# Half Arbel-Goldminz cell
+#
+# The half holds half the fingers of every device of both sides. Its last
+# strip in each row is centred on the axis at its right edge, so a copy
+# mirrored about that axis completes the cell, shares the axis strips and
+# places every pair common-centroid. Each row starts with a dummy whose gate,
+# source and drain are one net, so that LVS drops it.
+
+namespace eval ag_half {
+    variable row_gap 300
+    variable left_margin 1000
+    variable ports {INP INN VB VBN VC X AP AN BP BN DP DN EP EN VDD VSS}
+    # nets that leave the AG cell and so reach the top edge
+    variable outside {INP INN VB VBN VC DP DN EP EN VDD VSS}
+}
+
+proc ag_half::count {half key {even 0}} {
+    if {![dict exists $half $key]} {
+        error "the half cell has no finger count for $key"
+    }
+    set n [dict get $half $key]
+    if {![string is integer -strict $n] || $n < 1} {
+        error "finger count $key must be a whole number, not '$n'"
+    }
+    if {$even && $n % 2} {
+        error "finger count $key must be even for drain-sharing pairs, not $n"
+    }
+    return $n
+}
+
+proc ag_half::one {half key} {
+    set n [count $half $key]
+    if {$n != 1} {
+        error "finger count $key must be 1 in this arrangement, not $n"
+    }
+}
+
+# Rows from bottom to top: kind, class, bulk, segments
+proc ag_half::rows {half} {
+    set tail [expr {[count $half tail 1] / 2}]
+    set ref [expr {[count $half ref 1] / 2}]
+    set bias [expr {[count $half bias_n 1] / 2}]
+    set core_n [expr {[count $half core_n 1] / 2}]
+    set core_p [expr {[count $half core_p 1] / 2}]
+    foreach key {vc refdiode follow_n} {
+        one $half $key
+    }
+    if {[count $half follow_p] != 2} {
+        error "finger count follow_p must be 2 in this arrangement"
+    }
+
+    # NMOS bias: follower sinks and the bias diode
+    lassign [lay::pairs VSS [list [list VBN BP $bias] [list VBN BN $bias] [list VBN VBN $bias]]] s g
+    set bias_row [list [concat VSS $s] [concat VSS $g]]
+
+    # NMOS core with the shared source X
+    lassign [lay::pairs X [list [list AP DP $core_n] [list AN DN $core_n]]] s g
+    set core_n_row [list [concat X $s] [concat X $g]]
+
+    # PMOS core in its own well tied to X
+    lassign [lay::pairs X [list [list BP EP $core_p] [list BN EN $core_p]]] s g
+    set core_p_row [list [concat X $s] [concat X $g]]
+
+    # PMOS tails, NMOS bias feed and FVF reference feed
+    lassign [lay::pairs VDD [list [list VB AP $tail] [list VB AN $tail] [list VB VBN $ref]]] s g
+    set tail_row [list [concat VDD $s] [concat VDD $g]]
+
+    # the B nets stay in rows two to four and the A nets in the top three, so
+    # that D and E have a short way up to the channel
+    return [list \
+        [list nfet ref_n VSS [list {{VSS VSS VC} {VSS VC}}]] \
+        [list nfet bias_n VSS [list $bias_row]] \
+        [list nfet follow_n VSS [list {{BP BP VDD BN} {BP INP INN}}]] \
+        [list pfet core_p X [list $core_p_row]] \
+        [list nfet core_n VSS [list $core_n_row]] \
+        [list pfet follow_p VDD [list {{AP AP VSS AN VSS AP} {AP INP INN INN INP}}]] \
+        [list pfet bias_p VDD [list $tail_row {{VDD VC} VB}]]]
+}
+
+# Draw ag_half_CELL and return its axis, top edge and tracks
+proc ag_half::draw {cell sizes} {
+    variable row_gap
+    variable left_margin
+    variable ports
+    variable outside
+    set half [dict get $sizes half $cell]
+    set name ag_half_$cell
+    cellname create $name
+    load $name
+    lay::reset
+
+    # place rows right-aligned on the axis
+    set rows [rows $half]
+    set widest 0
+    foreach row $rows {
+        lassign $row kind class bulk segments
+        set l [dict get $sizes class $class l]
+        set widest [expr {max($widest, [lay::row_width $l $segments])}]
+    }
+    set axis [expr {$left_margin + $widest - $::lay::strip / 2}]
+    set y 0
+    set left $axis
+    foreach row $rows {
+        lassign $row kind class bulk segments
+        set w [dict get $sizes class $class w]
+        set l [dict get $sizes class $class l]
+        lassign [lay::row_extent $segments $bulk] below above
+        set y0 [expr {$y + $below}]
+        set x0 [expr {$axis + $::lay::strip / 2 - [lay::row_width $l $segments]}]
+        lassign [lay::row $kind $w $l $segments $x0 $y0 $bulk $axis] tap_x
+        set left [expr {min($left, $tap_x)}]
+        set y [expr {$y0 + [lay::nm $w] + $above + $row_gap}]
+    }
+    set top $y
+
+    # one track per port near its stubs, then the buses
+    set places [lay::places $ports [expr {$left + 600}] [expr {$axis - 500}]]
+    set buses [lay::route $places $axis]
+    lay::join $buses $places
+    foreach net $outside {
+        lay::extend $net $top
+    }
+    foreach net $ports {
+        lassign [dict get $::lay::tracks $net] x1 y1 x2 y2
+        lay::pin $net m3 $x1 $y1 $x2 $y2
+    }
+    save $name
+    return [dict create axis $axis top $top tracks $::lay::tracks]
+}

@@ -1,0 +1,178 @@
+# VDTA tiling
+#
+# Run from the repository root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vdta.tcl
+# The leaf cells stand in one row, bottom-aligned. Their port tracks rise into
+# a channel above the row, where each top-level net is one metal4 line.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here lib.tcl]
+source [file join $here ag_half.tcl]
+source [file join $here mirror.tcl]
+source [file join $root tool netlist.tcl]
+
+set out [file join $root build layout]
+file mkdir $out [file join $root build gds]
+cd $out
+
+namespace eval vdta {
+    variable leaf_gap 2000
+    variable channel_gap 1000
+    variable line_height 500
+    variable line_pitch 800
+    variable via3 320
+    variable ports {P N Z ZC XP XA XB VBF VBS GND VDD VSS}
+}
+
+# Place a leaf with its bounding box at x; return the x offset applied
+proc vdta::place {cell x {flip 0}} {
+    load $cell
+    lassign [lay::bbox] bx1 by1 bx2 by2
+    load vdta
+    box values [expr {$x / 5}] [expr {$by1 / 5}] [expr {$x / 5}] [expr {$by1 / 5}]
+    if {$flip} {
+        getcell $cell h
+    } else {
+        getcell $cell
+    }
+    return [list [expr {$x - $bx1}] [expr {$bx2 - $bx1}] $by2]
+}
+
+# Metal4 lines: one per net, packed so that lines on one height never meet
+proc vdta::lines {spans bottom} {
+    variable line_pitch
+    set order [lsort -integer -index 1 [lmap {net span} $spans {list $net {*}$span}]]
+    set ends {}
+    set heights {}
+    foreach item $order {
+        lassign $item net x1 x2
+        set level 0
+        while {$level < [llength $ends] && [lindex $ends $level] + 1000 > $x1} {
+            incr level
+        }
+        if {$level == [llength $ends]} {
+            lappend ends $x2
+        } else {
+            lset ends $level $x2
+        }
+        dict set heights $net [expr {$bottom + $level * $line_pitch}]
+    }
+    return $heights
+}
+
+proc vdta::build {sizes} {
+    variable leaf_gap
+    variable channel_gap
+    variable line_height
+    variable via3
+    variable ports
+
+    # draw the leaf cells
+    drc off
+    set info [dict create]
+    foreach cell {f s} {
+        dict set info ag_half_$cell [ag_half::draw $cell $sizes]
+    }
+    dict for {name outputs} [netlist::mirrors] {
+        dict set info $name [mirror::draw $name $sizes $outputs]
+    }
+
+    # leaves from left to right with the nets of their ports; an AG cell
+    # takes each net from the half nearer the mirror that uses it
+    set f_nets {INP P INN N VB VBF VBN VBNF VC VCF DP DPF EP EPF DN DNF EN ENF VDD VDD VSS VSS}
+    set s_nets {INP Z INN GND VB VBS VBN VBNS VC VCS DP DPS EP EPS DN DNS EN ENS VDD VDD VSS VSS}
+    set row [list \
+        mirror_m  {D DPF E EPF VB VBF VBN VBNF VC VCF OUT Z VDD VDD VSS VSS} {} \
+        ag_half_f $f_nets {DN EN} \
+        mirror_f  {D DNF E ENF VB VBF VBN VBNF VC VCF OUT ZC VDD VDD VSS VSS} {} \
+        mirror_f  {D DPS E EPS VB VBS VBN VBNS VC VCS OUT XP VDD VDD VSS VSS} {} \
+        ag_half_s $s_nets {DN EN} \
+        mirror_mk {D DNS E ENS VB VBS VBN VBNS VC VCS OUTA XA OUTB XB VDD VDD VSS VSS} {}]
+    cellname create vdta
+    load vdta
+    lay::reset
+    set x 0
+    set top 0
+    set drops {}
+    foreach {cell nets right_half} $row {
+        lassign [place $cell $x] dx width height
+        set tracks [dict get $info $cell tracks]
+        set top [expr {max($top, $height)}]
+        if {[string match ag_half_* $cell]} {
+            # complete the AG cell with its mirror image about the axis
+            set axis [dict get $info $cell axis]
+            load $cell
+            lassign [lay::bbox] bx1 by1 bx2 by2
+            load vdta
+            set mx [expr {2 * $axis + $dx - $bx2}]
+            box values [expr {$mx / 5}] [expr {$by1 / 5}] [expr {$mx / 5}] [expr {$by1 / 5}]
+            getcell $cell h
+            set far [expr {2 * ($axis + $dx)}]
+            set x [expr {$mx + ($bx2 - $bx1) + $leaf_gap}]
+        } else {
+            set x [expr {$x + $width + $leaf_gap}]
+        }
+        dict for {port net} $nets {
+            lassign [dict get $tracks $port] x1 y1 x2 y2
+            if {$port in $right_half} {
+                lappend drops [list $net [expr {$far - $x2 - $dx}] [expr {$far - $x1 - $dx}] $y2]
+            } else {
+                lappend drops [list $net [expr {$x1 + $dx}] [expr {$x2 + $dx}] $y2]
+            }
+        }
+    }
+
+    # pack the channel lines above the tallest leaf
+    set spans {}
+    foreach drop $drops {
+        lassign $drop net x1 x2
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] s1 s2
+            dict set spans $net [list [expr {min($s1, $x1)}] [expr {max($s2, $x2)}]]
+        } else {
+            dict set spans $net [list $x1 $x2]
+        }
+    }
+    set heights [lines $spans [expr {$top + $channel_gap}]]
+
+    # draw the lines and the rises into them
+    dict for {net span} $spans {
+        lassign $span x1 x2
+        set y [dict get $heights $net]
+        lay::rect m4 [expr {$x1 - 200}] $y [expr {$x2 + 200}] [expr {$y + $line_height}]
+    }
+    foreach drop $drops {
+        lassign $drop net x1 x2 ytop
+        set y [dict get $heights $net]
+        set yv [expr {$y + ($line_height - $via3) / 2}]
+        lay::rect m3 $x1 $ytop $x2 [expr {$yv + $via3 + 30}]
+        set cx [expr {($x1 + $x2) / 2}]
+        lay::rect via3 [expr {$cx - $via3 / 2}] $yv [expr {$cx + $via3 / 2}] [expr {$yv + $via3}]
+    }
+
+    # label the ports on their lines
+    foreach net $ports {
+        if {![dict exists $spans $net]} {
+            error "port $net reaches no leaf"
+        }
+        lassign [dict get $spans $net] x1 x2
+        set y [dict get $heights $net]
+        lay::pin $net m4 [expr {$x1 - 200}] $y [expr {$x1 + 200}] [expr {$y + $line_height}]
+    }
+    save vdta
+}
+
+set sizes [netlist::sizes [file join $root design memcap sizes.tcl]]
+if {[catch {vdta::build $sizes} message]} {
+    puts stderr "vdta: $message"
+    exit 1
+}
+foreach cell {ag_half_f ag_half_s mirror_m mirror_f mirror_mk vdta} {
+    load $cell
+    save $cell
+}
+load vdta
+gds write [file join $root build gds vdta.gds]
+puts "vdta: wrote build/gds/vdta.gds"
+quit -noprompt

@@ -1,0 +1,84 @@
+# Shared test helpers
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$::argv
+fconfigure stdout -buffering line
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set scratch_folders {}
+set scratch_count 0
+
+# Make an empty folder with a unique name
+proc scratch {} {
+    global scratch_folders scratch_count
+    set base /tmp
+    if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
+        set base $::env(TMPDIR)
+    }
+    set path [file join $base mobcap-tests-[pid]-[clock milliseconds]-[incr scratch_count]]
+    file mkdir $path
+    lappend scratch_folders $path
+    return $path
+}
+
+# Remove the folders made by scratch
+proc remove_scratch {} {
+    global scratch_folders
+    foreach path $scratch_folders {
+        file delete -force $path
+    }
+    set scratch_folders {}
+}
+
+# Run a command and return its exit code and its output, stderr included
+proc run {args} {
+    set code 0
+    if {[catch {exec {*}$args 2>@1} output options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            return -code error $output
+        }
+        set code [lindex $status 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $code $output]
+}
+
+# Figure lines of a bench output, as a flat list of names and values
+proc figures {output} {
+    set pairs {}
+    foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        lappend pairs $name $value
+    }
+    return $pairs
+}
+
+# Whether a value lies within a share of a target
+proc near {value target share} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    expr {abs($value - $target) <= $share * abs($target)}
+}
+
+# Print the output of a command, indented
+proc show {output} {
+    foreach line [split [string trimright $output \n] \n] {
+        puts "  $line"
+    }
+}
+
+proc read_text {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+proc write_text {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}

@@ -1,0 +1,208 @@
+# Netlist writer tests
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root tool netlist.tcl]
+source [file join $root tool spec.tcl]
+
+set writer [file join $root bin mobcap-sizer]
+set outputs {netlist/vdta.spice design/memcap/bias.spice}
+
+# Run the write step into a new folder
+proc write_step {args} {
+    set out [scratch]
+    lassign [run [info nameofexecutable] $::writer write {*}$args --out $out] code output
+    show $output
+    return [list $code $out]
+}
+
+# Files under a folder, relative to it
+proc files_under {dir} {
+    set found {}
+    foreach path [glob -nocomplain -directory $dir *] {
+        if {[file isdirectory $path]} {
+            foreach name [files_under $path] {
+                lappend found [file join [file tail $path] $name]
+            }
+        } else {
+            lappend found [file tail $path]
+        }
+    }
+    lsort $found
+}
+
+# Subcircuits of a netlist as a dict of name and instance lines
+proc subcircuits {path} {
+    set result [dict create]
+    set current ""
+    foreach line [split [read_text $path] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set current $name
+            dict set result $name {}
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set current ""
+        } elseif {$current ne "" && [regexp -nocase {^x} $line]} {
+            dict lappend result $current $line
+        }
+    }
+    return $result
+}
+
+# Committed outputs against a fresh write
+
+test netlist-committed-current {the committed netlist and bias file match a fresh write} -body {
+    puts "  bin/mobcap-sizer write into a temporary folder, compared with the committed files"
+    lassign [write_step] code out
+    set result [list $code]
+    foreach name $outputs {
+        set committed [file join $root $name]
+        set fresh [file join $out $name]
+        if {![file exists $fresh]} {
+            lappend result "$name not written"
+        } elseif {[read_text $committed] ne [read_text $fresh]} {
+            lappend result "$name differs"
+        }
+    }
+    set result
+} -result 0
+
+# Mirror ratios in the sizes file and the design inputs
+
+test netlist-mirror-m {m from the mirror fingers equals m in spec/memcap.toml} -body {
+    set counts [dict get [netlist::sizes [file join $root design memcap sizes.tcl]] mirror]
+    set m [expr {double([dict get $counts full]) / [dict get $counts scaled]}]
+    set quoted [dict get [spec::read [file join $root spec memcap.toml]] mirror m]
+    puts "  m = full/scaled = $m, spec/memcap.toml m = $quoted"
+    expr {abs($m - $quoted) < 1e-9}
+} -result 1
+
+test netlist-mirror-k {k from the mirror fingers equals k in spec/memcap.toml within 1e-4} -body {
+    set counts [dict get [netlist::sizes [file join $root design memcap sizes.tcl]] mirror]
+    set k [expr {double([dict get $counts state]) / [dict get $counts full]}]
+    set quoted [dict get [spec::read [file join $root spec memcap.toml]] mirror k]
+    puts "  k = state/full = $k, spec/memcap.toml k = $quoted"
+    expr {abs($k - $quoted) <= 1e-4}
+} -result 1
+
+# Bad sizes and design inputs must stop the write step
+
+# Copy the committed sizes with one text replaced
+proc bad_sizes {old new} {
+    set text [read_text [file join $::root design memcap sizes.tcl]]
+    if {[string first $old $text] < 0} {
+        error "the sizes file no longer holds '$old'"
+    }
+    set path [file join [scratch] sizes.tcl]
+    set fh [open $path w]
+    puts -nonewline $fh [string map [list $old $new] $text]
+    close $fh
+    return $path
+}
+
+set bad_cases [list \
+    no-sink     " sink 2 "              " "                  "a sizes file with no sink count" \
+    no-mirror   "dict set sizes mirror" "set unused"         "a sizes file with no mirror entry" \
+    half-finger "core_p 4"              "core_p 2.5"         "a sizes file with 2.5 fingers" \
+    no-tail     "half s \{tail 2"       "half s \{tail 0"     "a sizes file with 0 tail fingers" \
+    garbled     "mirror \{diode"        "mirror \{\{diode"    "a sizes file with an unclosed brace"]
+foreach {name old new about} $bad_cases {
+    test netlist-sizes-$name "$about stops the write step and writes nothing" -body {
+        set path [bad_sizes $old $new]
+        puts "  bin/mobcap-sizer write --sizes $path ('$old' made '$new')"
+        lassign [write_step --sizes $path] code out
+        list [expr {$code != 0}] [files_under $out]
+    } -result {1 {}}
+}
+
+test netlist-sizes-missing {a missing sizes file stops the write step and writes nothing} -body {
+    set path [file join [scratch] sizes.tcl]
+    puts "  bin/mobcap-sizer write --sizes $path"
+    lassign [write_step --sizes $path] code out
+    list [expr {$code != 0}] [files_under $out]
+} -result {1 {}}
+
+test netlist-spec-garbled {a garbled design input file stops the write step and writes nothing} -body {
+    puts "  bin/mobcap-sizer write --spec tests/cases/garbled.toml"
+    lassign [write_step --spec [file join tests cases garbled.toml]] code out
+    list [expr {$code != 0}] [files_under $out]
+} -result {1 {}}
+
+# Instances of the committed netlist
+
+set netlist [file join $root netlist vdta.spice]
+set circuits [subcircuits $netlist]
+
+test netlist-no-multiplier {no instance line carries an m= or mult= parameter} -body {
+    puts "  scanning the X lines of netlist/vdta.spice for m= and mult="
+    set found {}
+    dict for {name lines} $circuits {
+        foreach line $lines {
+            if {[regexp -nocase {\s(m|mult)\s*=} $line]} {
+                lappend found $line
+            }
+        }
+    }
+    set found
+} -result {}
+
+test netlist-unique-names {instance names are unique inside every subcircuit} -body {
+    puts "  checking instance names per subcircuit"
+    set repeated {}
+    dict for {name lines} $circuits {
+        set seen {}
+        foreach line $lines {
+            set instance [string toupper [lindex $line 0]]
+            if {$instance in $seen} {
+                lappend repeated "$name $instance"
+            }
+            lappend seen $instance
+        }
+    }
+    set repeated
+} -result {}
+
+test netlist-half-instances {each AG cell is two separate instances of its half cell} -body {
+    puts "  instances of ag_half_f and ag_half_s in vdta"
+    set found [dict create ag_half_f {} ag_half_s {}]
+    foreach line [dict get $circuits vdta] {
+        set cell [lindex $line end]
+        if {[dict exists $found $cell]} {
+            dict lappend found $cell [lindex $line 0]
+        }
+    }
+    set found
+} -result {ag_half_f {XF1 XF2} ag_half_s {XS1 XS2}}
+
+test netlist-half-parallel {the two halves of each AG cell share every net} -body {
+    puts "  comparing the nets of XF1 with XF2 and of XS1 with XS2"
+    set nets [dict create]
+    foreach line [dict get $circuits vdta] {
+        dict set nets [lindex $line 0] [lrange $line 1 end]
+    }
+    list [expr {[dict get $nets XF1] eq [dict get $nets XF2]}] \
+        [expr {[dict get $nets XS1] eq [dict get $nets XS2]}]
+} -result {1 1}
+
+test netlist-cells-used {every project subcircuit is instanced and every instance names a known cell} -body {
+    puts "  matching subcircuit instances against the .subckt definitions"
+    set problems {}
+    set used {}
+    dict for {name lines} $circuits {
+        foreach line $lines {
+            set cell [lindex [regexp -all -inline {\S+} [regsub -all {\S+=\S+} $line ""]] end]
+            if {[dict exists $circuits $cell]} {
+                lappend used $cell
+            } elseif {![string match sky130_fd_pr__* $cell]} {
+                lappend problems "unknown cell $cell in $name"
+            }
+        }
+    }
+    foreach name [dict keys $circuits] {
+        if {$name ne "vdta" && $name ni $used} {
+            lappend problems "$name is never instanced"
+        }
+    }
+    set problems
+} -result {}
+
+remove_scratch
+cleanupTests
