@@ -1,15 +1,11 @@
 # gm_ac: -3 dB frequencies from the AC data of benches/gm_ac.sp
-#
-# Usage: tclsh benches/gm_ac.tcl [DIR]   (DIR defaults to $SIGNOFF_DIR)
-#
-# Each data file holds, for every output, columns of frequency and |i_out|
-# with the input at 1 V. The -3 dB point is taken against the value at the
-# lowest frequency, interpolated on log scales. Any defect in a file stops
-# the script with a non-zero exit before any figure is printed.
 
 namespace eval gm_ac {}
 
 # Frequencies and one magnitude list per output
+#
+# Each file holds, for every output, columns of frequency and |i_out| with the
+# input at 1 V. Any defect raises an error, so that no figure comes of it.
 proc gm_ac::load {path} {
     if {![file readable $path]} {
         error "no data file $path"
@@ -67,7 +63,8 @@ proc gm_ac::load {path} {
     return [list $freqs $columns]
 }
 
-# Low-frequency value and -3 dB frequency of one output, in Hz
+# Low-frequency value and -3 dB frequency of one output, in Hz; the point
+# is taken against the value at the lowest frequency on log scales
 proc gm_ac::corner {freqs values} {
     set g0 [lindex $values 0]
     if {$g0 <= 0} {

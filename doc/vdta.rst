@@ -65,7 +65,8 @@ Sizes and layout
 ----------------
 
 The sizes are in ``design/memcap/sizes.tcl``. ``bin/mobcap-sizer write``
-turns them into the schematic ``netlist/vdta.spice``, and
+turns them into the schematics ``netlist/ag_half.spice``,
+``netlist/mirror.spice`` and ``netlist/vdta.spice``, and
 ``layout/vdta.tcl`` turns them into the layout. Each AG cell is two
 instances of its half cell, the second one mirrored about the axis. The
 half cell holds half the fingers of every device of both sides, so every

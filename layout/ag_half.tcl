@@ -1,10 +1,4 @@
 # Half Arbel-Goldminz cell
-#
-# The half holds half the fingers of every device of both sides. Its last
-# strip in each row is centred on the axis at its right edge, so a copy
-# mirrored about that axis completes the cell, shares the axis strips and
-# places every pair common-centroid. Each row starts with a dummy whose gate,
-# source and drain are one net, so that LVS drops it.
 
 namespace eval ag_half {
     variable row_gap 300
@@ -36,6 +30,12 @@ proc ag_half::one {half key} {
 }
 
 # Rows from bottom to top: kind, class, bulk, segments
+#
+# The half holds half the fingers of every device of both sides. The last
+# strip of each row is centred on the axis at the right edge, so the copy
+# mirrored about that axis completes the cell, shares the axis strips and
+# puts every pair common-centroid. Each row starts with a dummy whose gate,
+# source and drain are one net, so that LVS drops it.
 proc ag_half::rows {half} {
     set tail [expr {[count $half tail 1] / 2}]
     set ref [expr {[count $half ref 1] / 2}]

@@ -1,15 +1,8 @@
 # Layout primitives for the VDTA leaf cells
-#
-# Coordinates are integers in nanometres on the 5 nm grid. A cell is drawn as
-# rows of fingers that share one diffusion, with poly pads above the row and
-# source and drain stubs below it. Each row gets its own metal2 buses, gate
-# buses above and diffusion buses below, and nets that reach more than one bus
-# are joined by vertical metal3 tracks.
 
 namespace eval lay {
     variable rows {}
     variable tracks {}
-    variable ports {}
 
     # diffusion strips and fingers
     variable strip 330
@@ -42,16 +35,15 @@ namespace eval lay {
     variable well_over 180
 }
 
-proc lay::um {value} {
-    if {$value % 5} {
-        error "coordinate $value nm is off the 5 nm grid"
-    }
-    return [format %.3fum [expr {$value / 1000.0}]]
-}
-
+# Paint a rectangle; coordinates are whole nanometres on the 5 nm grid
 proc lay::rect {layer x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {$value % 5} {
+            error "$layer rectangle $x1 $y1 $x2 $y2 is off the 5 nm grid"
+        }
     }
     box values [expr {$x1 / 5}] [expr {$y1 / 5}] [expr {$x2 / 5}] [expr {$y2 / 5}]
     paint $layer
@@ -68,10 +60,8 @@ proc lay::nm {microns} {
 proc lay::reset {} {
     variable rows
     variable tracks
-    variable ports
     set rows {}
     set tracks {}
-    set ports {}
     # box values are read in the 5 nm internal grid from here on
     units internal
 }
@@ -126,6 +116,10 @@ proc lay::row_width {l segments} {
 }
 
 # Draw one row of fingers and record its stubs for routing
+#
+# Fingers share one diffusion per segment. Poly pads sit above the row and
+# source and drain stubs run down from it; lay::route later gives the row its
+# metal2 buses, gate buses above and diffusion buses below.
 #
 #   kind      nfet or pfet (all devices here are the low-Vt flavour)
 #   w l       finger width and length in um

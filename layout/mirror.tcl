@@ -1,9 +1,4 @@
 # Mirror leaf cell
-#
-# One side of an AG cell: the PMOS diode with its copies, and the NMOS FVF
-# sensor with its copies and its bias devices. Copies are push-pull pairs
-# that share a gate with the diode of their row and a drain with each other.
-# Diode and copy fingers are spread along each row.
 
 namespace eval mirror {
     variable row_gap 300
@@ -19,6 +14,10 @@ proc mirror::pairs {counts kind} {
 }
 
 # Draw cell NAME with the given outputs {port kind ...}; return its tracks
+#
+# The cell serves one side of an AG cell: the PMOS diode with its copies, and
+# the NMOS FVF sensor with its copies and bias devices. The copies are
+# push-pull pairs, and diode and copy fingers are spread along each row.
 proc mirror::draw {name sizes outputs} {
     variable row_gap
     variable left_margin

@@ -1,9 +1,4 @@
 # VDTA tiling
-#
-# Run from the repository root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vdta.tcl
-# The leaf cells stand in one row, bottom-aligned. Their port tracks rise into
-# a channel above the row, where each top-level net is one metal4 line.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -26,16 +21,12 @@ namespace eval vdta {
 }
 
 # Place a leaf with its bounding box at x; return the x offset applied
-proc vdta::place {cell x {flip 0}} {
+proc vdta::place {cell x} {
     load $cell
     lassign [lay::bbox] bx1 by1 bx2 by2
     load vdta
     box values [expr {$x / 5}] [expr {$by1 / 5}] [expr {$x / 5}] [expr {$by1 / 5}]
-    if {$flip} {
-        getcell $cell h
-    } else {
-        getcell $cell
-    }
+    getcell $cell
     return [list [expr {$x - $bx1}] [expr {$bx2 - $bx1}] $by2]
 }
 
@@ -61,6 +52,9 @@ proc vdta::lines {spans bottom} {
     return $heights
 }
 
+# Draw the leaf cells and tile them: the leaves stand in one bottom-aligned
+# row, and their port tracks rise into a channel above it, where each
+# top-level net is one metal4 line
 proc vdta::build {sizes} {
     variable leaf_gap
     variable channel_gap

@@ -5,7 +5,7 @@ source [file join $root tool netlist.tcl]
 source [file join $root tool spec.tcl]
 
 set writer [file join $root bin mobcap-sizer]
-set outputs {netlist/vdta.spice design/memcap/bias.spice}
+set outputs {netlist/ag_half.spice netlist/mirror.spice netlist/vdta.spice design/memcap/bias.spice}
 
 # Run the write step into a new folder
 proc write_step {args} {
@@ -128,11 +128,13 @@ test netlist-spec-garbled {a garbled design input file stops the write step and 
 
 # Instances of the committed netlist
 
-set netlist [file join $root netlist vdta.spice]
-set circuits [subcircuits $netlist]
+set circuits [dict create]
+foreach name {ag_half mirror vdta} {
+    set circuits [dict merge $circuits [subcircuits [file join $root netlist $name.spice]]]
+}
 
 test netlist-no-multiplier {no instance line carries an m= or mult= parameter} -body {
-    puts "  scanning the X lines of netlist/vdta.spice for m= and mult="
+    puts "  scanning the X lines of netlist/*.spice for m= and mult="
     set found {}
     dict for {name lines} $circuits {
         foreach line $lines {

@@ -25,7 +25,7 @@ make                               # rebuild the netlist and layout in build/
 signoff run signoff/memcap.toml    # judge them
 ```
 
-`make write` rewrites `netlist/vdta.spice` and `design/memcap/bias.spice`. Both are generated, and the sign-off fails when a committed copy differs from the one `make` builds. Design inputs that are not limits, such as the stimulus and the V_BS range, are in `spec/memcap.toml`. The limits themselves are in `signoff/memcap.limits.toml` and `signoff/register.limits.toml`, which are locked copies. You can refresh them with `make lock`, and you must never edit them.
+`make write` rewrites the schematics in `netlist/` and `design/memcap/bias.spice`. They are generated files, and the sign-off fails when a committed copy differs from the one `make` builds. Design inputs that are not limits, such as the stimulus and the V_BS range, are in `spec/memcap.toml`. The limits themselves are in `signoff/memcap.limits.toml` and `signoff/register.limits.toml`, which are locked copies. You can refresh them with `make lock`, and you must never edit them.
 
 While you work on one check, run part of the sign-off, for example `signoff run signoff/memcap.toml --only lvs,spec -v`. To see what a bench prints on the schematic, use `signoff sim signoff/memcap.toml gm_ac --corner ss --schematic`.
 
@@ -37,7 +37,7 @@ While you work on one check, run part of the sign-off, for example `signoff run 
 | `tool/` | the Tcl package: specification reading and the netlist writer |
 | `spec/` | design inputs of each block |
 | `design/` | sizes and generated bias references |
-| `netlist/` | the committed SPICE schematic of the VDTA, written by the tool |
+| `netlist/` | the committed SPICE schematics of the leaf cells and the VDTA, written by the tool |
 | `layout/` | Magic Tcl scripts of the leaf cells and the VDTA tiling |
 | `benches/` | ngspice decks and their measurement scripts |
 | `signoff/` | sign-off configuration, locked limits, pending list |
