@@ -232,8 +232,11 @@ the plan and the specification alone and simulated nothing.
      - gm_ac at both V_BS ends on the extracted VDTA at ss, 125 °C. Loop and
        agreement testbenches at both V_BS ends.
      - Part 1 for gm_ac, run on the extracted VDTA (run A in the last
-       section). The worst ``gms_f3db_mhz`` is 107.6 MHz, at the high-V_BS
-       end and 1.62 V. Part 4 for loop and agreement, not yet run.
+       section). The case holds: ``gms_f3db_mhz`` is 107.6 MHz at the
+       high-V_BS end against 400.2 to 470.1 MHz at the low end, and at ss,
+       125 °C and 1.98 V the quiescent current is 0.58 mA at the low end
+       against 0.34 mA at the high end (run B). Part 4 for loop and
+       agreement, not yet run.
    * - 2
      - With a servo or leak on Z, a charge-balanced train leaves a small
        opposite v_z after the last pulse, and copy B integrates it until the
