@@ -91,27 +91,8 @@ proc ag_half::draw {cell sizes} {
 
     # place rows right-aligned on the axis
     set rows [rows $half]
-    set widest 0
-    foreach row $rows {
-        lassign $row kind class bulk segments
-        set l [dict get $sizes class $class l]
-        set widest [expr {max($widest, [lay::row_width $l $segments])}]
-    }
-    set axis [expr {$left_margin + $widest - $::lay::strip / 2}]
-    set y 0
-    set left $axis
-    foreach row $rows {
-        lassign $row kind class bulk segments
-        set w [dict get $sizes class $class w]
-        set l [dict get $sizes class $class l]
-        lassign [lay::row_extent $segments $bulk] below above
-        set y0 [expr {$y + $below}]
-        set x0 [expr {$axis + $::lay::strip / 2 - [lay::row_width $l $segments]}]
-        lassign [lay::row $kind $w $l $segments $x0 $y0 $bulk $axis] tap_x
-        set left [expr {min($left, $tap_x)}]
-        set y [expr {$y0 + [lay::nm $w] + $above + $row_gap}]
-    }
-    set top $y
+    set axis [expr {$left_margin + [lay::widest $rows $sizes] - $::lay::strip / 2}]
+    lassign [lay::stack $rows $sizes axis $axis $axis $row_gap] left top
 
     # one track per port near its stubs, then the buses
     set places [lay::places $ports [expr {$left + 600}] [expr {$axis - 500}]]

@@ -480,6 +480,42 @@ proc lay::pairs {rail devices} {
     return [list $strips $gates]
 }
 
+# Widest row of a list of {kind class bulk segments}, in nm
+proc lay::widest {rows sizes} {
+    set widest 0
+    foreach row $rows {
+        lassign $row kind class bulk segments
+        set widest [expr {max($widest, [row_width [dict get $sizes class $class l] $segments])}]
+    }
+    return $widest
+}
+
+# Draw rows from bottom to top; return the leftmost tap x and the top y
+#   align  left: the first strip starts at x; axis: the last strip is
+#          centred on x, which is also where the wells end
+#   right  where the wells end for left-aligned rows
+proc lay::stack {rows sizes align x right gap} {
+    variable strip
+    set y 0
+    set left $x
+    foreach row $rows {
+        lassign $row kind class bulk segments
+        set w [dict get $sizes class $class w]
+        set l [dict get $sizes class $class l]
+        lassign [row_extent $segments $bulk] below above
+        set y0 [expr {$y + $below}]
+        if {$align eq "axis"} {
+            set x0 [expr {$x + $strip / 2 - [row_width $l $segments]}]
+        } else {
+            set x0 $x
+        }
+        lassign [row $kind $w $l $segments $x0 $y0 $bulk $right] tap_x
+        set left [expr {min($left, $tap_x)}]
+        set y [expr {$y0 + [nm $w] + $above + $gap}]
+    }
+    return [list $left $y]
+}
+
 # Cell bounding box in nm
 proc lay::bbox {} {
     select top cell

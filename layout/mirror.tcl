@@ -78,25 +78,8 @@ proc mirror::draw {name sizes outputs} {
     # rows from bottom to top: E is shared by the lower two, Y by the middle two
     set rows [list [list nfet bias_n VSS [list $sink_row]] [list nfet mirror_n VSS $nsegments] \
                   [list pfet bias_p VDD [list $fvf_row]] [list pfet mirror_p VDD $psegments]]
-    set widest 0
-    foreach row $rows {
-        lassign $row kind class bulk segments
-        set widest [expr {max($widest, [lay::row_width [dict get $sizes class $class l] $segments])}]
-    }
-    set right [expr {$left_margin + $widest + 500}]
-    set y 0
-    set left $right
-    foreach row $rows {
-        lassign $row kind class bulk segments
-        set w [dict get $sizes class $class w]
-        set l [dict get $sizes class $class l]
-        lassign [lay::row_extent $segments $bulk] below above
-        set y0 [expr {$y + $below}]
-        lassign [lay::row $kind $w $l $segments $left_margin $y0 $bulk $right] tap_x
-        set left [expr {min($left, $tap_x)}]
-        set y [expr {$y0 + [lay::nm $w] + $above + $row_gap}]
-    }
-    set top $y
+    set right [expr {$left_margin + [lay::widest $rows $sizes] + 500}]
+    lassign [lay::stack $rows $sizes left $left_margin $right $row_gap] left top
 
     # one track per port near its stubs, run to the top edge
     set places [lay::places [concat $ports Y] [expr {$left + 600}] [expr {$right - 500}]]
