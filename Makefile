@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES := layout/lib.tcl layout/ag_half.tcl layout/mirror.tcl
 SIZES := design/memcap/sizes.tcl
 
-.PHONY: all netlist layout test write lock clean
+.PHONY: all netlist layout test write picture lock clean
 
 all: netlist layout
 
@@ -33,6 +33,10 @@ test: all
 # rewrite the committed generated files from the sizes and the specification
 write:
 	tclsh bin/mobcap-sizer write
+
+# redraw the layout picture of the README
+picture: build/gds/vdta.gds doc/vdta_layout.py
+	$${PYTHON_EXE:-python3} doc/vdta_layout.py build/gds/vdta.gds doc/vdta_layout.png
 
 # copy the locked specification; CI never runs this
 lock:

@@ -1,12 +1,15 @@
 Design review table
 ===================
 
-The memcapacitor emulator is built around one VDTA made of two
-Arbel–Goldminz transconductance cells on the sky130A PDK. The first cell
-(g_mF) is controlled by the voltage on C2 through its PMOS tail M9, and the
-second cell (g_mS) is tuned by V_BS through its own PMOS tail. This table
-lists every failure case found against the plan (mobcap-sizer architecture)
-and during sizing of the VDTA. For each case it gives the severity, the change
+The memcapacitor emulator follows
+"Electronically Adjustable Grounded Memcapacitor Emulator Based on Single
+Active Component with Variable Switching Mechanism" (the reference paper).
+It is built around one VDTA made of two Arbel–Goldminz transconductance
+cells on the sky130A PDK. The first cell (g_mF) is controlled by the voltage
+on C2 through its PMOS tail, M9 in Figure 1b of the reference paper
+(Section 2), and the second cell (g_mS) is tuned by V_BS through its own
+PMOS tail. This table lists every failure case found against mobcap-sizer
+architecture and during sizing of the VDTA. For each case it gives the severity, the change
 made to the design or the reason why there is none, and the testbench or run
 that must show the case is closed.
 
@@ -18,7 +21,7 @@ covers a row, update that row's status to name the run.
 Parts of the work
 -----------------
 
-The parts are numbered as in the plan, section Order of work.
+The parts are numbered as in mobcap-sizer architecture, section Order of work.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +36,8 @@ The parts are numbered as in the plan, section Order of work.
      - Built. DRC, LVS and PEX pass, and gm_ac meets both bandwidth rows on
        the extracted VDTA
    * - 2
-     - Fit and prediction of the tool, with its tests and the Eq. 12 fault
+     - Fit and prediction of the tool, with its tests and the fault that
+       reverses the switching criterion (Eq. 12 of the reference paper)
      - Not built
    * - 3
      - Emulator study: ideal model against the tool, mode switch, RESET and
@@ -53,8 +57,8 @@ The parts are numbered as in the plan, section Order of work.
      - Corner crossings outside CI, and release
      - Not started
 
-Findings on the plan
---------------------
+Findings on the architecture
+----------------------------
 
 The ten rows below are the findings of the Design review of the architecture,
 numbered as there. The failing cases were worked there by hand and with short
@@ -72,7 +76,7 @@ from that document and were not repeated for this table.
      - Covering test or run
      - Status
    * - 1
-     - With Figure 1a of the reference wired as drawn, C1 integrates
+     - With Figure 1a of the reference paper wired as drawn, C1 integrates
        i_in + g_mS v_z, which puts a pole at +g_mS/C1 on Z. An ideal model
        at g_mF = g_mS = 1 mS and C1 = 5 pF diverges within a few hundred
        nanoseconds.
@@ -103,7 +107,8 @@ from that document and were not repeated for this table.
      - Blocks the memory rows.
      - RESET ties C2 to V_BF0 before operation and HOLD isolates C2 during
        idle. A slow servo holds v_z at the null of copy B, and copy B becomes
-       a cascoded long-channel copy. The plan's C2 budget (section Budgets)
+       a cascoded long-channel copy. The C2 budget of mobcap-sizer
+       architecture (section Budgets)
        applies. In the VDTA now, copy B is one plain finger (k = 1/12) and is
        not yet cascoded or long.
      - .op and .ac at every corner printing the conductance of and current
@@ -112,7 +117,7 @@ from that document and were not repeated for this table.
      - Parts 3 and 4, not yet run.
    * - 4
      - C_M at the origin falls with g_mS. With the NMOS tail of the
-       reference, g_mS rises with V_BS, so the tuning ratio comes out near
+       reference paper, g_mS rises with V_BS, so the tuning ratio comes out near
        0.5. Quartering M9 scales K_F at both ends and leaves the ratio
        unchanged.
      - Blocks the tuning row and breaks the faults check.
@@ -143,7 +148,8 @@ from that document and were not repeated for this table.
      - Blocks the agreement row at ss and distorts the supply and pinch
        rows.
      - z and copy A are scaled by 1/m with m = 3 (4 mirror fingers against
-       12 for zc and x+), so v_z = q/(m C1). The tool and Eq. 5 use m C1.
+       12 for zc and x+), so v_z = q/(m C1). The tool and Eq. 5 of the
+       reference paper use m C1.
        This is built in the VDTA now.
      - DC sweep of the extracted second cell over ±v_z,peak at ss, 1.62 V
        and 125 °C, printing large-signal over small-signal g_m. Loop
@@ -200,9 +206,9 @@ from that document and were not repeated for this table.
 Cases from the second review
 ----------------------------
 
-The two rows below are the cases of the second review of the plan (Cases
-from a second review of the plan), numbered as there. That review worked from
-the plan and the specification alone and simulated nothing.
+The two rows below are the cases of the second review of mobcap-sizer
+architecture, numbered as there. That review worked from the architecture and
+the specification alone and simulated nothing.
 
 .. list-table::
    :header-rows: 1
@@ -269,23 +275,30 @@ by the runs listed in the last section.
      - Covering test or run
      - Status
    * - S1
-     - At 1.62 V and -40 °C the regular pfet_01v8 needs about 0.86 to 0.90 V
-       of gate drive at 100 nA per square (ss and sf), and nfet_01v8 about
-       0.72 V. A PMOS and an NMOS gate-source drop in series then exceed the
-       1.62 V supply, and a PMOS with its gate at ground (0.81 V of
-       source-gate voltage) does not conduct at all.
-     - Blocks every emulator row at the low supply and cold temperature, so
-       the supply row cannot pass at all 45 points.
-     - Every VDTA device is the low-Vt flavour. At the same point
-       pfet_01v8_lvt needs about 0.50 to 0.56 V and nfet_01v8_lvt about 0.52
-       to 0.66 V, which leaves room. The request for part 1 and the plan
-       (section VDTA sizing flow) name nfet_01v8 and pfet_01v8. The low-Vt
-       devices are a deliberate departure from both, for this reason.
-     - gm_ac testbench at ss, 125 °C on the extracted VDTA. Supply row at all
-       45 points by the loop testbench.
-     - Part 1 for gm_ac, run on the extracted VDTA (run A): both bandwidth
-       rows are met at ss, 125 °C and every supply. Part 4 for the loop
-       testbench, not yet run.
+     - The specification names nfet_01v8 and pfet_01v8. The PMOS follower of
+       the AG cell has its gate on a 0 V input, so its source-gate voltage
+       must stay below the 0.81 V half rail at 1.62 V with room for the
+       tail. A regular pfet_01v8 finger of the follower's size (w = 1 µm,
+       l = 0.35 µm) at the 3 µA tail finger current needs 1173 mV at ss,
+       -40 °C, 1.62 V and 1213 mV at sf, -40 °C, 1.62 V, the kit's slow-pfet
+       corner (run D). At 1.62 V it needs at least 816 mV at every corner and
+       temperature, so at the low supply the follower cannot be biased at
+       all.
+     - Blocks every emulator row at the low supply, so the supply row cannot
+       pass at all 45 points.
+     - Every VDTA device is the low-Vt flavour. The same pfet_01v8_lvt finger
+       needs 648 mV at ss, -40 °C and 695 mV at sf, and the VDTA's own
+       follower sits at 638 mV at ss (run D). The low-Vt devices are a
+       deliberate departure from the specification and from mobcap-sizer
+       architecture (section VDTA sizing flow). It is listed in the sign-off
+       pending list as ``plan:spec:device_flavour`` and printed by every CI
+       run. Wider or longer regular fingers were not simulated.
+     - device_flavour testbench at every corner at 1.62 V. gm_ac testbench at
+       ss, 125 °C on the extracted VDTA. Supply row at all 45 points by the
+       loop testbench.
+     - Run D for the device flavour. Part 1 for gm_ac, run on the extracted
+       VDTA (run A): both bandwidth rows are met at ss, 125 °C and every
+       supply. Part 4 for the loop testbench, not yet run.
    * - S2
      - In the plain AG cell the PMOS core transistor sits between X and an
        NMOS diode, and that path holds two NMOS gate-source drops. A random
@@ -347,6 +360,25 @@ by the runs listed in the last section.
        V_BS ends.
      - Tuning testbench at both V_BS ends at every corner.
      - Parts 3 and 4, not yet run.
+   * - S6
+     - The netlist writer wrote each device as one line of its whole width
+       (twelve mirror fingers as one device of w = 12), while the layout
+       draws twelve fingers of w = 1. netgen merges parallel devices, so LVS
+       passed, but the kit's models shift the threshold with each device's
+       width. At tt, 27 °C, 1.8 V the schematic VDTA drew 402.7 µA at the
+       low-V_BS end and 225.8 µA at the high end, against 455.9 µA and
+       261.3 µA extracted (run C). This is finding 16 of the Design review
+       of the architecture.
+     - Every schematic figure, and the tool's fit that reads the schematic,
+       were about 13 % off the layout.
+     - The writer puts one device line for each drawn finger, at the
+       finger's width, with no m= or mult=. The schematic now draws 455.9 µA
+       and 261.3 µA, equal to the extracted VDTA to the printed digits
+       (run C).
+     - tcltest cases ``netlist-finger-width``, ``netlist-finger-lines`` and
+       ``netlist-finger-count``. vdta_op with and without ``--schematic`` at
+       tt.
+     - Run C, and the three cases pass in ``tclsh tests/all.tcl``.
 
 What was run
 ------------
@@ -362,10 +394,19 @@ Only the following runs stand behind this table:
 - Run B: ``signoff sim signoff/memcap.toml vdta_op`` at the five corners, and
   again with ``--corner ss --at vdd=1.98`` and with
   ``--corner ff --at temp=125 --at vdd=1.98``, on the extracted VDTA.
-- The sizing runs behind rows S1 and S2: gate drive of the regular and
-  low-Vt devices at 1.62 V and -40 °C, and the random search over 120
-  sizings of the plain AG cell. These were exploratory decks and are not
-  kept in the repository.
+- Run C: ``signoff sim signoff/memcap.toml vdta_op --corner tt --at
+  temp=27 --at vdd=1.8``, with and without ``--schematic``, before and after
+  the netlist writer was changed to one device line for each finger (row
+  S6).
+- Run D: ``signoff sim signoff/memcap.toml device_flavour --corner
+  ss,sf,tt,fs,ff --at temp=-40,27,125 --at vdd=1.62`` on the extracted
+  VDTA, with lone follower fingers of both pfet flavours beside it.
+- The sizing run behind row S2, a random search over 120 sizings of the
+  plain AG cell. It was an exploratory deck and is not kept in the
+  repository. The first figures of row S1 came from exploratory decks too,
+  and run D replaces them.
 
 Nothing else was run. None of the tests of parts 2 to 7 exist yet, and every
-row marked "not yet run" has no result.
+row marked "not yet run" has no result. Findings 11 to 22 of the Design
+review of the architecture concern parts 2 and 3 and are not entered here
+yet, apart from finding 16, which is row S6.

@@ -1,13 +1,15 @@
 VDTA core
 =========
 
-The VDTA is made of two class-AB Arbel–Goldminz cells. The first cell takes
-the input on P against N and drives z and zc with g_mF. The second cell takes
-Z against GND and drives x+, copy A and copy B with g_mS. Each cell is
-controlled by the gate of its PMOS tails: VBF for the first cell and VBS for
-the second. Every device is the PDK's low-Vt flavour (nfet_01v8_lvt and
-pfet_01v8_lvt), because the regular devices leave no headroom at 1.62 V and
--40 °C (see the design review table, row S1).
+The VDTA is the active part of the memcapacitor emulator of "Electronically
+Adjustable Grounded Memcapacitor Emulator Based on Single Active Component
+with Variable Switching Mechanism" (the reference paper, Section 2). It is
+made of two class-AB Arbel–Goldminz cells. The first cell takes the input on
+P against N and drives z and zc with g_mF. The second cell takes Z against
+GND and drives x+, copy A and copy B with g_mS. Each cell is controlled by
+the gate of its PMOS tails: VBF for the first cell and VBS for the second.
+Every device is the PDK's low-Vt flavour (nfet_01v8_lvt and pfet_01v8_lvt),
+which departs from the specification (see Device flavour below).
 
 Circuit
 -------
@@ -73,6 +75,50 @@ half cell holds half the fingers of every device of both sides, so every
 pair is common-centroid, and each row begins with a dummy that LVS drops.
 The four mirror cells stand beside the AG cells in one row, and a metal4
 channel above the row joins the leaf cells.
+
+The schematics carry one device line for each drawn finger, at the finger's
+width, and no m= or mult=. The kit's models shift the threshold with each
+device's width, so a lumped device of twelve fingers draws another current
+than the twelve fingers the layout holds. With one line a finger, the
+schematic VDTA draws 455.9 µA at the low-V_BS end and 261.3 µA at the high
+end at tt, 27 °C, 1.8 V, the same as the extracted VDTA
+(``signoff sim signoff/memcap.toml vdta_op --corner tt --at temp=27 --at
+vdd=1.8``, with and without ``--schematic``). The lumped schematic drew
+402.7 µA and 225.8 µA.
+
+Device flavour
+--------------
+
+The specification names nfet_01v8 and pfet_01v8. The PMOS follower of each
+AG cell has its gate on an input at 0 V, so its source-gate voltage must
+stay below the half rail (0.81 V at 1.62 V) with room left for the tail.
+The device_flavour testbench biases a lone follower finger of each pfet
+flavour (w = 1 µm, l = 0.35 µm, bulk on the source) at the 3 µA tail finger
+current beside the VDTA, and also reads the VDTA's own follower:
+
+.. list-table:: Source-gate voltage at 1.62 V and -40 °C (mV)
+   :header-rows: 1
+
+   * - Corner
+     - pfet_01v8
+     - pfet_01v8_lvt
+     - VDTA follower
+   * - ss
+     - 1173
+     - 648
+     - 638
+   * - sf (slow pfet)
+     - 1213
+     - 695
+     - 672
+
+Over the five corners at -40, 27 and 125 °C and 1.62 V the regular finger
+needs at least 816 mV (fs, 125 °C), so at the low supply it cannot be
+biased from a 0 V input at any corner or temperature. The figures come from
+``signoff sim signoff/memcap.toml device_flavour --corner ss,sf,tt,fs,ff
+--at temp=-40,27,125 --at vdd=1.62`` on the extracted VDTA. The departure
+stays unmet in ``signoff/pending`` as ``plan:spec:device_flavour``. Wider or
+longer regular fingers were not simulated.
 
 Bias
 ----

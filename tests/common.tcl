@@ -82,3 +82,11 @@ proc write_text {path text} {
     puts -nonewline $fh $text
     close $fh
 }
+
+# The kit's root folder, from PDK_ROOT as in the Makefile
+proc pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
+    }
+    return /opt/pdk
+}

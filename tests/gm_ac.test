@@ -324,7 +324,7 @@ proc simulate {vdd} {
     set body [lrange [split [read_text [file join $root benches gm_ac.sp]] \n] 1 end]
     set header [list \
         "* gm_ac on the single-pole stand-in, tt, $vdd V, 27 C" \
-        ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+        ".lib [pdk_root]/sky130A/libs.tech/combined/sky130.lib.spice tt" \
         ".temp 27" \
         ".param vdd=$vdd"]
     write_text [file join $dir run.sp] "[join $header \n]\n[read_text $stand_in][join $body \n]"
@@ -372,6 +372,24 @@ test gm_ac-ngspice-caller-vdd {the deck runs at the vdd that the header sets} -b
     }
     set result
 } -result {0 1 1 1}
+
+test gm_ac-ngspice-pdk-root {the deck loads the models from the kit under PDK_ROOT} -body {
+    set kit [file join [pdk_root] sky130A]
+    set elsewhere [scratch]
+    file link -symbolic [file join $elsewhere sky130A] $kit
+    puts "  ngspice on the stand-in with PDK_ROOT=$elsewhere, a folder whose sky130A links to $kit"
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) $elsewhere
+    try {
+        set dir [simulate 1.8]
+    } finally {
+        unset -nocomplain ::env(PDK_ROOT)
+        array set ::env $saved
+    }
+    set header [lindex [split [read_text [file join $dir run.sp]] \n] 1]
+    puts "  $header"
+    string match ".lib $elsewhere/sky130A/*" $header
+} -result 1
 
 remove_scratch
 cleanupTests

@@ -92,26 +92,50 @@ proc bad_sizes {old new} {
         error "the sizes file no longer holds '$old'"
     }
     set path [file join [scratch] sizes.tcl]
-    set fh [open $path w]
-    puts -nonewline $fh [string map [list $old $new] $text]
-    close $fh
+    write_text $path [string map [list $old $new] $text]
     return $path
 }
 
+# Each case: name, text replaced, replacement, what the message must name
 set bad_cases [list \
-    no-sink     " sink 2 "              " "                  "a sizes file with no sink count" \
-    no-mirror   "dict set sizes mirror" "set unused"         "a sizes file with no mirror entry" \
-    half-finger "core_p 4"              "core_p 2.5"         "a sizes file with 2.5 fingers" \
-    no-tail     "half s \{tail 2"       "half s \{tail 0"     "a sizes file with 0 tail fingers" \
-    garbled     "mirror \{diode"        "mirror \{\{diode"    "a sizes file with an unclosed brace"]
-foreach {name old new about} $bad_cases {
-    test netlist-sizes-$name "$about stops the write step and writes nothing" -body {
-        set path [bad_sizes $old $new]
+    no-sink       " sink 2 "                         " "                               "*sizes.tcl*mirror*sink*" \
+    no-mirror     "dict set sizes mirror"            "set unused"                      "*sizes.tcl*mirror*" \
+    half-finger   "core_p 4"                         "core_p 2.5"                      "*sizes.tcl*half f*core_p*2.5*" \
+    no-tail       "half s \{tail 2"                  "half s \{tail 0"                 "*sizes.tcl*half s*tail*" \
+    minus-finger  "follow_n 1 core_p"                "follow_n -1 core_p"              "*sizes.tcl*half f*follow_n*" \
+    word-finger   "scaled 4"                         "scaled four"                     "*sizes.tcl*mirror*scaled*four*" \
+    garbled       "mirror \{diode"                   "mirror \{\{diode"                "*sizes.tcl line *: missing close-brace*" \
+    minus-width   "bias_p   \{model pfet w 0.5"      "bias_p   \{model pfet w -1.0"    "*sizes.tcl*class bias_p*w*-1.0*" \
+    zero-length   "core_n   \{model nfet w 2.0 l 0.15" "core_n   \{model nfet w 2.0 l 0" "*sizes.tcl*class core_n*l*" \
+    word-width    "mirror_n \{model nfet w 1.0"      "mirror_n \{model nfet w wide"    "*sizes.tcl*class mirror_n*w*wide*" \
+    off-grid      "follow_p \{model pfet w 1.0"      "follow_p \{model pfet w 1.002"   "*sizes.tcl*class follow_p*w*grid*" \
+    nfet-narrow   "follow_n \{model nfet w 1.0"      "follow_n \{model nfet w 0.415"   "*sizes.tcl*class follow_n*w*0.42*" \
+    nfet-short    "core_n   \{model nfet w 2.0 l 0.15" "core_n   \{model nfet w 2.0 l 0.145" "*sizes.tcl*class core_n*l*0.15*" \
+    pfet-short    "core_p   \{model pfet w 2.0 l 0.35" "core_p   \{model pfet w 2.0 l 0.345" "*sizes.tcl*class core_p*l*0.35*" \
+    no-length     "ref_n    \{model nfet w 0.5 l 4.0\}" "ref_n    \{model nfet w 0.5\}"  "*sizes.tcl*class ref_n*l*" \
+    no-class      "dict set sizes class core_n"      "set unused"                      "*sizes.tcl*class*core_n*" \
+    bad-model     "mirror_p \{model pfet"            "mirror_p \{model nokit"          "*sizes.tcl*class mirror_p*model*nokit*" \
+    stray-command "dict set sizes half f"            "source /etc/hosts\ndict set sizes half f" "*sizes.tcl line *source*"]
+foreach {name old new pattern} $bad_cases {
+    test netlist-sizes-$name "sizes with '$new' in place of '$old' stop the write step, name the key and file, and write nothing" -body {
+        set path [bad_sizes $old [subst -nocommands -novariables $new]]
         puts "  bin/mobcap-sizer write --sizes $path ('$old' made '$new')"
-        lassign [write_step --sizes $path] code out
-        list [expr {$code != 0}] [files_under $out]
-    } -result {1 {}}
+        set out [scratch]
+        lassign [run [info nameofexecutable] $::writer write --sizes $path --out $out] code output
+        show $output
+        list [expr {$code != 0}] [string match $pattern $output] [files_under $out]
+    } -result {1 1 {}}
 }
+
+# Sizes at the kit's minimum for each model must pass
+test netlist-sizes-at-minimum {widths of 0.42 um and lengths at each model's minimum are written} -body {
+    set path [bad_sizes "mirror_n \{model nfet w 1.0 l 0.3\}" "mirror_n \{model nfet w 0.42 l 0.15\}"]
+    set text [read_text $path]
+    write_text $path [string map {"mirror_p {model pfet w 1.0 l 0.35}" "mirror_p {model pfet w 0.42 l 0.35}"} $text]
+    puts "  bin/mobcap-sizer write with mirror_n at 0.42/0.15 and mirror_p at 0.42/0.35"
+    lassign [write_step --sizes $path] code out
+    list $code [file exists [file join $out netlist mirror.spice]]
+} -result {0 1}
 
 test netlist-sizes-missing {a missing sizes file stops the write step and writes nothing} -body {
     set path [file join [scratch] sizes.tcl]
@@ -145,6 +169,57 @@ test netlist-no-multiplier {no instance line carries an m= or mult= parameter} -
     }
     set found
 } -result {}
+
+# One device line for each drawn finger
+
+set sizes [netlist::sizes [file join $root design memcap sizes.tcl]]
+
+test netlist-finger-width {every kit device line has the width, length and model of one finger of a class} -body {
+    puts "  matching the w, l and model of each kit device in netlist/*.spice against the classes of the sizes file"
+    set fingers {}
+    dict for {class info} [dict get $sizes class] {
+        set model [dict get $netlist::models [dict get $info model] name]
+        lappend fingers [list $model [expr {double([dict get $info w])}] [expr {double([dict get $info l])}]]
+    }
+    set strays {}
+    dict for {name lines} $circuits {
+        foreach line $lines {
+            if {![regexp {(sky130_fd_pr__\S+)\s+w=(\S+)\s+l=(\S+)} $line -> model w l]} {
+                continue
+            }
+            if {[list $model [expr {double($w)}] [expr {double($l)}]] ni $fingers} {
+                lappend strays "$name: $line"
+            }
+        }
+    }
+    set strays
+} -result {}
+
+test netlist-finger-lines {a device of four core_p fingers is written as four lines of one finger each} -body {
+    puts "  netlist::device XCP {EP BP X X} core_p 4"
+    netlist::device $sizes CP {EP BP X X} core_p 4
+} -result [join {
+    "XCP_1 EP BP X X sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35"
+    "XCP_2 EP BP X X sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35"
+    "XCP_3 EP BP X X sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35"
+    "XCP_4 EP BP X X sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35"} \n]
+
+test netlist-finger-count {the device lines of each mirror equal its drawn fingers} -body {
+    set counts [dict get $sizes mirror]
+    set base [expr {2 * [dict get $counts diode] + [dict get $counts follower] \
+                        + [dict get $counts fvf] + [dict get $counts sink]}]
+    set result {}
+    dict for {name outputs} [netlist::mirrors] {
+        set expected $base
+        foreach {port kind} $outputs {
+            incr expected [expr {2 * [dict get $counts $kind]}]
+        }
+        set lines [llength [dict get $circuits $name]]
+        puts "  $name: $lines device lines, $expected fingers in the sizes"
+        lappend result [expr {$lines == $expected}]
+    }
+    set result
+} -result {1 1 1}
 
 test netlist-unique-names {instance names are unique inside every subcircuit} -body {
     puts "  checking instance names per subcircuit"

@@ -112,5 +112,85 @@ test spec-row-no-rows {limits without spec rows raise an error} -body {
     spec::row [spec::read [file join $root spec memcap.toml]] gmf_bandwidth
 } -returnCodes error -result {the limits have no spec rows}
 
+# Design inputs: every table and key that a step reads
+
+set writer [file join $root bin mobcap-sizer]
+
+# Copy spec/memcap.toml with one text replaced
+proc bad_design {old new} {
+    set text [read_text [file join $::root spec memcap.toml]]
+    if {[string first $old $text] < 0} {
+        error "spec/memcap.toml no longer holds '$old'"
+    }
+    set path [file join [scratch] memcap.toml]
+    write_text $path [string map [list $old $new] $text]
+    return $path
+}
+
+test spec-design-committed {the committed design inputs pass the checks} -body {
+    puts "  spec::design on spec/memcap.toml"
+    set design [spec::design [file join $root spec memcap.toml]]
+    list [dict get $design stimulus amplitude_ua] [dict get $design bias vbs_finger_ua]
+} -result {200.0 {3.0 0.5}}
+
+test spec-design-no-stimulus {design inputs without a stimulus table fail and name the table and file} -body {
+    puts "  spec::design on tests/cases/spec_no_stimulus.toml"
+    spec::design [file join $cases spec_no_stimulus.toml]
+} -returnCodes error -match glob -result {*spec_no_stimulus.toml*\[stimulus\]*}
+
+test spec-design-amplitude-words {an amplitude given in words fails and names the key and file} -body {
+    puts "  spec::design on tests/cases/spec_amplitude_words.toml"
+    spec::design [file join $cases spec_amplitude_words.toml]
+} -returnCodes error -match glob -result {*spec_amplitude_words.toml*stimulus.amplitude_ua*number*}
+
+# Each case: name, text replaced, replacement, key the message must name
+set design_cases {
+    no-frequency   "frequency_mhz = 10.0\n"   "\n"                               stimulus.frequency_mhz
+    quoted-number  "c1_pf = 5.0"              "c1_pf = \"5.0\""                   stimulus.c1_pf
+    boolean        "c2_pf = 5.0"              "c2_pf = true"                      stimulus.c2_pf
+    zero           "c2_pf = 5.0"              "c2_pf = 0.0"                       stimulus.c2_pf
+    negative       "amplitude_ua = 200.0"     "amplitude_ua = -200.0"             stimulus.amplitude_ua
+    not-a-number   "frequency_mhz = 10.0"     "frequency_mhz = nan"               stimulus.frequency_mhz
+    infinite       "frequency_mhz = 10.0"     "frequency_mhz = inf"               stimulus.frequency_mhz
+    no-bias        "\[bias\]"                 "\[unused\]"                        bias
+    one-end        "\[3.0, 0.5\]"             "\[3.0\]"                           bias.vbs_finger_ua
+    word-end       "\[3.0, 0.5\]"             "\[3.0, \"half\"\]"                   bias.vbs_finger_ua
+    scalar-range   "\[3.0, 0.5\]"             "3.0"                               bias.vbs_finger_ua
+    table-as-key   "vbf0_finger_ua = 1.75"    "vbf0_finger_ua = {value = 1.75}"   bias.vbf0_finger_ua
+    no-mirror-m    "m = 3\n"                  "\n"                               mirror.m
+    word-k         "k = 0.08333"              "k = \"one twelfth\""               mirror.k
+    stimulus-list  "\[stimulus\]"             "stimulus = 1\n\[unused\]"            stimulus
+}
+foreach {name old new key} $design_cases {
+    test spec-design-$name "design inputs ($name) fail and name $key and the file" -body {
+        set path [bad_design $old $new]
+        puts "  spec::design on spec/memcap.toml with '[string map {\n \\n} $old]' made '[string map {\n \\n} $new]'"
+        list [catch {spec::design $path} message] \
+            [string match "*memcap.toml*$key*" $message] $message
+    } -match glob -result [list 1 1 *]
+}
+
+test spec-design-small-positive {a small positive value meets the positive bound} -body {
+    set path [bad_design "c2_pf = 5.0" "c2_pf = 1e-9"]
+    puts "  spec::design with c2_pf = 1e-9"
+    dict get [spec::design $path] stimulus c2_pf
+} -result 1e-09
+
+test spec-design-integer {a whole number is accepted where a number is read} -body {
+    set path [bad_design "c1_pf = 5.0" "c1_pf = 5"]
+    puts "  spec::design with c1_pf = 5"
+    dict get [spec::design $path] stimulus c1_pf
+} -result 5
+
+foreach case {spec_no_stimulus spec_amplitude_words} {
+    test spec-design-write-$case "the write step stops on tests/cases/$case.toml and writes nothing" -body {
+        set out [scratch]
+        puts "  bin/mobcap-sizer write --spec tests/cases/$case.toml --out $out"
+        lassign [run [info nameofexecutable] $writer write --spec tests/cases/$case.toml --out $out] code output
+        show $output
+        list [expr {$code != 0}] [string match "*$case.toml*" $output] [glob -nocomplain -directory $out *]
+    } -result {1 1 {}}
+}
+
 remove_scratch
 cleanupTests

@@ -1,48 +1,141 @@
 # VDTA netlist writer
 
 namespace eval netlist {
+    # kit devices, with the least drawn width and length of each, in um
     variable models {
-        pfet sky130_fd_pr__pfet_01v8_lvt
-        nfet sky130_fd_pr__nfet_01v8_lvt
+        pfet {name sky130_fd_pr__pfet_01v8_lvt w_min 0.42 l_min 0.35}
+        nfet {name sky130_fd_pr__nfet_01v8_lvt w_min 0.42 l_min 0.15}
     }
+
+    # keys that the writer and the layout read from a sizes file
+    variable classes {bias_p bias_n ref_n follow_p follow_n core_p core_n mirror_p mirror_n}
+    variable half_keys {tail ref vc bias_n refdiode follow_p follow_n core_p core_n}
+    variable mirror_keys {diode follower fvf sink full scaled state}
 }
 
-# Read a sizes file into a dict
-proc netlist::sizes {path} {
-    if {![file readable $path]} {
-        error "sizes file $path is missing"
+# Read a sizes file into a dict; errors name the file as shown
+proc netlist::sizes {path {shown ""}} {
+    if {$shown eq ""} {
+        set shown $path
     }
-    set sizes [dict create]
+    if {![file readable $path]} {
+        error "sizes file $shown is missing"
+    }
     set fh [open $path]
     set text [read $fh]
     close $fh
+
     # run the file in its own interpreter so that it can only set sizes
     set reader [interp create -safe]
-    $reader eval [list set sizes $sizes]
-    $reader eval $text
-    set sizes [$reader eval {set sizes}]
-    interp delete $reader
-    foreach key {class half mirror} {
-        if {![dict exists $sizes $key]} {
-            error "sizes file $path has no $key entry"
+    try {
+        $reader eval {set sizes [dict create]}
+        if {[$reader eval [list catch $text message options]]} {
+            set line [$reader eval {dict get $options -errorline}]
+            error "$shown line $line: [$reader eval {set message}]"
         }
+        set sizes [$reader eval {set sizes}]
+    } finally {
+        interp delete $reader
     }
+    check $sizes $shown
     return $sizes
 }
 
-# One device line: name, drain gate source bulk, class, finger count
+# Keys of a dict entry against the expected ones
+proc netlist::keys {value expected where shown} {
+    if {[catch {dict keys $value} found]} {
+        error "$shown: $where is not a list of keys and values"
+    }
+    foreach key $expected {
+        if {$key ni $found} {
+            error "$shown: $where has no $key"
+        }
+    }
+    foreach key $found {
+        if {$key ni $expected} {
+            error "$shown: $where has an unknown key $key"
+        }
+    }
+}
+
+# A drawn width or length in um: positive, on the 5 nm grid, at least the least
+proc netlist::length {value least model where shown} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+            || [string match -nocase *inf* $value] || $value <= 0} {
+        error "$shown: $where must be a positive number of um, not '$value'"
+    }
+    set nm [expr {$value * 1000.0}]
+    if {abs($nm - round($nm)) > 1e-6 || round($nm) % 5} {
+        error "$shown: $where = $value um is off the kit's 5 nm grid"
+    }
+    if {round($nm) < round($least * 1000.0)} {
+        error "$shown: $where = $value um is below the kit's minimum of $least um for $model"
+    }
+}
+
+# A finger count: a whole number of at least 1
+proc netlist::fingers {value where shown} {
+    if {![regexp {^[0-9]+$} $value] || $value < 1} {
+        error "$shown: $where must be a whole number of fingers, at least 1, not '$value'"
+    }
+}
+
+# Check every entry that the writer and the layout read
+proc netlist::check {sizes shown} {
+    variable models
+    variable classes
+    variable half_keys
+    variable mirror_keys
+    keys $sizes {class half mirror} "the sizes dict" $shown
+
+    # device classes
+    set entries [dict get $sizes class]
+    keys $entries $classes "class" $shown
+    foreach class $classes {
+        set info [dict get $entries $class]
+        keys $info {model w l} "class $class" $shown
+        set kind [dict get $info model]
+        if {![dict exists $models $kind]} {
+            error "$shown: class $class: model '$kind' is not one of [dict keys $models]"
+        }
+        set model [dict get $models $kind]
+        foreach key {w l} {
+            length [dict get $info $key] [dict get $model ${key}_min] [dict get $model name] \
+                "class $class: $key" $shown
+        }
+    }
+
+    # finger counts of the half cells and mirrors
+    keys [dict get $sizes half] {f s} "half" $shown
+    foreach cell {f s} {
+        set half [dict get $sizes half $cell]
+        keys $half $half_keys "half $cell" $shown
+        foreach key $half_keys {
+            fingers [dict get $half $key] "half $cell: $key" $shown
+        }
+    }
+    set mirror [dict get $sizes mirror]
+    keys $mirror $mirror_keys "mirror" $shown
+    foreach key $mirror_keys {
+        fingers [dict get $mirror $key] "mirror: $key" $shown
+    }
+}
+
+# Device lines, one for each drawn finger: name, drain gate source bulk,
+# class, finger count
 proc netlist::device {sizes name nets class fingers} {
     variable models
-    if {![dict exists $sizes class $class]} {
-        error "unknown device class $class"
-    }
-    if {![string is integer -strict $fingers] || $fingers < 1} {
-        error "device $name needs a whole number of fingers, not '$fingers'"
-    }
     set info [dict get $sizes class $class]
-    set model [dict get $models [dict get $info model]]
-    set w [expr {$fingers * [dict get $info w]}]
-    return [format "X%s %s %s w=%g l=%g" $name [join $nets] $model $w [dict get $info l]]
+    set model [dict get $models [dict get $info model] name]
+    set body [format "%s %s w=%g l=%g" [join $nets] $model [dict get $info w] [dict get $info l]]
+    if {$fingers == 1} {
+        return "X$name $body"
+    }
+    set lines {}
+    for {set finger 1} {$finger <= $fingers} {incr finger} {
+        lappend lines "X${name}_$finger $body"
+    }
+    return [join $lines \n]
 }
 
 # One half of an AG cell: both sides at half their fingers
@@ -67,9 +160,6 @@ proc netlist::ag_half {sizes cell} {
         BDIODE {VBN VBN VSS VSS} bias_n bias_n
         VCDIODE {VC VC VSS VSS} ref_n refdiode
     } {
-        if {![dict exists $half $key]} {
-            error "half $cell has no finger count for $key"
-        }
         lappend lines [device $sizes $name $nets $class [dict get $half $key]]
     }
     lappend lines ".ends"
@@ -80,11 +170,6 @@ proc netlist::ag_half {sizes cell} {
 #   outputs  list of port name and copy kind (full, scaled or state)
 proc netlist::mirror {sizes name outputs} {
     set counts [dict get $sizes mirror]
-    foreach key {diode follower fvf sink} {
-        if {![dict exists $counts $key]} {
-            error "the mirror sizes have no finger count for $key"
-        }
-    }
     set ports [list D E VB VBN VC]
     foreach {port kind} $outputs {
         lappend ports $port
@@ -96,9 +181,6 @@ proc netlist::mirror {sizes name outputs} {
     lappend lines [device $sizes FVF {Y VB VDD VDD} bias_p [dict get $counts fvf]]
     lappend lines [device $sizes SINK {E VBN VSS VSS} bias_n [dict get $counts sink]]
     foreach {port kind} $outputs {
-        if {![dict exists $counts $kind]} {
-            error "mirror $name: unknown copy kind $kind"
-        }
         set n [dict get $counts $kind]
         lappend lines [device $sizes OP$port [list $port D VDD VDD] mirror_p $n]
         lappend lines [device $sizes ON$port [list $port Y VSS VSS] mirror_n $n]
@@ -164,6 +246,7 @@ proc netlist::files {sizes sizes_path} {
 proc netlist::bias_text {design sizes spec_path} {
     set bias [dict get $design bias]
     set finger [dict get $sizes class bias_p]
+    set follower [dict get $sizes class follow_p]
     lassign [dict get $bias vbs_finger_ua] low high
     if {$low eq "" || $high eq "" || $low <= $high} {
         error "vbs_finger_ua must list the low-V_BS current first and the high-V_BS current second"
@@ -172,6 +255,75 @@ proc netlist::bias_text {design sizes spec_path} {
         "* Bias references for the benches" \
         "* Generated by bin/mobcap-sizer write from $spec_path and the sizes file; do not edit." \
         [format ".param ibf=%gu ibs_low=%gu ibs_high=%gu" [dict get $bias vbf0_finger_ua] $low $high] \
-        [format ".param rep_w=%g rep_l=%g" [dict get $finger w] [dict get $finger l]]]
+        [format ".param rep_w=%g rep_l=%g" [dict get $finger w] [dict get $finger l]] \
+        [format ".param follow_w=%g follow_l=%g" [dict get $follower w] [dict get $follower l]]]
     return "[join $lines \n]\n"
+}
+
+# Write a set of files under a folder, all or none
+#
+# The set is written into a stage folder beside the targets first. Every
+# target is then checked, and only then are the files moved into place, the
+# old ones kept in the stage until the last is in, so that a failure at any
+# point leaves the folder as it was. Returns the paths written.
+proc netlist::install {files folder} {
+    set folder [file normalize $folder]
+    set stage [file join $folder .mobcap-write-[pid]]
+    file delete -force $stage
+    file mkdir $stage
+    try {
+        # write the set into the stage
+        dict for {name text} $files {
+            set path [file join $stage new $name]
+            file mkdir [file dirname $path]
+            set fh [open $path w]
+            puts -nonewline $fh $text
+            close $fh
+        }
+
+        # check every target before any is replaced
+        dict for {name text} $files {
+            set parent $folder
+            foreach part [lrange [file split $name] 0 end-1] {
+                set parent [file join $parent $part]
+                if {[file exists $parent] && ![file isdirectory $parent]} {
+                    error "cannot write $name: [string range $parent [string length $folder/] end] is not a folder"
+                }
+            }
+            if {[file exists $parent] && ![file writable $parent]} {
+                error "cannot write $name: its folder is not writable"
+            }
+            if {[file isdirectory [file join $folder $name]]} {
+                error "cannot write $name: a folder stands in its place"
+            }
+        }
+
+        # move the set into place, and back out on any failure
+        set moved {}
+        set placed {}
+        try {
+            dict for {name text} $files {
+                set target [file join $folder $name]
+                file mkdir [file dirname $target]
+                if {[file exists $target]} {
+                    file mkdir [file dirname [file join $stage old $name]]
+                    file rename $target [file join $stage old $name]
+                    lappend moved $name
+                }
+                file rename [file join $stage new $name] $target
+                lappend placed $name
+            }
+        } on error {message options} {
+            foreach name $placed {
+                file delete [file join $folder $name]
+            }
+            foreach name $moved {
+                file rename [file join $stage old $name] [file join $folder $name]
+            }
+            return -options $options $message
+        }
+    } finally {
+        file delete -force $stage
+    }
+    lmap name [dict keys $files] {file join $folder $name}
 }

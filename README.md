@@ -1,6 +1,10 @@
 # mobcap-sizer
 
-mobcap-sizer sizes and signs off two sky130A blocks: a charge-controlled grounded memcapacitor emulator built on one VDTA of two Arbel–Goldminz cells, and the 8x8 register of 8T cells that holds the emulator's V_BS trim word. It is a Tcl tool that drives ngspice, Magic and netgen. Today the VDTA core is built through layout and sign-off. The emulator top, the register and the hand-over views are still open, and each open item is a row in `signoff/pending`.
+mobcap-sizer sizes and signs off two sky130A blocks: a charge-controlled grounded memcapacitor emulator built on one VDTA of two Arbel–Goldminz cells, and the 8x8 register of 8T cells that holds the emulator's V_BS trim word. The emulator follows "Electronically Adjustable Grounded Memcapacitor Emulator Based on Single Active Component with Variable Switching Mechanism" (P. B. Petrović, Electronics, 2022), called the reference paper below. mobcap-sizer is a Tcl tool that drives ngspice, Magic and netgen. Today the VDTA core is built through layout and sign-off. The emulator top, the register and the hand-over views are still open, and each open item is a row in `signoff/pending`.
+
+![Layout of the VDTA](doc/vdta_layout.png)
+
+The picture shows the VDTA as `make` builds it: the two AG cells, each a half cell and its mirror image, with the four mirror cells beside them and the metal4 channel that joins them along the top. `doc/vdta_layout.py` draws it from `build/gds/vdta.gds` with KLayout's Python module (`make picture`).
 
 ## Setting up
 
@@ -15,6 +19,14 @@ Only a sign-off whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPE
 
 Density and fill are not judged on these blocks. They are macros for the synapse row of the next release, not finished tiles, so density stays off in their sign-off configurations.
 
+## Device flavour
+
+The specification names nfet_01v8 and pfet_01v8, but every VDTA device is the low-Vt flavour (nfet_01v8_lvt and pfet_01v8_lvt). This is a departure from the specification, and it stays in `signoff/pending` as `plan:spec:device_flavour`, so every CI run prints it. The PMOS follower of the AG cell has its gate on a 0 V input, so its source-gate voltage must stay below the 0.81 V half rail at 1.62 V. A regular pfet_01v8 finger of the follower's size at the 3 µA tail finger current needs 1173 mV at ss, -40 °C, 1.62 V, and at least 816 mV at every corner and temperature at 1.62 V. The low-Vt finger needs 648 mV at ss, -40 °C. You can repeat the measurement with
+
+```sh
+signoff sim signoff/memcap.toml device_flavour --corner ss,sf,tt,fs,ff --at temp=-40,27,125 --at vdd=1.62
+```
+
 ## Working on the design
 
 The device sizes live in `design/memcap/sizes.tcl`, which both the netlist writer and the layout scripts read. After you change it:
@@ -25,9 +37,21 @@ make                               # rebuild the netlist and layout in build/
 signoff run signoff/memcap.toml    # judge them
 ```
 
-`make write` rewrites the schematics in `netlist/` and `design/memcap/bias.spice`. They are generated files, and the sign-off fails when a committed copy differs from the one `make` builds. Design inputs that are not limits, such as the stimulus and the V_BS range, are in `spec/memcap.toml`. The limits themselves are in `signoff/memcap.limits.toml` and `signoff/register.limits.toml`, which are locked copies. You can refresh them with `make lock`, and you must never edit them.
+`make write` rewrites the schematics in `netlist/` and `design/memcap/bias.spice`. They are generated files, and the sign-off fails when a committed copy differs from the one `make` builds. The schematics carry one device line for each drawn finger, at the finger's width, because the kit's models shift the threshold with each device's width. Design inputs that are not limits, such as the stimulus and the V_BS range, are in `spec/memcap.toml`. The limits themselves are in `signoff/memcap.limits.toml` and `signoff/register.limits.toml`, which are locked copies. You can refresh them with `make lock`, and you must never edit them.
 
 While you work on one check, run part of the sign-off, for example `signoff run signoff/memcap.toml --only lvs,spec -v`. To see what a bench prints on the schematic, use `signoff sim signoff/memcap.toml gm_ac --corner ss --schematic`.
+
+## The mobcap-sizer command
+
+`tclsh bin/mobcap-sizer STEP [OPTION VALUE ...]` runs one step. `mobcap-sizer help`, or `--help` after any step, prints the steps and their options. Relative paths are taken from the project's root.
+
+| step | option | default | meaning |
+|---|---|---|---|
+| write | `--sizes FILE` | `design/memcap/sizes.tcl` | device sizes |
+| | `--spec FILE` | `spec/memcap.toml` | design inputs |
+| | `--out DIR` | `.` | folder that receives `netlist/` and `design/memcap/` |
+
+`write` checks its inputs before it writes anything. Every width and length must be a positive number of µm on the kit's 5 nm grid and at least the kit's minimum for its device (0.42 µm wide for both flavours, 0.15 µm long for the nfet and 0.35 µm for the pfet), and every finger count a whole number of at least 1. Every table and key of the design inputs must be present with a number above 0. An error names the file and the key, or the line of a sizes file that does not run, and the step exits 1 without writing. The files are written as one set, so a failure leaves every earlier file in place. An unknown step or option prints the usage and exits 2.
 
 ## Layout of the repository
 
@@ -42,8 +66,8 @@ While you work on one check, run part of the sign-off, for example `signoff run 
 | `benches/` | ngspice decks and their measurement scripts |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | tcltest suites; `tests/cases/` holds their inputs |
-| `doc/` | the VDTA description and the design review table |
+| `doc/` | the VDTA description, the design review table and the layout picture |
 
 ## Tests
 
-`tclsh tests/all.tcl` runs every suite and ends with a line `N passed, N failed`. A known failing case stays in the suite and is listed in `tests/misses.txt` with its reason, and it does not fail the run.
+`tclsh tests/all.tcl` runs every suite and ends with a line `N passed, N failed`. A known failing case stays in the suite and is listed in `tests/misses.txt` with its reason, and it does not fail the run. The tests take the kit from `$PDK_ROOT`, as the Makefile does.
