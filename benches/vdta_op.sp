@@ -1,4 +1,4 @@
-* vdta_op: quiescent supply current and output offsets of the VDTA
+* vdta_op: quiescent supply current, output offsets and follower drive of the VDTA
 .include design/memcap/bias.spice
 
 * split supplies about ground
@@ -24,10 +24,19 @@ vxa xa 0 0
 vxb xb 0 0
 xdut p n z zc xp xa xb vbf vbs 0 vdd vss vdta
 
+* lone follower fingers of both pfet flavours at the low-V_BS tail finger
+* current, gate on ground. The bulk sits on the source, which gives the least
+* source-gate voltage either flavour can have; in the AG cell it is on VDD.
+xregular vss 0 sreg sreg sky130_fd_pr__pfet_01v8 w={follow_w} l={follow_l}
+ireg vdd sreg {ibs_low}
+xlvt vss 0 slvt slvt sky130_fd_pr__pfet_01v8_lvt w={follow_w} l={follow_l}
+ilvt vdd slvt {ibs_low}
+
 .control
-* supply current without the two replica branches, then output offsets
+* supply current without the replica and lone-finger branches, then output
+* offsets and follower source-gate voltages
 op
-let idd_low_ua = (-i(vdd) - ibf - ibs_low) * 1e6
+let idd_low_ua = (-i(vdd) - ibf - 3 * ibs_low) * 1e6
 print idd_low_ua
 let offset_zc_ua = i(vzc) * 1e6
 print offset_zc_ua
@@ -35,9 +44,15 @@ let offset_z_ua = i(vz) * 1e6
 print offset_z_ua
 let offset_xp_low_ua = i(vxp) * 1e6
 print offset_xp_low_ua
+let vsg_follower_mv = v(xdut.aps) * 1e3
+print vsg_follower_mv
+let vsg_lvt_mv = v(slvt) * 1e3
+print vsg_lvt_mv
+let vsg_regular_mv = v(sreg) * 1e3
+print vsg_regular_mv
 alter ireps dc = $&ibs_high
 op
-let idd_high_ua = (-i(vdd) - ibf - ibs_high) * 1e6
+let idd_high_ua = (-i(vdd) - ibf - ibs_high - 2 * ibs_low) * 1e6
 print idd_high_ua
 let offset_xp_high_ua = i(vxp) * 1e6
 print offset_xp_high_ua

@@ -293,7 +293,7 @@ by the runs listed in the last section.
        architecture (section VDTA sizing flow). It is listed in the sign-off
        pending list as ``plan:spec:device_flavour`` and printed by every CI
        run. Wider or longer regular fingers were not simulated.
-     - device_flavour testbench at every corner at 1.62 V. gm_ac testbench at
+     - vdta_op testbench at every corner at 1.62 V. gm_ac testbench at
        ss, 125 °C on the extracted VDTA. Supply row at all 45 points by the
        loop testbench.
      - Run D for the device flavour. Part 1 for gm_ac, run on the extracted
@@ -398,7 +398,7 @@ Only the following runs stand behind this table:
   temp=27 --at vdd=1.8``, with and without ``--schematic``, before and after
   the netlist writer was changed to one device line for each finger (row
   S6).
-- Run D: ``signoff sim signoff/memcap.toml device_flavour --corner
+- Run D: ``signoff sim signoff/memcap.toml vdta_op --corner
   ss,sf,tt,fs,ff --at temp=-40,27,125 --at vdd=1.62`` on the extracted
   VDTA, with lone follower fingers of both pfet flavours beside it.
 - The sizing run behind row S2, a random search over 120 sizings of the

@@ -92,7 +92,7 @@ Device flavour
 The specification names nfet_01v8 and pfet_01v8. The PMOS follower of each
 AG cell has its gate on an input at 0 V, so its source-gate voltage must
 stay below the half rail (0.81 V at 1.62 V) with room left for the tail.
-The device_flavour testbench biases a lone follower finger of each pfet
+The vdta_op testbench biases a lone follower finger of each pfet
 flavour (w = 1 µm, l = 0.35 µm, bulk on the source) at the 3 µA tail finger
 current beside the VDTA, and also reads the VDTA's own follower:
 
@@ -115,7 +115,7 @@ current beside the VDTA, and also reads the VDTA's own follower:
 Over the five corners at -40, 27 and 125 °C and 1.62 V the regular finger
 needs at least 816 mV (fs, 125 °C), so at the low supply it cannot be
 biased from a 0 V input at any corner or temperature. The figures come from
-``signoff sim signoff/memcap.toml device_flavour --corner ss,sf,tt,fs,ff
+``signoff sim signoff/memcap.toml vdta_op --corner ss,sf,tt,fs,ff
 --at temp=-40,27,125 --at vdd=1.62`` on the extracted VDTA. The departure
 stays unmet in ``signoff/pending`` as ``plan:spec:device_flavour``. Wider or
 longer regular fingers were not simulated.

@@ -265,7 +265,8 @@ proc netlist::bias_text {design sizes spec_path} {
 # The set is written into a stage folder beside the targets first. Every
 # target is then checked, and only then are the files moved into place, the
 # old ones kept in the stage until the last is in, so that a failure at any
-# point leaves the folder as it was. Returns the paths written.
+# point leaves every file as it was. Folders made on the way may remain.
+# Returns the paths written.
 proc netlist::install {files folder} {
     set folder [file normalize $folder]
     set stage [file join $folder .mobcap-write-[pid]]

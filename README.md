@@ -24,7 +24,7 @@ Density and fill are not judged on these blocks. They are macros for the synapse
 The specification names nfet_01v8 and pfet_01v8, but every VDTA device is the low-Vt flavour (nfet_01v8_lvt and pfet_01v8_lvt). This is a departure from the specification, and it stays in `signoff/pending` as `plan:spec:device_flavour`, so every CI run prints it. The PMOS follower of the AG cell has its gate on a 0 V input, so its source-gate voltage must stay below the 0.81 V half rail at 1.62 V. A regular pfet_01v8 finger of the follower's size at the 3 µA tail finger current needs 1173 mV at ss, -40 °C, 1.62 V, and at least 816 mV at every corner and temperature at 1.62 V. The low-Vt finger needs 648 mV at ss, -40 °C. You can repeat the measurement with
 
 ```sh
-signoff sim signoff/memcap.toml device_flavour --corner ss,sf,tt,fs,ff --at temp=-40,27,125 --at vdd=1.62
+signoff sim signoff/memcap.toml vdta_op --corner ss,sf,tt,fs,ff --at temp=-40,27,125 --at vdd=1.62
 ```
 
 ## Working on the design
