@@ -5,11 +5,13 @@
 vdd vdd 0 {vdd/2}
 vss vss 0 {-vdd/2}
 
-* tail gate voltages from replica fingers fed by the bias references
+* tail and mirror gate voltages from replica fingers fed by the bias references
 xrepf vbf vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w={rep_w} l={rep_l}
 irepf vbf vss {ibf}
 xreps vbs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w={rep_w} l={rep_l}
 ireps vbs vss {ibs_low}
+xrepm vbm vbm vdd vdd sky130_fd_pr__pfet_01v8_lvt w={rep_w} l={rep_l}
+irepm vbm vss {ibm}
 .csparam ibs_high={ibs_high}
 
 * inputs and outputs, every output held at AC ground
@@ -20,7 +22,7 @@ vzc zc 0 0
 vxp xp 0 0
 vxa xa 0 0
 vxb xb 0 0
-xdut p n z zc xp xa xb vbf vbs 0 vdd vss vdta
+xdut p n z zc xp xa xb vbf vbs vbm 0 vdd vss vdta
 
 .control
 * first cell: drive P, read zc and z

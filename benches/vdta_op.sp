@@ -5,13 +5,16 @@
 vdd vdd 0 {vdd/2}
 vss vss 0 {-vdd/2}
 
-* tail gate voltages from replica fingers fed by the bias references
+* tail and mirror gate voltages from replica fingers fed by the bias references
 xrepf vbf vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w={rep_w} l={rep_l}
 irepf vbf vss {ibf}
 xreps vbs vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt w={rep_w} l={rep_l}
 ireps vbs vss {ibs_low}
+xrepm vbm vbm vdd vdd sky130_fd_pr__pfet_01v8_lvt w={rep_w} l={rep_l}
+irepm vbm vss {ibm}
 .csparam ibs_high={ibs_high}
 .csparam ibf={ibf}
+.csparam ibm={ibm}
 .csparam ibs_low={ibs_low}
 
 * inputs and outputs at ground
@@ -22,7 +25,7 @@ vzc zc 0 0
 vxp xp 0 0
 vxa xa 0 0
 vxb xb 0 0
-xdut p n z zc xp xa xb vbf vbs 0 vdd vss vdta
+xdut p n z zc xp xa xb vbf vbs vbm 0 vdd vss vdta
 
 * lone follower fingers of both pfet flavours at the low-V_BS tail finger
 * current, gate on ground. The bulk sits on the source, which gives the least
@@ -36,7 +39,7 @@ ilvt vdd slvt {ibs_low}
 * supply current without the replica and lone-finger branches, then output
 * offsets and follower source-gate voltages
 op
-let idd_low_ua = (-i(vdd) - ibf - 3 * ibs_low) * 1e6
+let idd_low_ua = (-i(vdd) - ibf - ibm - 3 * ibs_low) * 1e6
 print idd_low_ua
 let offset_zc_ua = i(vzc) * 1e6
 print offset_zc_ua
@@ -52,7 +55,7 @@ let vsg_regular_mv = v(sreg) * 1e3
 print vsg_regular_mv
 alter ireps dc = $&ibs_high
 op
-let idd_high_ua = (-i(vdd) - ibf - ibs_high - 2 * ibs_low) * 1e6
+let idd_high_ua = (-i(vdd) - ibf - ibm - ibs_high - 2 * ibs_low) * 1e6
 print idd_high_ua
 let offset_xp_high_ua = i(vxp) * 1e6
 print offset_xp_high_ua

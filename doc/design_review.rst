@@ -13,7 +13,8 @@ architecture and during sizing of the VDTA. For each case it gives the severity,
 made to the design or the reason why there is none, and the testbench or run
 that must show the case is closed.
 
-Only the VDTA core, its layout and its gm_ac testbench exist so far. Most covering tests
+Only the VDTA core, its layout, its gm_ac testbench and the case decks of
+its outputs exist so far. Most covering tests
 belong to later parts of the work, and the status column says "not yet run"
 for every test that has not been run. When you add a testbench or fault that
 covers a row, update that row's status to name the run.
@@ -36,9 +37,13 @@ The parts are numbered as in mobcap-sizer architecture, section Order of work.
      - Built. DRC, LVS and PEX pass, and gm_ac meets both bandwidth rows on
        the extracted VDTA
    * - 2
-     - Fit and prediction of the tool, with its tests and the fault that
-       reverses the switching criterion (Eq. 12 of the reference paper)
-     - Not built
+     - VDTA outputs for the loop (odd, complementary pairs), the transistor
+       VDTA in an ideal loop as a test case, the vdta_dc testbench and its
+       rows; then fit and prediction of the tool, with its tests and the
+       fault that reverses the switching criterion (Eq. 12 of the reference
+       paper)
+     - Output pairs and the loop test case built (runs E to G); the vdta_dc
+       testbench, fit and prediction not built
    * - 3
      - Emulator study: ideal model against the tool, mode switch, RESET and
        HOLD, Z servo, C2 conductance budget, pinch bound attempts
@@ -313,17 +318,21 @@ by the runs listed in the last section.
        that current out of the copies. Systematic output offsets remain,
        caused by channel-length modulation between the diodes and the
        copies: 5 to 25 µA at x+ and 6 to 13 µA at zc over the five corners
-       (run B). The Z servo and the emulator study must handle them.
+       on the first VDTA (run B). With the output pairs of row 11 they are
+       -2.8 to 7.5 µA at x+ and -1.5 to 7.6 µA at zc (run H). The Z servo
+       and the emulator study must handle them.
      - gm_ac testbench on the extracted VDTA. Offset handling in the Z servo
        and the emulator study.
      - Part 1 for gm_ac, run on the extracted VDTA (run A). Part 3 for the
        offsets, not yet run.
    * - S3
-     - With the second cell at its low-V_BS end, the extracted VDTA draws
-       0.58 mA of quiescent current at ss, 125 °C and 1.98 V, and 0.73 mA at
-       ff, 125 °C and 1.98 V, where the low-Vt PMOS threshold is near zero
-       (run B). The class-AB signal current adds about 0.3 mA, so the
-       specification's 0.75 mA supply row is exceeded.
+     - With the second cell at its low-V_BS end, the first extracted VDTA
+       drew 0.58 mA of quiescent current at ss, 125 °C and 1.98 V, and
+       0.73 mA at ff, 125 °C and 1.98 V, where the low-Vt PMOS threshold is
+       near zero (run B). The output pairs of row 11 raise the worst point
+       to 1.027 mA at fs, 125 °C, 1.98 V (run H). The class-AB signal
+       current adds more, so the specification's 0.75 mA supply row is
+       exceeded.
      - Blocks the supply row as the VDTA is sized now.
      - None yet. The emulator study must rebalance g_mF, g_mS and the V_BS
        range against the branch budget of finding 10.
@@ -344,7 +353,7 @@ by the runs listed in the last section.
        on to the mirror axis. Wiring fell from 1030 fF to 627 fF.
      - gm_ac on the extracted VDTA.
      - Part 1, run A: 298.4 MHz for g_mF and 107.6 MHz for g_mS at the worst
-       point.
+       point. After the output rework, run G: 229.2 MHz and 118.0 MHz.
    * - S5
      - The tuning row needs C_M at the highest V_BS over C_M at the lowest of
        at least 2, and that ratio equals the ratio of g_mS at the two ends.
@@ -354,10 +363,11 @@ by the runs listed in the last section.
        margin. A wider V_BS range would cost that bandwidth, and more current
        at the low-V_BS end would cost supply.
      - Expected to fail the tuning row at ss.
-     - None yet. The emulator study must make g_mS follow the tail current
-       more closely (a core nearer weak inversion) or find another balance,
-       with the tuning, bandwidth and supply rows judged together at both
-       V_BS ends.
+     - The mirrors' FVF bias, sink and FVF reference now hang on their own
+       bias VBM, which does not follow V_BS. On the extracted VDTA the g_mS
+       ratio is then 2.15 at 1.62 V and 2.42 at 1.98 V (run G), with 18 % of
+       bandwidth margin at the high-V_BS end. The tuning row itself needs
+       the tuning testbench, and the size step must make VBM from IBIAS.
      - Tuning testbench at both V_BS ends at every corner.
      - Parts 3 and 4, not yet run.
    * - S6
@@ -380,13 +390,86 @@ by the runs listed in the last section.
        tt.
      - Run C, and the three cases pass in ``tclsh tests/all.tcl``.
 
+Findings on the VDTA in the loop
+--------------------------------
+
+The rows below are findings 11, 12 and 16 of the Design review of the
+architecture, numbered as there, with what this project ran for them. The
+failing cases were first found by a scratch loop outside the project. Runs E
+and F repeat them here on the first VDTA, whose netlists are kept in
+``tests/cases/first_vdta``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 26 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 11
+     - x+ came from one side of the second cell and copy A from the other,
+       through mirrors of different large-signal reach, and likewise zc and
+       z. At tt, 27 °C, 1.8 V the residue x+/3 + copy A moved by 8.2 µA
+       (low V_BS) and 24.7 µA (high V_BS) over v_z = ±0.212 V, and copy A
+       was 6.5 % off x+/3 at the high end (run E). In the direct-mode loop
+       at 200 µA and 10 MHz the VDTA latched: v_in reached 0.94 V and V_C2
+       left V_BF0 by 710 to 753 mV at tt, and by 370 to 552 mV at ff,
+       125 °C, 1.98 V (run F).
+     - Blocks every emulator row.
+     - Every output is half direct copies of its own side and half
+       inverted copies of the other side, so each pair is made of the same
+       currents and each output is odd. Three arrangements were tried and
+       are recorded in the VDTA description. The residue is now 1.06 and
+       0.13 µA at tt and 0.70 and 0.13 µA at ss, 125 °C, 1.62 V, and copy A
+       tracks x+/3 within 0.05 % at tt (run E). The rework costs about
+       300 µA of quiescent current (row S3).
+     - ``tests/cases/vdta_dc_sweep.sp`` before and after. The loop test
+       case ``tests/cases/vdta_loop.sp`` run by ``tests/loop.test`` at tt
+       and at ff, 125 °C, 1.98 V, at both V_BS ends. vdta_dc at every corner
+       in the sign-off.
+     - Runs E and F. The loop holds at both points and both ends (largest
+       V_C2 - V_BF0 of 146 mV), and ``tests/loop.test`` passes. vdta_dc not
+       built yet.
+   * - 12
+     - The even part of the residue rectifies into a mean current at Z,
+       which C1 and then C2 integrate, so V_C2 drifts period after period.
+     - Voids every loop figure under the 1 mV rule.
+     - Odd outputs remove most of the even residue (row 11). The loop test
+       case has a servo whose error is copy B's current averaged over one
+       period, acquiring with the signal applied while RESET is asserted,
+       and RESET is released at a peak of q.
+     - The loop test case prints the change of mean V_C2 between the fourth
+       and fifth periods and the mean copy B current. The loop testbench
+       of part 3 must hold them to the 1 mV rule and the 25 nA budget.
+     - Run F. Not met: the change is -5.0 to 5.3 mV a period and the mean
+       copy B current -141 to 253 nA. Z has a real admittance of 38 to
+       108 µS at 10 MHz (run F), so the servo sees a resistive node and
+       acquires slowly. Listed in ``signoff/pending``.
+   * - 16
+     - The schematic lumped fingers and drew 13 % less current than the
+       layout. This is row S6.
+     - See row S6.
+     - See row S6. Every netlist of runs E to H, and the case netlists in
+       ``tests/cases/first_vdta``, carry one line a finger.
+     - ``netlist-finger-*`` and ``netlist-output-halves`` in
+       ``tests/netlist.test``. vdta_op with and without ``--schematic`` at
+       tt.
+     - Run H: the reworked VDTA draws 617.86 µA and 354.42 µA at tt, 27 °C,
+       1.8 V on both the schematic and the extracted netlist.
+
 What was run
 ------------
 
 Only the following runs stand behind this table:
 
+Runs A to D were made on the first VDTA, before the output rework of
+row 11, and runs E to H on the reworked one.
+
 - Run A: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the layout and
-  netlist that ``make`` built from the committed sizes. DRC, LVS and PEX of
+  netlist that ``make`` built from the sizes of the first VDTA. DRC, LVS and PEX of
   the VDTA pass, and the gm_ac testbench ran on the extracted netlist at ss,
   125 °C and 1.62, 1.8 and 1.98 V, with the second cell at both ends of the
   V_BS range. The earlier figures of row S4 come from the same command on the
@@ -401,12 +484,29 @@ Only the following runs stand behind this table:
 - Run D: ``signoff sim signoff/memcap.toml vdta_op --corner
   ss,sf,tt,fs,ff --at temp=-40,27,125 --at vdd=1.62`` on the extracted
   VDTA, with lone follower fingers of both pfet flavours beside it.
+- Run E: ``tclsh tests/deck.tcl tests/cases/vdta_dc_sweep.sp`` at tt,
+  27 °C, 1.8 V, at ss, 125 °C, 1.62 V and at ff, 125 °C, 1.98 V, on the
+  committed netlists, on ``tests/cases/first_vdta`` and on the three
+  arrangements that ``tests/cases/output_study.tcl`` writes.
+- Run F: ``tclsh tests/deck.tcl tests/cases/vdta_loop.sp`` at tt, 27 °C,
+  1.8 V and at ff, 125 °C, 1.98 V, and
+  ``tests/cases/vdta_z_admittance.sp`` at the same points and at ss,
+  125 °C, 1.62 V, on the same netlists as run E.
+- Run G: ``signoff run signoff/memcap.toml`` and ``signoff sim
+  signoff/memcap.toml gm_ac --corner ss --at temp=125 --at
+  vdd=1.62,1.8,1.98`` after the output rework. DRC, LVS (280 devices,
+  13 ports) and PEX pass, and both bandwidth rows are met.
+- Run H: ``signoff sim signoff/memcap.toml vdta_op`` at the five corners,
+  at ``--corner ss,sf,tt,fs,ff --at temp=-40,27,125 --at vdd=1.98``, and at
+  tt, 27 °C, 1.8 V with and without ``--schematic``, after the rework; and
+  the same deck on the schematic of each arrangement at fs and ff, 125 °C,
+  1.98 V through ``tests/deck.tcl``.
 - The sizing run behind row S2, a random search over 120 sizings of the
   plain AG cell. It was an exploratory deck and is not kept in the
   repository. The first figures of row S1 came from exploratory decks too,
   and run D replaces them.
 
-Nothing else was run. None of the tests of parts 2 to 7 exist yet, and every
-row marked "not yet run" has no result. Findings 11 to 22 of the Design
-review of the architecture concern parts 2 and 3 and are not entered here
-yet, apart from finding 16, which is row S6.
+Nothing else was run. None of the tests of parts 3 to 7 exist yet, and every
+row marked "not yet run" has no result. Findings 13 to 15 and 17 to 22 of
+the Design review of the architecture concern the fit, the emulator study and
+the sign-off budget, and are not entered here yet.

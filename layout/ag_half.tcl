@@ -3,9 +3,14 @@
 namespace eval ag_half {
     variable row_gap 300
     variable left_margin 1000
-    variable ports {INP INN VB VBN VC X AP AN BP BN DP DN EP EN VDD VSS}
     # nets that leave the AG cell and so reach the top edge
-    variable outside {INP INN VB VBN VC DP DN EP EN VDD VSS}
+    variable outside {INP INN VB VBM VBNM VC DP DN EP EN VDD VSS}
+}
+
+# Ports of ag_half_CELL in the order of the schematic
+proc ag_half::ports {cell sizes} {
+    set header [lindex [split [netlist::ag_half $sizes $cell] \n] 0]
+    return [lrange $header 2 end]
 }
 
 proc ag_half::count {half key {even 0}} {
@@ -42,6 +47,7 @@ proc ag_half::rows {half} {
     set bias [expr {[count $half bias_n 1] / 2}]
     set core_n [expr {[count $half core_n 1] / 2}]
     set core_p [expr {[count $half core_p 1] / 2}]
+    set mref [count $half mref]
     foreach key {vc refdiode follow_n} {
         one $half $key
     }
@@ -49,9 +55,11 @@ proc ag_half::rows {half} {
         error "finger count follow_p must be 2 in this arrangement"
     }
 
-    # NMOS bias: follower sinks and the bias diode
+    # NMOS bias: follower sinks and the bias diode, then the mirrors' bias
+    # diode at the axis end
     lassign [lay::pairs VSS [list [list VBN BP $bias] [list VBN BN $bias] [list VBN VBN $bias]]] s g
-    set bias_row [list [concat VSS $s] [concat VSS $g]]
+    set bias_row [list [concat VSS $s [lay::alternate $mref VBNM VSS]] \
+                      [concat VSS $g [lrepeat $mref VBNM]]]
 
     # NMOS core with the shared source X
     lassign [lay::pairs X [list [list AP DP $core_n] [list AN DN $core_n]]] s g
@@ -65,6 +73,10 @@ proc ag_half::rows {half} {
     lassign [lay::pairs VDD [list [list VB AP $tail] [list VB AN $tail] [list VB VBN $ref]]] s g
     set tail_row [list [concat VDD $s] [concat VDD $g]]
 
+    # mirror bias feed and FVF reference feed, both on VBM
+    set feed_row [list [concat [lreverse [lay::alternate $mref VBNM VDD]] VDD VC] \
+                      [lrepeat [expr {$mref + 1}] VBM]]
+
     # the B nets stay in rows two to four and the A nets in the top three, so
     # that D and E have a short way up to the channel
     return [list \
@@ -74,16 +86,16 @@ proc ag_half::rows {half} {
         [list pfet core_p X [list $core_p_row]] \
         [list nfet core_n VSS [list $core_n_row]] \
         [list pfet follow_p VDD [list {{AP AP VSS AN VSS AP} {AP INP INN INN INP}}]] \
-        [list pfet bias_p VDD [list $tail_row {{VDD VC} VB}]]]
+        [list pfet bias_p VDD [list $tail_row $feed_row]]]
 }
 
 # Draw ag_half_CELL and return its axis, top edge and tracks
 proc ag_half::draw {cell sizes} {
     variable row_gap
     variable left_margin
-    variable ports
     variable outside
     set half [dict get $sizes half $cell]
+    set ports [ports $cell $sizes]
     set name ag_half_$cell
     cellname create $name
     load $name

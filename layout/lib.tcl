@@ -33,6 +33,8 @@ namespace eval lay {
     variable tap_gap 300
     variable segment_gap 330
     variable well_over 180
+    # keep every diffusion well inside the 15 um latch-up distance to a tap
+    variable tap_reach 12000
 }
 
 # Paint a rectangle; coordinates are whole nanometres on the 5 nm grid
@@ -553,4 +555,65 @@ proc lay::sequence {rail devices order} {
         lappend gates $gate $gate
     }
     return [list $strips $gates]
+}
+
+# Strips that follow a first one along COUNT fingers, alternating between
+# two nets and starting with the first
+proc lay::alternate {count first second} {
+    set strips {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend strips [expr {$k % 2 ? $first : $second}]
+    }
+    return $strips
+}
+
+# Segments of a row from its devices, each {gate drain source count}
+#
+# Devices on the rail share it in drain-sharing pairs spread along one
+# segment. An odd finger left over stands in a segment of its own beside a
+# dummy whose gate, source and drain are all its drain, so that LVS drops the
+# dummy. A device on another source is a chain of fingers in its own segment.
+proc lay::segments {rail devices} {
+    set chains {}
+    set paired {}
+    set counts {}
+    set singles {}
+    foreach device $devices {
+        lassign $device gate drain source count
+        if {$source ne $rail} {
+            lappend chains [list [concat $drain [alternate $count $source $drain]] \
+                                [lrepeat $count $gate]]
+            continue
+        }
+        if {$count >= 2} {
+            lappend paired [list $gate $drain]
+            lappend counts [expr {$count / 2}]
+        }
+        if {$count % 2} {
+            lappend singles [list [list $rail $drain $drain] [list $gate $drain]]
+        }
+    }
+    set segments $chains
+    if {[llength $paired]} {
+        lappend segments [sequence $rail $paired [spread $counts]]
+    }
+    return [concat $segments $singles]
+}
+
+# Segments with a tap put between them wherever a diffusion would otherwise
+# stand further than the tap reach from the last tap
+proc lay::tapped {l segments} {
+    variable tap_reach
+    variable tap_gap
+    set tapped {}
+    set run {}
+    foreach segment $segments {
+        lappend run $segment
+        if {[llength $run] > 1 && $tap_gap + [row_width $l $run] > $tap_reach} {
+            lappend tapped tap
+            set run [list $segment]
+        }
+        lappend tapped $segment
+    }
+    return $tapped
 }

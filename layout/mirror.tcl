@@ -3,86 +3,70 @@
 namespace eval mirror {
     variable row_gap 300
     variable left_margin 1000
+    # device classes by row from bottom to top: E is shared by the lower two
+    # rows, Y by the middle two
+    variable classes {bias_n mirror_n bias_p mirror_p}
 }
 
-proc mirror::pairs {counts kind} {
-    set n [dict get $counts $kind]
-    if {![string is integer -strict $n] || $n < 1} {
-        error "mirror finger count $kind must be a whole number, not '$n'"
+# Rows of a mirror from its devices: kind, class, bulk, segments
+proc mirror::rows {name sizes} {
+    variable classes
+    set devices [netlist::mirror_devices $sizes $name]
+
+    # check that every device has a row
+    foreach device $devices {
+        lassign $device instance drain gate source bulk class
+        if {$class ni $classes} {
+            error "$name: device $instance of class $class has no row in the mirror"
+        }
     }
-    return $n
+
+    # sort the devices into rows by class
+    set rows {}
+    foreach class $classes {
+        set kind [dict get $sizes class $class model]
+        set rail [expr {$kind eq "pfet" ? "VDD" : "VSS"}]
+        set members {}
+        foreach device $devices {
+            lassign $device instance drain gate source bulk device_class fingers
+            if {$device_class ne $class} {
+                continue
+            }
+            if {$bulk ne $rail} {
+                error "$name: device $instance has its bulk on $bulk, not on the $kind rail $rail"
+            }
+            lappend members [list $gate $drain $source $fingers]
+        }
+        if {[llength $members]} {
+            set segments [lay::segments $rail $members]
+            lappend rows [list $kind $class $rail \
+                              [lay::tapped [dict get $sizes class $class l] $segments]]
+        }
+    }
+    return $rows
 }
 
-# Draw cell NAME with the given outputs {port kind ...}; return its tracks
+# Draw mirror cell NAME and return its top edge and tracks
 #
-# The cell serves one side of an AG cell: the PMOS diode with its copies, and
-# the NMOS FVF sensor with its copies and bias devices. The copies are
-# push-pull pairs, and diode and copy fingers are spread along each row.
-proc mirror::draw {name sizes outputs} {
+# The cell serves one side of an AG cell: the PMOS diode and the NMOS FVF
+# sensor with their bias devices, their direct copies, and the inverted
+# branch with its copies. Diode and copy fingers are spread along each row.
+proc mirror::draw {name sizes} {
     variable row_gap
     variable left_margin
-    set counts [dict get $sizes mirror]
     cellname create $name
     load $name
     lay::reset
 
-    # sort the devices of each row into pairs and single fingers
-    set diode [pairs $counts diode]
-    if {$diode % 2} {
-        error "mirror diode fingers must be even, not $diode"
-    }
-    if {[pairs $counts follower] != 1} {
-        error "mirror follower fingers must be 1 in this arrangement"
-    }
-    set pdevices [list [list D D]]
-    set ndevices [list [list Y E]]
-    set paircounts [list [expr {$diode / 2}]]
-    set nsingles {}
-    set ports {D E VB VBN VC}
-    foreach {port kind} $outputs {
-        set n [pairs $counts $kind]
-        lappend ports $port
-        if {$n % 2} {
-            if {$n != 1} {
-                error "an odd copy must be a single finger, not $n"
-            }
-            lappend nsingles $port
-        } else {
-            lappend pdevices [list D $port]
-            lappend ndevices [list Y $port]
-            lappend paircounts [expr {$n / 2}]
-        }
-    }
-    lappend ports VDD VSS
-    set order [lay::spread $paircounts]
-    lassign [lay::sequence VDD $pdevices $order] s g
-    set psegments [list [list [concat VDD $s] [concat VDD $g]]]
-    lassign [lay::sequence VSS $ndevices $order] s g
-    set nsegments [list {{Y E} VC} [list [concat VSS $s] [concat VSS $g]]]
-    foreach port $nsingles {
-        lappend psegments [list [list VDD $port $port] [list D $port]]
-        lappend nsegments [list [list VSS $port $port] [list Y $port]]
-    }
-
-    # FVF bias pairs
-    set fvf [pairs $counts fvf]
-    set sink [pairs $counts sink]
-    if {$fvf % 2 || $sink % 2} {
-        error "mirror fvf and sink fingers must be even"
-    }
-    lassign [lay::pairs VDD [list [list VB Y [expr {$fvf / 2}]]]] s g
-    set fvf_row [list [concat VDD $s] [concat VDD $g]]
-    lassign [lay::pairs VSS [list [list VBN E [expr {$sink / 2}]]]] s g
-    set sink_row [list [concat VSS $s] [concat VSS $g]]
-
-    # rows from bottom to top: E is shared by the lower two, Y by the middle two
-    set rows [list [list nfet bias_n VSS [list $sink_row]] [list nfet mirror_n VSS $nsegments] \
-                  [list pfet bias_p VDD [list $fvf_row]] [list pfet mirror_p VDD $psegments]]
+    # stack the rows left-aligned, with the wells run on to the right edge
+    set rows [rows $name $sizes]
     set right [expr {$left_margin + [lay::widest $rows $sizes] + 500}]
     lassign [lay::stack $rows $sizes left $left_margin $right $row_gap] left top
 
-    # one track per port near its stubs, run to the top edge
-    set places [lay::places [concat $ports Y] [expr {$left + 600}] [expr {$right - 500}]]
+    # give every net a track near its stubs, and run the ports to the top edge
+    set ports [netlist::mirror_ports $name]
+    set nets [dict keys [lay::stub_centres]]
+    set places [lay::places $nets [expr {$left + 600}] [expr {$right - 500}]]
     set buses [lay::route $places]
     lay::join $buses $places
     foreach net $ports {

@@ -17,7 +17,48 @@ namespace eval vdta {
     variable line_height 500
     variable line_pitch 800
     variable via3 320
-    variable ports {P N Z ZC XP XA XB VBF VBS GND VDD VSS}
+    # leaf instances from left to right; each AG half has a twin, drawn as its
+    # mirror image, and the twin ports listed rise from that image because it
+    # stands nearer the mirror on the right
+    variable leaves {XMFP XF1 XMFN XMSP XS1 XMSN}
+    variable twins {XF1 XF2 XS1 XS2}
+    variable twin_ports {DN EN}
+}
+
+# Ports of the VDTA schematic and its instances as instance -> {cell nets}
+proc vdta::schematic {} {
+    set ports {}
+    set instances {}
+    foreach line [split [netlist::vdta {}] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                set ports [lrange $words 2 end]
+            }
+            X* {
+                dict set instances [lindex $words 0] [list [lindex $words end] [lrange $words 1 end-1]]
+            }
+        }
+    }
+    return [list $ports $instances]
+}
+
+# Nets of an instance by the ports of its leaf cell
+proc vdta::connections {sizes instances instance} {
+    lassign [dict get $instances $instance] cell nets
+    if {[regexp {^ag_half_(.+)$} $cell -> half]} {
+        set ports [ag_half::ports $half $sizes]
+    } else {
+        set ports [netlist::mirror_ports $cell]
+    }
+    if {[llength $ports] != [llength $nets]} {
+        error "$instance has [llength $nets] nets for the [llength $ports] ports of $cell"
+    }
+    set map {}
+    foreach port $ports net $nets {
+        dict set map $port $net
+    }
+    return $map
 }
 
 # Place a leaf with its bounding box at x; return the x offset applied
@@ -53,14 +94,30 @@ proc vdta::lines {spans bottom} {
 }
 
 # Draw the leaf cells and tile them: the leaves stand in one bottom-aligned
-# row, and their port tracks rise into a channel above it, where each
-# top-level net is one metal4 line
+# row, and their port tracks rise into a channel above it, where each net that
+# leaves a leaf is one metal4 line
 proc vdta::build {sizes} {
     variable leaf_gap
     variable channel_gap
     variable line_height
     variable via3
-    variable ports
+    variable leaves
+    variable twins
+    variable twin_ports
+    lassign [schematic] ports instances
+
+    # check that the row and the twins hold every instance
+    dict for {half twin} $twins {
+        if {[dict get $instances $half] ne [dict get $instances $twin]} {
+            error "$twin is not connected as $half, so it cannot be its mirror image"
+        }
+    }
+    set placed [concat $leaves [dict values $twins]]
+    foreach instance [dict keys $instances] {
+        if {$instance ni $placed} {
+            error "instance $instance has no place in the row"
+        }
+    }
 
     # draw the leaf cells
     drc off
@@ -68,32 +125,37 @@ proc vdta::build {sizes} {
     foreach cell {f s} {
         dict set info ag_half_$cell [ag_half::draw $cell $sizes]
     }
-    dict for {name outputs} [netlist::mirrors] {
-        dict set info $name [mirror::draw $name $sizes $outputs]
+    foreach name [dict keys [netlist::mirrors]] {
+        dict set info $name [mirror::draw $name $sizes]
     }
 
-    # leaves from left to right with the nets of their ports; an AG cell
-    # takes each net from the half nearer the mirror that uses it
-    set f_nets {INP P INN N VB VBF VBN VBNF VC VCF DP DPF EP EPF DN DNF EN ENF VDD VDD VSS VSS}
-    set s_nets {INP Z INN GND VB VBS VBN VBNS VC VCS DP DPS EP EPS DN DNS EN ENS VDD VDD VSS VSS}
-    set row [list \
-        mirror_m  {D DPF E EPF VB VBF VBN VBNF VC VCF OUT Z VDD VDD VSS VSS} {} \
-        ag_half_f $f_nets {DN EN} \
-        mirror_f  {D DNF E ENF VB VBF VBN VBNF VC VCF OUT ZC VDD VDD VSS VSS} {} \
-        mirror_f  {D DPS E EPS VB VBS VBN VBNS VC VCS OUT XP VDD VDD VSS VSS} {} \
-        ag_half_s $s_nets {DN EN} \
-        mirror_mk {D DNS E ENS VB VBS VBN VBNS VC VCS OUTA XA OUTB XB VDD VDD VSS VSS} {}]
+    # find the nets that leave their leaf: the ports and those of two leaves or more
+    set users {}
+    foreach instance $leaves {
+        foreach net [lsort -unique [dict values [connections $sizes $instances $instance]]] {
+            dict incr users $net
+        }
+    }
+    set shared $ports
+    dict for {net count} $users {
+        if {$count > 1 && $net ni $shared} {
+            lappend shared $net
+        }
+    }
+
+    # place the leaves from left to right and collect their rises
     cellname create vdta
     load vdta
     lay::reset
     set x 0
     set top 0
     set drops {}
-    foreach {cell nets right_half} $row {
+    foreach instance $leaves {
+        set cell [lindex [dict get $instances $instance] 0]
         lassign [place $cell $x] dx width height
         set tracks [dict get $info $cell tracks]
         set top [expr {max($top, $height)}]
-        if {[string match ag_half_* $cell]} {
+        if {[dict exists $twins $instance]} {
             # complete the AG cell with its mirror image about the axis
             set axis [dict get $info $cell axis]
             load $cell
@@ -104,10 +166,15 @@ proc vdta::build {sizes} {
             getcell $cell h
             set far [expr {2 * ($axis + $dx)}]
             set x [expr {$mx + ($bx2 - $bx1) + $leaf_gap}]
+            set right_half $twin_ports
         } else {
             set x [expr {$x + $width + $leaf_gap}]
+            set right_half {}
         }
-        dict for {port net} $nets {
+        dict for {port net} [connections $sizes $instances $instance] {
+            if {$net ni $shared} {
+                continue
+            }
             lassign [dict get $tracks $port] x1 y1 x2 y2
             if {$port in $right_half} {
                 lappend drops [list $net [expr {$far - $x2 - $dx}] [expr {$far - $x1 - $dx}] $y2]
@@ -155,14 +222,15 @@ proc vdta::build {sizes} {
         lay::pin $net m4 [expr {$x1 - 200}] $y [expr {$x1 + 200}] [expr {$y + $line_height}]
     }
     save vdta
+    return [concat [dict keys $info] vdta]
 }
 
 set sizes [netlist::sizes [file join $root design memcap sizes.tcl]]
-if {[catch {vdta::build $sizes} message]} {
-    puts stderr "vdta: $message"
+if {[catch {vdta::build $sizes} cells]} {
+    puts stderr "vdta: $cells"
     exit 1
 }
-foreach cell {ag_half_f ag_half_s mirror_m mirror_f mirror_mk vdta} {
+foreach cell $cells {
     load $cell
     save $cell
 }

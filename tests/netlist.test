@@ -67,16 +67,21 @@ test netlist-committed-current {the committed netlist and bias file match a fres
 
 # Mirror ratios in the sizes file and the design inputs
 
-test netlist-mirror-m {m from the mirror fingers equals m in spec/memcap.toml} -body {
-    set counts [dict get [netlist::sizes [file join $root design memcap sizes.tcl]] mirror]
-    set m [expr {double([dict get $counts full]) / [dict get $counts scaled]}]
+test netlist-mirror-m {m from the mirror fingers of both cells equals m in spec/memcap.toml} -body {
+    set sizes [netlist::sizes [file join $root design memcap sizes.tcl]]
     set quoted [dict get [spec::read [file join $root spec memcap.toml]] mirror m]
-    puts "  m = full/scaled = $m, spec/memcap.toml m = $quoted"
-    expr {abs($m - $quoted) < 1e-9}
-} -result 1
+    set result {}
+    foreach cell {f s} {
+        set counts [dict get $sizes mirror $cell]
+        set m [expr {double([dict get $counts full]) / [dict get $counts scaled]}]
+        puts "  cell $cell: m = full/scaled = $m, spec/memcap.toml m = $quoted"
+        lappend result [expr {abs($m - $quoted) < 1e-9}]
+    }
+    set result
+} -result {1 1}
 
 test netlist-mirror-k {k from the mirror fingers equals k in spec/memcap.toml within 1e-4} -body {
-    set counts [dict get [netlist::sizes [file join $root design memcap sizes.tcl]] mirror]
+    set counts [dict get [netlist::sizes [file join $root design memcap sizes.tcl]] mirror s]
     set k [expr {double([dict get $counts state]) / [dict get $counts full]}]
     set quoted [dict get [spec::read [file join $root spec memcap.toml]] mirror k]
     puts "  k = state/full = $k, spec/memcap.toml k = $quoted"
@@ -99,12 +104,15 @@ proc bad_sizes {old new} {
 # Each case: name, text replaced, replacement, what the message must name
 set bad_cases [list \
     no-sink       " sink 2 "                         " "                               "*sizes.tcl*mirror*sink*" \
-    no-mirror     "dict set sizes mirror"            "set unused"                      "*sizes.tcl*mirror*" \
+    no-mirror     "dict set sizes mirror s \{"       "set unused \{"                   "*sizes.tcl*mirror*" \
     half-finger   "core_p 4"                         "core_p 2.5"                      "*sizes.tcl*half f*core_p*2.5*" \
     no-tail       "half s \{tail 2"                  "half s \{tail 0"                 "*sizes.tcl*half s*tail*" \
     minus-finger  "follow_n 1 core_p"                "follow_n -1 core_p"              "*sizes.tcl*half f*follow_n*" \
-    word-finger   "scaled 4"                         "scaled four"                     "*sizes.tcl*mirror*scaled*four*" \
-    garbled       "mirror \{diode"                   "mirror \{\{diode"                "*sizes.tcl line *: missing close-brace*" \
+    word-finger   "scaled 2 state"                   "scaled two state"                "*sizes.tcl*mirror s*scaled*two*" \
+    no-invert     "sink 2 invert 1 full 6 scaled 2\}" "sink 2 full 6 scaled 2\}"      "*sizes.tcl*mirror f*invert*" \
+    zero-invert   "invert 2 full 6 scaled 2 state"   "invert 0 full 6 scaled 2 state"  "*sizes.tcl*mirror s*invert*" \
+    no-mref       "half f \{tail 2 ref 2 vc 1 mref 1" "half f \{tail 2 ref 2 vc 1"    "*sizes.tcl*half f*mref*" \
+    garbled       "mirror f \{diode"                 "mirror f \{\{diode"              "*sizes.tcl line *: missing close-brace*" \
     minus-width   "bias_p   \{model pfet w 0.5"      "bias_p   \{model pfet w -1.0"    "*sizes.tcl*class bias_p*w*-1.0*" \
     zero-length   "core_n   \{model nfet w 2.0 l 0.15" "core_n   \{model nfet w 2.0 l 0" "*sizes.tcl*class core_n*l*" \
     word-width    "mirror_n \{model nfet w 1.0"      "mirror_n \{model nfet w wide"    "*sizes.tcl*class mirror_n*w*wide*" \
@@ -205,21 +213,95 @@ test netlist-finger-lines {a device of four core_p fingers is written as four li
     "XCP_4 EP BP X X sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35"} \n]
 
 test netlist-finger-count {the device lines of each mirror equal its drawn fingers} -body {
-    set counts [dict get $sizes mirror]
-    set base [expr {2 * [dict get $counts diode] + [dict get $counts follower] \
-                        + [dict get $counts fvf] + [dict get $counts sink]}]
     set result {}
-    dict for {name outputs} [netlist::mirrors] {
-        set expected $base
-        foreach {port kind} $outputs {
-            incr expected [expr {2 * [dict get $counts $kind]}]
+    foreach name [dict keys [netlist::mirrors]] {
+        set expected 0
+        foreach device [netlist::mirror_devices $sizes $name] {
+            incr expected [lindex $device end]
         }
         set lines [llength [dict get $circuits $name]]
         puts "  $name: $lines device lines, $expected fingers in the sizes"
-        lappend result [expr {$lines == $expected}]
+        lappend result [expr {$lines == $expected && $expected > 0}]
     }
     set result
-} -result {1 1 1}
+} -result {1 1 1 1}
+
+# Output pairs: each output is half direct copies of its own side and half
+# inverted copies of the other, so both outputs of a pair carry the same
+# currents
+
+# Fingers on each VDTA output by the gate net they copy, from the committed
+# netlist: D and Y are direct, W and U inverted
+proc output_fingers {circuits} {
+    set cells {}
+    foreach line [dict get $circuits vdta] {
+        set words [regexp -all -inline {\S+} $line]
+        set cell [lindex $words end]
+        if {[string match mirror_* $cell]} {
+            dict set cells [lindex $words 0] [list $cell [lrange $words 1 end-1]]
+        }
+    }
+    set result [dict create]
+    dict for {instance info} $cells {
+        lassign $info cell nets
+        set ports [netlist::mirror_ports $cell]
+        foreach line [dict get $circuits $cell] {
+            lassign [regexp -all -inline {\S+} $line] name drain gate
+            set index [lsearch -exact $ports $drain]
+            if {$index < 0 || $gate ni {D Y W U}} {
+                continue
+            }
+            dict incr result "[lindex $nets $index] $gate"
+        }
+    }
+    return $result
+}
+
+test netlist-output-halves {every VDTA output has as many inverted fingers as direct ones, in both devices} -body {
+    set counts [output_fingers $circuits]
+    set result {}
+    foreach port {Z ZC XP XA XB} {
+        set found {}
+        foreach gate {D Y W U} {
+            lappend found [expr {[dict exists $counts "$port $gate"] ? [dict get $counts "$port $gate"] : 0}]
+        }
+        puts "  $port: fingers on D, Y, W, U = $found"
+        lassign $found d y w u
+        lappend result [expr {$d > 0 && $d == $y && $y == $w && $w == $u}]
+    }
+    set result
+} -result {1 1 1 1 1}
+
+test netlist-output-halves-miss {a mirror written without its inverted copies fails the halves check} -body {
+    puts "  the committed mirror_sn with its inverted x+ copies removed"
+    set broken $circuits
+    dict set broken mirror_sn [lsearch -all -inline -not -regexp [dict get $circuits mirror_sn] {^X(PW|NU)XP}]
+    set counts [output_fingers $broken]
+    list [dict exists $counts "XP W"] [dict get $counts "XP D"]
+} -result {0 6}
+
+test netlist-mirror-bias {the mirrors' FVF bias, sink and follower gate come from VBM, not from VBF or VBS} -body {
+    puts "  gate nets of the mirror bias devices in the VDTA and the half cells"
+    set problems {}
+    foreach line [dict get $circuits vdta] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match mirror_* [lindex $words end]]} {
+            lassign [lrange $words 3 5] vb vbn vc
+            if {$vb ne "VBM" || ![string match VBNM? $vbn] || ![string match VC? $vc]} {
+                lappend problems "[lindex $words 0] takes $vb $vbn $vc"
+            }
+        }
+    }
+    foreach cell {ag_half_f ag_half_s} {
+        foreach line [dict get $circuits $cell] {
+            lassign [regexp -all -inline {\S+} $line] name drain gate
+            if {$drain in {VC VBNM} && [string match -nocase *pfet* $line] && $gate ne "VBM"} {
+                lappend problems "$cell $name feeds $drain from $gate"
+            }
+        }
+    }
+    set problems
+} -result {}
 
 test netlist-unique-names {instance names are unique inside every subcircuit} -body {
     puts "  checking instance names per subcircuit"

@@ -158,7 +158,7 @@ set design_cases {
     scalar-range   "\[3.0, 0.5\]"             "3.0"                               bias.vbs_finger_ua
     table-as-key   "vbf0_finger_ua = 1.75"    "vbf0_finger_ua = {value = 1.75}"   bias.vbf0_finger_ua
     no-mirror-m    "m = 3\n"                  "\n"                               mirror.m
-    word-k         "k = 0.08333"              "k = \"one twelfth\""               mirror.k
+    word-k         "k = 0.16667"              "k = \"one sixth\""               mirror.k
     stimulus-list  "\[stimulus\]"             "stimulus = 1\n\[unused\]"            stimulus
 }
 foreach {name old new key} $design_cases {

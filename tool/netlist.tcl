@@ -9,8 +9,11 @@ namespace eval netlist {
 
     # keys that the writer and the layout read from a sizes file
     variable classes {bias_p bias_n ref_n follow_p follow_n core_p core_n mirror_p mirror_n}
-    variable half_keys {tail ref vc bias_n refdiode follow_p follow_n core_p core_n}
-    variable mirror_keys {diode follower fvf sink full scaled state}
+    variable half_keys {tail ref vc mref bias_n refdiode follow_p follow_n core_p core_n}
+    variable mirror_keys {
+        f {diode follower fvf sink full scaled invert}
+        s {diode follower fvf sink full scaled state invert}
+    }
 }
 
 # Read a sizes file into a dict; errors name the file as shown
@@ -114,10 +117,13 @@ proc netlist::check {sizes shown} {
             fingers [dict get $half $key] "half $cell: $key" $shown
         }
     }
-    set mirror [dict get $sizes mirror]
-    keys $mirror $mirror_keys "mirror" $shown
-    foreach key $mirror_keys {
-        fingers [dict get $mirror $key] "mirror: $key" $shown
+    keys [dict get $sizes mirror] {f s} "mirror" $shown
+    dict for {cell expected} $mirror_keys {
+        set mirror [dict get $sizes mirror $cell]
+        keys $mirror $expected "mirror $cell" $shown
+        foreach key $expected {
+            fingers [dict get $mirror $key] "mirror $cell: $key" $shown
+        }
     }
 }
 
@@ -141,12 +147,13 @@ proc netlist::device {sizes name nets class fingers} {
 # One half of an AG cell: both sides at half their fingers
 proc netlist::ag_half {sizes cell} {
     set half [dict get $sizes half $cell]
-    set lines [list ".subckt ag_half_$cell INP INN VB VBN VC X AP AN BP BN DP DN EP EN VDD VSS"]
+    set lines [list ".subckt ag_half_$cell INP INN VB VBN VBM VBNM VC X AP AN BP BN DP DN EP EN VDD VSS"]
     foreach {name nets class key} {
         TAILP {AP VB VDD VDD}   bias_p tail
         TAILN {AN VB VDD VDD}   bias_p tail
         REF   {VBN VB VDD VDD}  bias_p ref
-        VCREF {VC VB VDD VDD}   bias_p vc
+        VCREF {VC VBM VDD VDD}  bias_p vc
+        MREF  {VBNM VBM VDD VDD} bias_p mref
         FPP   {VSS INP AP VDD}  follow_p follow_p
         FPN   {VSS INN AN VDD}  follow_p follow_p
         FNP   {VDD INP BP VSS}  follow_n follow_n
@@ -158,6 +165,7 @@ proc netlist::ag_half {sizes cell} {
         BNP   {BP VBN VSS VSS}  bias_n bias_n
         BNN   {BN VBN VSS VSS}  bias_n bias_n
         BDIODE {VBN VBN VSS VSS} bias_n bias_n
+        MDIODE {VBNM VBNM VSS VSS} bias_n mref
         VCDIODE {VC VC VSS VSS} ref_n refdiode
     } {
         lappend lines [device $sizes $name $nets $class [dict get $half $key]]
@@ -166,35 +174,74 @@ proc netlist::ag_half {sizes cell} {
     return [join $lines \n]
 }
 
-# A mirror: PMOS diode, NMOS FVF sensor, and push-pull copies
-#   outputs  list of port name and copy kind (full, scaled or state)
-proc netlist::mirror {sizes name outputs} {
-    set counts [dict get $sizes mirror]
+# Devices of a mirror as {name drain gate source bulk class fingers}
+#
+# The PMOS diode D and the NMOS FVF sensor (E, gate node Y) carry one side's
+# push-pull currents. Direct copies give them out with their own sense. The
+# inverted branch copies D into the NMOS diode U and Y into the PMOS diode W,
+# so copies on U and W give the same currents out with the opposite sense.
+proc netlist::mirror_devices {sizes name} {
+    set info [dict get [mirrors] $name]
+    set counts [dict get $sizes mirror [dict get $info cell]]
+    set devices [list \
+        [list DP D D VDD VDD mirror_p [dict get $counts diode]] \
+        [list DN E Y VSS VSS mirror_n [dict get $counts diode]] \
+        [list FF Y VC E VSS mirror_n [dict get $counts follower]] \
+        [list FVF Y VB VDD VDD bias_p [dict get $counts fvf]] \
+        [list SINK E VBN VSS VSS bias_n [dict get $counts sink]]]
+    foreach {port kind} [dict get $info direct] {
+        set n [dict get $counts $kind]
+        lappend devices [list OP$port $port D VDD VDD mirror_p $n] \
+            [list ON$port $port Y VSS VSS mirror_n $n]
+    }
+    set inverted [dict get $info inverted]
+    if {[llength $inverted]} {
+        set n [dict get $counts invert]
+        lappend devices [list UFEED U D VDD VDD mirror_p $n] \
+            [list UDIODE U U VSS VSS mirror_n $n] \
+            [list WFEED W Y VSS VSS mirror_n $n] \
+            [list WDIODE W W VDD VDD mirror_p $n]
+    }
+    foreach {port kind} $inverted {
+        set n [dict get $counts $kind]
+        lappend devices [list PW$port $port W VDD VDD mirror_p $n] \
+            [list NU$port $port U VSS VSS mirror_n $n]
+    }
+    return $devices
+}
+
+# Ports of a mirror subcircuit
+proc netlist::mirror_ports {name} {
+    set info [dict get [mirrors] $name]
     set ports [list D E VB VBN VC]
-    foreach {port kind} $outputs {
+    foreach {port kind} [concat [dict get $info direct] [dict get $info inverted]] {
         lappend ports $port
     }
-    set lines [list ".subckt $name [join $ports] VDD VSS"]
-    lappend lines [device $sizes DP {D D VDD VDD} mirror_p [dict get $counts diode]]
-    lappend lines [device $sizes DN {E Y VSS VSS} mirror_n [dict get $counts diode]]
-    lappend lines [device $sizes FF {Y VC E VSS} mirror_n [dict get $counts follower]]
-    lappend lines [device $sizes FVF {Y VB VDD VDD} bias_p [dict get $counts fvf]]
-    lappend lines [device $sizes SINK {E VBN VSS VSS} bias_n [dict get $counts sink]]
-    foreach {port kind} $outputs {
-        set n [dict get $counts $kind]
-        lappend lines [device $sizes OP$port [list $port D VDD VDD] mirror_p $n]
-        lappend lines [device $sizes ON$port [list $port Y VSS VSS] mirror_n $n]
+    return [concat $ports VDD VSS]
+}
+
+# A mirror subcircuit
+proc netlist::mirror {sizes name} {
+    set lines [list ".subckt $name [join [mirror_ports $name]]"]
+    foreach device [mirror_devices $sizes $name] {
+        lassign $device instance drain gate source bulk class fingers
+        lappend lines [device $sizes $instance [list $drain $gate $source $bulk] $class $fingers]
     }
     lappend lines ".ends"
     return [join $lines \n]
 }
 
-# The outputs of each of the four mirrors
+# The four mirrors: the AG cell and side each serves, and its outputs as
+# {port kind}, with the kinds full (zc, x+), scaled (z, copy A, full/m) and
+# state (copy B). Each output takes half its fingers from its own side as
+# direct copies and half from the other side as inverted copies, so that the
+# two outputs of a pair are made of the same currents.
 proc netlist::mirrors {} {
     return {
-        mirror_m  {OUT scaled}
-        mirror_f  {OUT full}
-        mirror_mk {OUTA scaled OUTB state}
+        mirror_fp {cell f direct {Z scaled} inverted {ZC full}}
+        mirror_fn {cell f direct {ZC full} inverted {Z scaled}}
+        mirror_sp {cell s direct {XP full} inverted {XA scaled XB state}}
+        mirror_sn {cell s direct {XA scaled XB state} inverted {XP full}}
     }
 }
 
@@ -204,19 +251,19 @@ proc netlist::vdta {includes} {
     foreach name $includes {
         lappend lines ".include \"$name\""
     }
-    lappend lines "" ".subckt vdta P N Z ZC XP XA XB VBF VBS GND VDD VSS"
+    lappend lines "" ".subckt vdta P N Z ZC XP XA XB VBF VBS VBM GND VDD VSS"
     # first cell: input on P and N, tail gate VBF
     foreach half {1 2} {
-        lappend lines "XF$half P N VBF VBNF VCF XF APF ANF BPF BNF DPF DNF EPF ENF VDD VSS ag_half_f"
+        lappend lines "XF$half P N VBF VBNF VBM VBNMF VCF XF APF ANF BPF BNF DPF DNF EPF ENF VDD VSS ag_half_f"
     }
-    lappend lines "XMFP DPF EPF VBF VBNF VCF Z VDD VSS mirror_m"
-    lappend lines "XMFN DNF ENF VBF VBNF VCF ZC VDD VSS mirror_f"
+    lappend lines "XMFP DPF EPF VBM VBNMF VCF Z ZC VDD VSS mirror_fp"
+    lappend lines "XMFN DNF ENF VBM VBNMF VCF ZC Z VDD VSS mirror_fn"
     # second cell: input on Z against GND, tail gate VBS
     foreach half {1 2} {
-        lappend lines "XS$half Z GND VBS VBNS VCS XS APS ANS BPS BNS DPS DNS EPS ENS VDD VSS ag_half_s"
+        lappend lines "XS$half Z GND VBS VBNS VBM VBNMS VCS XS APS ANS BPS BNS DPS DNS EPS ENS VDD VSS ag_half_s"
     }
-    lappend lines "XMSP DPS EPS VBS VBNS VCS XP VDD VSS mirror_f"
-    lappend lines "XMSN DNS ENS VBS VBNS VCS XA XB VDD VSS mirror_mk"
+    lappend lines "XMSP DPS EPS VBM VBNMS VCS XP XA XB VDD VSS mirror_sp"
+    lappend lines "XMSN DNS ENS VBM VBNMS VCS XA XB XP VDD VSS mirror_sn"
     lappend lines ".ends"
     return [join $lines \n]
 }
@@ -229,8 +276,8 @@ proc netlist::files {sizes sizes_path} {
         lappend halves [ag_half $sizes $cell]
     }
     set mirrors {}
-    dict for {name outputs} [mirrors] {
-        lappend mirrors [mirror $sizes $name $outputs]
+    foreach name [dict keys [mirrors]] {
+        lappend mirrors [mirror $sizes $name]
     }
     return [dict create \
         netlist/ag_half.spice [join [list "* Half AG cells" $note \
@@ -255,6 +302,10 @@ proc netlist::bias_text {design sizes spec_path} {
         "* Bias references for the benches" \
         "* Generated by bin/mobcap-sizer write from $spec_path and the sizes file; do not edit." \
         [format ".param ibf=%gu ibs_low=%gu ibs_high=%gu" [dict get $bias vbf0_finger_ua] $low $high] \
+        [format ".param ibm=%gu" [dict get $bias mirror_finger_ua]] \
+        [format ".param scale_m=%.6g scale_k=%.6g" \
+             [expr {double([dict get $sizes mirror s full]) / [dict get $sizes mirror s scaled]}] \
+             [expr {double([dict get $sizes mirror s state]) / [dict get $sizes mirror s full]}]] \
         [format ".param rep_w=%g rep_l=%g" [dict get $finger w] [dict get $finger l]] \
         [format ".param follow_w=%g follow_l=%g" [dict get $follower w] [dict get $follower l]]]
     return "[join $lines \n]\n"

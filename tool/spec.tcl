@@ -6,7 +6,7 @@ namespace eval spec {
     # design inputs of spec/memcap.toml: table, then key and rule
     variable design_schema {
         stimulus {c1_pf positive c2_pf positive amplitude_ua positive frequency_mhz positive}
-        bias {vbf0_finger_ua positive vbs_finger_ua pair}
+        bias {vbf0_finger_ua positive vbs_finger_ua pair mirror_finger_ua positive}
         mirror {m positive k positive}
     }
 }

@@ -23,18 +23,25 @@ dict set sizes class mirror_n {model nfet w 1.0 l 0.3}
 # fingers in one half of an AG cell; each cell is two mirrored halves
 #   tail      follower bias, the M9 of the reference, per side
 #   ref       PMOS feeding the NMOS bias diode
-#   vc        PMOS feeding the FVF reference diode
+#   vc        PMOS on the mirror bias feeding the FVF reference diode
+#   mref      PMOS on the mirror bias feeding the mirrors' NMOS bias diode,
+#             and that diode
 #   bias_n    NMOS follower bias, per side, and the NMOS bias diode
 #   refdiode  FVF reference diode
-dict set sizes half f {tail 2 ref 2 vc 1 bias_n 2 refdiode 1
+dict set sizes half f {tail 2 ref 2 vc 1 mref 1 bias_n 2 refdiode 1
                        follow_p 2 follow_n 1 core_p 4 core_n 2}
-dict set sizes half s {tail 2 ref 2 vc 1 bias_n 2 refdiode 1
+dict set sizes half s {tail 2 ref 2 vc 1 mref 1 bias_n 2 refdiode 1
                        follow_p 2 follow_n 1 core_p 4 core_n 2}
 
-# fingers of each mirror: diode, FVF follower and its bias, and the copies
+# fingers of each mirror of a cell: diode, FVF follower and its bias, the
+# inverted branch, and the copies. Every output has this many fingers on its
+# own side's mirror and as many inverted ones on the other side's.
 #   fvf     PMOS bias of the FVF follower (class bias_p)
 #   sink    NMOS that returns the FVF bias current (class bias_n)
+#   invert  PMOS copy of D into the NMOS diode U, and NMOS copy of the FVF
+#           node into the PMOS diode W, each that diode's fingers too
 #   full    zc and x+
 #   scaled  z and copy A, full/m
 #   state   copy B, k times full
-dict set sizes mirror {diode 4 follower 1 fvf 2 sink 2 full 12 scaled 4 state 1}
+dict set sizes mirror f {diode 4 follower 1 fvf 2 sink 2 invert 1 full 6 scaled 2}
+dict set sizes mirror s {diode 4 follower 1 fvf 2 sink 2 invert 2 full 6 scaled 2 state 1}

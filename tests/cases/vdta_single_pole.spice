@@ -1,5 +1,5 @@
 * Single-pole VDTA stand-in
-.subckt vdta P N Z ZC XP XA XB VBF VBS GND VDD VSS
+.subckt vdta P N Z ZC XP XA XB VBF VBS VBM GND VDD VSS
 .param first_pole=150e6 second_pole=150e6 copy_pole=99e6
 
 * Give 2 pi as a parameter, because pi is undefined in the expressions of

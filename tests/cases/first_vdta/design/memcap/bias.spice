@@ -1,0 +1,9 @@
+* Bias references for the benches
+* Written by bin/mobcap-sizer write at commit 24ddb6e. The last two lines are
+* added by hand for the case decks: ibm is unused, and m and k are the first
+* VDTA's finger ratios.
+.param ibf=1.75u ibs_low=3u ibs_high=0.5u
+.param rep_w=0.5 rep_l=1
+.param follow_w=1 follow_l=0.35
+.param ibm=1.75u
+.param scale_m=3 scale_k=0.0833333

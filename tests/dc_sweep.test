@@ -1,0 +1,110 @@
+# DC sweep deck tests
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root tests deck.tcl]
+
+set sweep_deck [file join $cases vdta_dc_sweep.sp]
+
+# Folder holding the ideal stand-in with its parameters replaced
+proc ideal_base {replacements} {
+    global cases root
+    set base [scratch]
+    file mkdir [file join $base netlist] [file join $base design memcap]
+    write_text [file join $base netlist vdta.spice] \
+        [string map $replacements [read_text [file join $cases vdta_ideal.spice]]]
+    file copy [file join $root design memcap bias.spice] [file join $base design memcap bias.spice]
+    return $base
+}
+
+# Hand figures of the stand-in: g = 1 mS, m = 3, k = 1/6, copy A and B at
+# 1.02 of their share, and 2 mA/V^2 of even current on x+
+set g 1e-3
+set m 3.0
+set even 2e-3
+set vzpeak [expr {200e-6 / (2 * acos(-1) * 10e6 * $m * 5e-12)}]
+set xp_hi [expr {$g * $vzpeak + $even * $vzpeak ** 2}]
+set xp_lo [expr {-$g * $vzpeak + $even * $vzpeak ** 2}]
+
+# extremes of the formulas over the deck's sweep points, 5 mV apart
+proc extreme {formula low high which} {
+    set best ""
+    for {set i -180} {$i <= 180} {incr i} {
+        set v [expr {$i * 0.005}]
+        if {$v < $low - 1e-9 || $v > $high + 1e-9} {
+            continue
+        }
+        set value [expr $formula]
+        if {$best eq "" || ($which eq "max" ? $value > $best : $value < $best)} {
+            set best $value
+        }
+    }
+    return $best
+}
+set residue_formula {abs($::even * $v ** 2 / $::m - 0.02 * $::g * $v / $::m)}
+set residue [extreme $residue_formula -$vzpeak $vzpeak max]
+set hand [dict create \
+    r0_low_ua 0 \
+    residue_low_ua [expr {1e6 * $residue}] \
+    residue_low_pct [expr {100 * $residue / (max(abs($xp_hi), abs($xp_lo)) / $m)}] \
+    residue_wide_low_ua [expr {1e6 * [extreme $residue_formula -0.4 0.4 max]}] \
+    track_a_low_pct 2.0 \
+    track_b_low_pct 2.0 \
+    track_a_10mhz_low_pct 2.0 \
+    xp_source_low_ua [expr {1e6 * [extreme {$::g * $v + $::even * $v ** 2} -0.9 0.9 max]}] \
+    xp_sink_low_ua [expr {1e6 * [extreme {$::g * $v + $::even * $v ** 2} -0.9 0.9 min]}] \
+    track_z_pct 0 \
+    zc_source_ua 900 \
+    zc_sink_ua -900]
+
+test dc-sweep-ideal {the sweep deck on the ideal stand-in gives the hand figures} -body {
+    set base [ideal_base {track=1 track=1.02 even=0 even=2m}]
+    puts "  ngspice on tests/cases/vdta_dc_sweep.sp with tests/cases/vdta_ideal.spice (track 1.02, even 2 mA/V^2)"
+    set figures [deck::figures [deck::run $sweep_deck tt 27 1.8 $base [file join $base run]]]
+    set result {}
+    dict for {name expected} $hand {
+        set value [expr {[dict exists $figures $name] ? [dict get $figures $name] : "missing"}]
+        puts [format "  %-22s %-14s hand %.5g" $name $value $expected]
+        # the sweep step of 5 mV sets how closely the residue's peak is found
+        if {![string is double -strict $value] || abs($value - $expected) > 0.01 * abs($expected) + 0.05} {
+            lappend result "$name = $value, hand $expected"
+        }
+    }
+    set result
+} -result {}
+
+test z-admittance-ideal {the Z admittance deck on the ideal stand-in gives the hand figure} -body {
+    set base [ideal_base {track=1 track=1.02}]
+    puts "  ngspice on tests/cases/vdta_z_admittance.sp with the stand-in at track 1.02"
+    set figures [deck::figures [deck::run [file join $cases vdta_z_admittance.sp] tt 27 1.8 $base [file join $base run]]]
+    # copy A sinks 2 % more than z sources, so Z takes 0.02 g/m
+    set expected [expr {1e6 * 0.02 * $g / $m}]
+    set result {}
+    foreach name {g_z_low_us g_z_high_us} {
+        set value [expr {[dict exists $figures $name] ? [dict get $figures $name] : "missing"}]
+        puts "  $name = $value, hand $expected"
+        lappend result [near $value $expected 0.01]
+    }
+    set result
+} -result {1 1}
+
+test dc-sweep-missing-netlist {the runner stops on a base folder without a VDTA netlist} -body {
+    set base [scratch]
+    puts "  deck::run on an empty base folder"
+    list [catch {deck::run $sweep_deck tt 27 1.8 $base [file join $base run]} message] \
+        [string match "*has no netlist/vdta.spice*" $message]
+} -result {1 1}
+
+test dc-sweep-bad-corner {the runner stops on a corner that is not the kit's} -body {
+    puts "  deck::run at corner nokit"
+    list [catch {deck::run $sweep_deck nokit 27 1.8} message] [string match "*corner 'nokit'*" $message]
+} -result {1 1}
+
+test dc-sweep-ngspice-error {the runner stops when ngspice stops on the deck} -body {
+    set base [ideal_base {".subckt vdta P N" ".subckt other P N"}]
+    puts "  deck::run with the stand-in renamed, so that vdta is undefined"
+    list [catch {deck::run $sweep_deck tt 27 1.8 $base [file join $base run]} message] \
+        [string match "*ngspice*" $message]
+} -result {1 1}
+
+remove_scratch
+cleanupTests

@@ -39,6 +39,15 @@ signoff run signoff/memcap.toml    # judge them
 
 `make write` rewrites the schematics in `netlist/` and `design/memcap/bias.spice`. They are generated files, and the sign-off fails when a committed copy differs from the one `make` builds. The schematics carry one device line for each drawn finger, at the finger's width, because the kit's models shift the threshold with each device's width. Design inputs that are not limits, such as the stimulus and the V_BS range, are in `spec/memcap.toml`. The limits themselves are in `signoff/memcap.limits.toml` and `signoff/register.limits.toml`, which are locked copies. You can refresh them with `make lock`, and you must never edit them.
 
+The decks in `tests/cases/` run on the schematic VDTA outside the sign-off, one corner at a time, through `tests/deck.tcl`. For example, the direct-mode loop with ideal C1, C2, RESET switch and Z servo, and the DC sweep of the outputs:
+
+```sh
+tclsh tests/deck.tcl tests/cases/vdta_loop.sp ff 125 1.98
+tclsh tests/deck.tcl tests/cases/vdta_dc_sweep.sp ss 125 1.62
+```
+
+A fifth argument names another folder with `netlist/` and `design/memcap/bias.spice` to run on, such as `tests/cases/first_vdta` or a folder written by `tests/cases/output_study.tcl`. Each run keeps its deck and log in its own folder under `build/decks/`.
+
 While you work on one check, run part of the sign-off, for example `signoff run signoff/memcap.toml --only lvs,spec -v`. To see what a bench prints on the schematic, use `signoff sim signoff/memcap.toml gm_ac --corner ss --schematic`.
 
 ## The mobcap-sizer command
@@ -65,7 +74,7 @@ While you work on one check, run part of the sign-off, for example `signoff run 
 | `layout/` | Magic Tcl scripts of the leaf cells and the VDTA tiling |
 | `benches/` | ngspice decks and their measurement scripts |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | tcltest suites; `tests/cases/` holds their inputs |
+| `tests/` | tcltest suites and the case deck runner; `tests/cases/` holds their inputs and the case decks |
 | `doc/` | the VDTA description, the design review table and the layout picture |
 
 ## Tests
