@@ -461,7 +461,9 @@ or more, or v_in comes within 0.1 V of a rail. The same suite runs the deck
 on an ideal VDTA (``tests/cases/vdta_ideal.spice``), where v_z,peak,
 v_in,peak, the pinch figure, the V_C2 swing and the supply current agree
 with the hand figures of the linear loop within 0.3 %, and with 60 µA of
-rest residue at Z, beyond the servo's clamp, where the loop must latch.
+rest residue at Z, beyond the servo's clamp, where the loop must latch. It
+also runs the first VDTA (``tests/cases/first_vdta``) at tt, where the loop
+must latch at both V_BS ends, as it does.
 
 .. list-table:: Chosen arrangement, ``tclsh tests/deck.tcl tests/cases/vdta_loop.sp CORNER TEMP VDD`` (low and high V_BS end)
    :header-rows: 1

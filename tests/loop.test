@@ -117,5 +117,17 @@ foreach {corner temp vdd} {tt 27 1.8 ff 125 1.98} {
     } -result {low {} high {}}
 }
 
+test loop-first-vdta {the first VDTA, whose outputs were not odd, latches in the loop at tt at both V_BS ends} -body {
+    puts "  tclsh tests/deck.tcl tests/cases/vdta_loop.sp tt 27 1.8 tests/cases/first_vdta"
+    set figures [deck::figures [deck::run $loop_deck tt 27 1.8 [file join $cases first_vdta] [file join [scratch] run]]]
+    set result {}
+    foreach end {low high} {
+        set reasons [deck::latched $figures $end 1.8]
+        puts "  $end: $reasons"
+        lappend result [expr {[llength $reasons] > 0}]
+    }
+    set result
+} -result {1 1}
+
 remove_scratch
 cleanupTests
