@@ -84,7 +84,7 @@ test loop-ideal {the loop deck on the ideal stand-in gives the hand figures of t
     set result
 } -result {{} {}}
 
-test loop-ideal-latch {a rest residue beyond the servo's clamp latches the ideal loop, and the drift figures agree in sense and size} -body {
+test loop-ideal-latch {a rest residue beyond the servo's clamp latches the ideal loop, the drift figures agree in sense and size, and the servo stops at its clamp} -body {
     set base [ideal_base 60u]
     puts "  ngspice on the ideal stand-in with 60 uA into Z, against a clamp of 50 uA"
     set figures [deck::figures [deck::run $loop_deck tt 27 1.8 $base [file join $base run]]]
@@ -94,11 +94,14 @@ test loop-ideal-latch {a rest residue beyond the servo's clamp latches the ideal
         set mean [figure $figures copyb_mean_${end}_na]
         # a mean copy B current I moves V_C2 by I T/C2 in a period
         set expected [expr {[string is double -strict $mean] ? $mean * 1e-9 * 100e-9 / 5e-12 * 1e3 : "missing"}]
-        puts "  $end: vc2_change = $change mV, copyb_mean = $mean nA, I T/C2 = $expected mV"
-        lappend result [expr {[llength [deck::latched $figures $end 1.8]] > 0}] [near $change $expected 0.4]
+        set servo [figure $figures servo_${end}_ua]
+        puts "  $end: vc2_change = $change mV, copyb_mean = $mean nA, I T/C2 = $expected mV, servo = $servo uA"
+        # the held correction opposes the residue and stops at the clamp
+        lappend result [expr {[llength [deck::latched $figures $end 1.8]] > 0}] [near $change $expected 0.4] \
+            [near $servo -50 0.01]
     }
     set result
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 # The transistor VDTA in the loop, five periods at both V_BS ends
 
