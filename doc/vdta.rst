@@ -473,7 +473,7 @@ must latch at both V_BS ends, as it does.
      - ff, 125 °C, 1.98 V
    * - supply current, fifth period (mA)
      - 0.695, 0.425
-     - 1.110, 0.709
+     - 1.112, 0.709
    * - pinch (%)
      - 93.0, 96.2
      - 87.8, 92.5

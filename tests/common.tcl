@@ -46,15 +46,6 @@ proc run {args} {
     return [list $code $output]
 }
 
-# Figure lines of a bench output, as a flat list of names and values
-proc figures {output} {
-    set pairs {}
-    foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
-        lappend pairs $name $value
-    }
-    return $pairs
-}
-
 # Whether a value lies within a share of a target
 proc near {value target share} {
     if {![string is double -strict $value]} {
@@ -83,10 +74,24 @@ proc write_text {path text} {
     close $fh
 }
 
-# The kit's root folder, from PDK_ROOT as in the Makefile
-proc pdk_root {} {
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        return $::env(PDK_ROOT)
-    }
-    return /opt/pdk
+# Kit root and figure lines, as the case deck runner reads them
+source [file join $root tests deck.tcl]
+interp alias {} pdk_root {} deck::kit
+interp alias {} figures {} deck::figures
+
+# A figure of a dict, or the word missing
+proc figure {figures name} {
+    expr {[dict exists $figures $name] ? [dict get $figures $name] : "missing"}
+}
+
+# A base folder holding the ideal stand-in VDTA with texts replaced, and the
+# committed bias file
+proc ideal_base {replacements} {
+    global cases root
+    set base [scratch]
+    file mkdir [file join $base netlist] [file join $base design memcap]
+    write_text [file join $base netlist vdta.spice] \
+        [string map $replacements [read_text [file join $cases vdta_ideal.spice]]]
+    file copy [file join $root design memcap bias.spice] [file join $base design memcap bias.spice]
+    return $base
 }

@@ -1,20 +1,8 @@
 # DC sweep deck tests
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-source [file join $root tests deck.tcl]
 
 set sweep_deck [file join $cases vdta_dc_sweep.sp]
-
-# Folder holding the ideal stand-in with its parameters replaced
-proc ideal_base {replacements} {
-    global cases root
-    set base [scratch]
-    file mkdir [file join $base netlist] [file join $base design memcap]
-    write_text [file join $base netlist vdta.spice] \
-        [string map $replacements [read_text [file join $cases vdta_ideal.spice]]]
-    file copy [file join $root design memcap bias.spice] [file join $base design memcap bias.spice]
-    return $base
-}
 
 # Hand figures of the stand-in: g = 1 mS, m = 3, k = 1/6, copy A and B at
 # 1.02 of their share, and 2 mA/V^2 of even current on x+
@@ -62,7 +50,7 @@ test dc-sweep-ideal {the sweep deck on the ideal stand-in gives the hand figures
     set figures [deck::figures [deck::run $sweep_deck tt 27 1.8 $base [file join $base run]]]
     set result {}
     dict for {name expected} $hand {
-        set value [expr {[dict exists $figures $name] ? [dict get $figures $name] : "missing"}]
+        set value [figure $figures $name]
         puts [format "  %-22s %-14s hand %.5g" $name $value $expected]
         # the sweep step of 5 mV sets how closely the residue's peak is found
         if {![string is double -strict $value] || abs($value - $expected) > 0.01 * abs($expected) + 0.05} {
@@ -80,7 +68,7 @@ test z-admittance-ideal {the Z admittance deck on the ideal stand-in gives the h
     set expected [expr {1e6 * 0.02 * $g / $m}]
     set result {}
     foreach name {g_z_low_us g_z_high_us} {
-        set value [expr {[dict exists $figures $name] ? [dict get $figures $name] : "missing"}]
+        set value [figure $figures $name]
         puts "  $name = $value, hand $expected"
         lappend result [near $value $expected 0.01]
     }

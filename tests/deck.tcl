@@ -100,13 +100,14 @@ proc deck::run {deck corner temp vdd {base ""} {folder ""}} {
     return $output
 }
 
-# Figure lines of an output as a dict, in the order printed
+# Figure lines of an output as a list of names and values, in the order
+# printed. A name printed twice stays twice; dict commands read the last.
 proc deck::figures {output} {
-    set result [dict create]
+    set pairs {}
     foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
-        dict set result $name $value
+        lappend pairs $name $value
     }
-    return $result
+    return $pairs
 }
 
 # Reasons the loop latched at one V_BS end, empty when it held

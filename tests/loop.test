@@ -1,7 +1,6 @@
 # Direct-mode loop tests
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-source [file join $root tests deck.tcl]
 
 set loop_deck [file join $cases vdta_loop.sp]
 
@@ -37,24 +36,8 @@ set vin_peak [expr {hypot(200e-6, $ix_peak) / 1e-3}]
 set pinch [expr {100 * 200e-6 / hypot(200e-6, $ix_peak)}]
 set vc2_swing [expr {1e3 * (1.0 / 6) * $ix_peak / ($omega * 5e-12)}]
 
-# Folder holding the ideal stand-in with the given rest residue at Z, in A
-proc ideal_base {residue} {
-    global cases root
-    set base [scratch]
-    file mkdir [file join $base netlist] [file join $base design memcap]
-    write_text [file join $base netlist vdta.spice] \
-        [string map [list "residue=0" "residue=$residue"] [read_text [file join $cases vdta_ideal.spice]]]
-    file copy [file join $root design memcap bias.spice] [file join $base design memcap bias.spice]
-    return $base
-}
-
-# A figure, or the word missing
-proc figure {figures name} {
-    expr {[dict exists $figures $name] ? [dict get $figures $name] : "missing"}
-}
-
 test loop-ideal {the loop deck on the ideal stand-in gives the hand figures of the linear loop} -body {
-    set base [ideal_base 0]
+    set base [ideal_base {}]
     puts "  ngspice on tests/cases/vdta_loop.sp with tests/cases/vdta_ideal.spice, tt, 27 C, 1.8 V"
     set figures [deck::figures [deck::run $loop_deck tt 27 1.8 $base [file join $base run]]]
     set result {}
@@ -85,7 +68,7 @@ test loop-ideal {the loop deck on the ideal stand-in gives the hand figures of t
 } -result {{} {}}
 
 test loop-ideal-latch {a rest residue beyond the servo's clamp latches the ideal loop, the drift figures agree in sense and size, and the servo stops at its clamp} -body {
-    set base [ideal_base 60u]
+    set base [ideal_base {residue=0 residue=60u}]
     puts "  ngspice on the ideal stand-in with 60 uA into Z, against a clamp of 50 uA"
     set figures [deck::figures [deck::run $loop_deck tt 27 1.8 $base [file join $base run]]]
     set result {}

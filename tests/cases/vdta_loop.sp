@@ -70,6 +70,7 @@ let t5 = release + 4 * period
 let q1 = t5 + 0.25 * period
 let q2 = t5 + 0.75 * period
 let ends = 0
+let ibs = ibs_low
 while ends < 2
   tran 0.2n $&stop 0 0.5n
   let dev = abs(v(c2) - v(vbf0))
@@ -86,10 +87,7 @@ while ends < 2
   meas tran idd_mean avg i(vdd) from=$&t5 to=$&stop
   meas tran copyb_mean avg i(vsense) from=$&t5 to=$&stop
   meas tran held_end find v(held) at=$&stop
-  let supply = -idd_mean * 1e3 - (ibf + ibm + ibs_low) * 1e3
-  if ends = 1
-    let supply = -idd_mean * 1e3 - (ibf + ibm + ibs_high) * 1e3
-  end
+  let supply = -idd_mean * 1e3 - (ibf + ibm + ibs) * 1e3
   let pinch = 100 * max(vin_q1, vin_q2) / vin_peak5
   let change = (vc2_mean5 - vc2_mean4) * 1e3
   if ends = 0
@@ -114,6 +112,7 @@ while ends < 2
     print vc2_dev_high_mv vin_peak_high_v vz_peak_high_v supply_high_ma pinch_high_pct vc2_change_high_mv copyb_mean_high_na servo_high_ua
   end
   alter ireps dc = $&ibs_high
+  let ibs = ibs_high
   let ends = ends + 1
 end
 .endc
