@@ -117,20 +117,6 @@ proc gm_ac::main {dir} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 1} {
-        puts stderr "usage: tclsh benches/gm_ac.tcl \[DIR\]"
-        exit 2
-    }
-    if {[llength $argv]} {
-        set dir [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set dir $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "gm_ac: give the run folder or set SIGNOFF_DIR"
-        exit 2
-    }
-    if {[catch {gm_ac::main $dir} message]} {
-        puts stderr "gm_ac: $message"
-        exit 1
-    }
+    source [file join [file dirname [file normalize [info script]]] post.tcl]
+    post::main gm_ac {tclsh benches/gm_ac.tcl [DIR]} 0 gm_ac::main $argv
 }

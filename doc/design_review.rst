@@ -13,8 +13,8 @@ architecture and during sizing of the VDTA. For each case it gives the severity,
 made to the design or the reason why there is none, and the testbench or run
 that must show the case is closed.
 
-Only the VDTA core, its layout, its gm_ac testbench and the case decks of
-its outputs exist so far. Most covering tests
+Only the VDTA core, its layout, its gm_ac and vdta_dc testbenches and the
+case decks of its outputs exist so far. Most covering tests
 belong to later parts of the work, and the status column says "not yet run"
 for every test that has not been run. When you add a testbench or fault that
 covers a row, update that row's status to name the run.
@@ -43,7 +43,8 @@ The parts are numbered as in mobcap-sizer architecture, section Order of work.
        fault that reverses the switching criterion (Eq. 12 of the reference
        paper)
      - Output pairs and the loop test case built (runs E to G); the vdta_dc
-       testbench, fit and prediction not built
+       testbench and its eight project rows built (run I), seven rows unmet;
+       fit and prediction not built
    * - 3
      - Emulator study: ideal model against the tool, mode switch, RESET and
        HOLD, Z servo, C2 conductance budget, pinch bound attempts
@@ -393,11 +394,13 @@ by the runs listed in the last section.
 Findings on the VDTA in the loop
 --------------------------------
 
-The rows below are findings 11, 12 and 16 of the Design review of the
-architecture, numbered as there, with what this project ran for them. The
-failing cases were first found by a scratch loop outside the project. Runs E
-and F repeat them here on the first VDTA, whose netlists are kept in
-``tests/cases/first_vdta``.
+The rows below are findings 11 to 14, 16 and 21 of the Design review of
+the architecture, numbered as there, with what this project ran for them.
+The failing cases of rows 11 and 12 were first found by a scratch loop
+outside the project. Runs E and F repeat them here on the first VDTA, whose
+netlists are kept in ``tests/cases/first_vdta``. Rows 13, 14 and 21 are
+covered for direct mode by the vdta_dc testbench (run I); inverting mode
+does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -430,9 +433,12 @@ and F repeat them here on the first VDTA, whose netlists are kept in
        case ``tests/cases/vdta_loop.sp`` run by ``tests/loop.test`` at tt
        and at ff, 125 °C, 1.98 V, at both V_BS ends. vdta_dc at every corner
        in the sign-off.
-     - Runs E and F. The loop holds at both points and both ends (largest
-       V_C2 - V_BF0 of 146 mV), and ``tests/loop.test`` passes. vdta_dc not
-       built yet.
+     - Runs E, F and I. The loop holds at both points and both ends
+       (largest V_C2 - V_BF0 of 146 mV), and ``tests/loop.test`` passes.
+       vdta_dc at 90 values (run I): the rest current at Z meets its row,
+       the residue row is unmet at 20 values (worst 3.98 %, sf, -40 °C,
+       1.62 V), and the reach and span rows are unmet; listed in
+       ``signoff/pending``.
    * - 12
      - The even part of the residue rectifies into a mean current at Z,
        which C1 and then C2 integrate, so V_C2 drifts period after period.
@@ -446,8 +452,52 @@ and F repeat them here on the first VDTA, whose netlists are kept in
        of part 3 must hold them to the 1 mV rule and the 25 nA budget.
      - Run F. Not met: the change is -5.0 to 5.3 mV a period and the mean
        copy B current -141 to 253 nA. Z has a real admittance of 38 to
-       108 µS at 10 MHz (run F), so the servo sees a resistive node and
+       108 µS at 10 MHz (run F), 18.8 to 107.5 µS over every corner (run I,
+       row loop_z_conductance), so the servo sees a resistive node and
        acquires slowly. Listed in ``signoff/pending``.
+   * - 13
+     - The pinch bound was stated as I_m/I_x,peak, where i_in and the x+
+       current are in quadrature.
+     - Misstates the bound at large pinch.
+     - The bound is I_m/sqrt(I_m² + I_x,peak²). vdta_dc takes the peak
+       current of zc as sqrt(I_m² + I_x,peak²) and v_in,peak as that over
+       the lowest g_mF, for the reach and span rows of the first cell.
+     - vdta_dc figures ``in_peak_ua`` and ``vin_peak_v``, checked against
+       the hand relation in ``vdta-dc-linear`` of ``tests/vdta_dc.test``.
+       The tool's own test of the bound against an ideal-element deck
+       belongs to the fit and prediction, not built yet.
+     - Run I for the testbench, and the test passes. The tool's test not
+       yet run.
+   * - 14
+     - The second cell's linear span bounds I_x,peak. The scratch figures
+       quoted in the Design review of the architecture put it as narrow as
+       -0.03 to +0.05 V against v_z,peak = 0.21 V.
+     - Caps the pinch row, distorts the agreement row.
+     - Project rows loop_span_s (span at least v_z,peak = 0.2123 V),
+       loop_span_f (span at least v_in,peak at the lowest g_mF over the
+       V_C2 swing), loop_in_reach_f and loop_in_reach_s (reach at least 1.2
+       times the loop's peak currents). The sizes are for the size step of
+       the emulator study.
+     - vdta_dc at every corner, -40, 27 and 125 °C and 1.62, 1.8 and
+       1.98 V, both V_BS ends, on the extracted VDTA.
+     - Run I. Not met: the second cell's span is 0.029 to 0.299 V against
+       0.212 V (85 of 90 values short), the first cell's span is 0.05 to
+       0.94 of v_in,peak (all 90 short), zc reaches 0.215 to 2.46 and x+
+       0.554 to 3.83 of their peak currents (69 and 24 of 90 short). sf,
+       -40 °C, 1.62 V is the worst point. Listed in ``signoff/pending``.
+   * - 21
+     - The rows covered one cancellation and one mode: z against zc/m had
+       no row.
+     - Blocks inverting mode, eats the agreement row.
+     - Rows by node role: loop_z_track holds z against zc/m over
+       ±v_in,peak and copy A against x+/m over ±v_z,peak within 2 %. The
+       fit's effective m and k per corner and mode are not built yet.
+     - vdta_dc ``z_track_pct`` in direct mode; fit.csv columns and the
+       agreement testbench in both modes later.
+     - Run I. Not met: 1.21 to 8.45 % (81 of 90 values above 2 %), 4.82 %
+       at tt at the low-V_BS end, nearly all from z against zc/m where
+       v_in,peak runs past the first cell's span. Inverting mode not built.
+       Listed in ``signoff/pending``.
    * - 16
      - The schematic lumped fingers and drew 13 % less current than the
        layout. This is row S6.
@@ -501,12 +551,18 @@ row 11, and runs E to H on the reworked one.
   tt, 27 °C, 1.8 V with and without ``--schematic``, after the rework; and
   the same deck on the schematic of each arrangement at fs and ff, 125 °C,
   1.98 V through ``tests/deck.tcl``.
+- Run I: ``signoff run signoff/memcap.toml`` on 2026-12-24 with the
+  vdta_dc testbench and its eight project rows, on the extracted VDTA at the
+  five corners, -40, 27 and 125 °C and 1.62, 1.8 and 1.98 V, both V_BS ends
+  (90 values a row); and ``signoff sim signoff/memcap.toml vdta_dc --corner
+  ss,sf,tt,fs,ff --at temp=-40,27,125 --at vdd=1.62,1.8,1.98 --schematic``
+  on the schematic.
 - The sizing run behind row S2, a random search over 120 sizings of the
   plain AG cell. It was an exploratory deck and is not kept in the
   repository. The first figures of row S1 came from exploratory decks too,
   and run D replaces them.
 
 Nothing else was run. None of the tests of parts 3 to 7 exist yet, and every
-row marked "not yet run" has no result. Findings 13 to 15 and 17 to 22 of
-the Design review of the architecture concern the fit, the emulator study and
+row marked "not yet run" has no result. Findings 15, 17 to 20 and 22 of the
+Design review of the architecture concern the fit, the emulator study and
 the sign-off budget, and are not entered here yet.

@@ -522,7 +522,221 @@ wired as in the loop:
 That is 12 to 34 % of ωC1 (314 µS), against the 5 % (16 µS) of the budget
 in mobcap-sizer architecture (section Budgets). The admittance is positive,
 so it damps the loop, but it takes C_M^-1 off phase. The rework did not
-address it, and it is listed in ``signoff/pending`` for the Z conductance
-row of the vdta_dc testbench, which is not built yet. At ff the rest residue
+address it. The vdta_dc testbench below holds it to the Z conductance row,
+and the row is listed in ``signoff/pending``. At ff the rest residue
 at Z is about 12 µA (r(0) of 4.7 µA from the second cell's pair and 5.4 µA
 from the first cell's), which the servo carries.
+
+vdta_dc testbench
+-----------------
+
+``benches/vdta_dc.sp`` measures the properties of the VDTA that the
+direct-mode loop relies on, and ``benches/vdta_dc.tcl`` turns its data into
+figures. The sign-off holds them to eight project rows, ``loop_*`` in
+``signoff/memcap.toml``, at the five corners, at -40, 27 and 125 °C and at
+1.62, 1.8 and 1.98 V. Each row holds at both V_BS ends. The rows follow
+mobcap-sizer architecture (section Budgets). They are derived by the
+project for the loop, and they are not limits of the specification. The
+rows are named by the role of the node (IN or Z), so that the inverting-mode
+outputs can be held to them once the mode switch exists. Only direct mode
+is measured now.
+
+One run of the testbench does the following at each V_BS end, with N at
+ground:
+
+- The testbench sweeps Z with every output held at 0 V, and reads x+,
+  copy A and copy B.
+- At ±v_z,peak it takes copy B's current, which sets the V_C2 swing
+  I_B,peak/(ωC2) of the loop. It then sweeps P with VBF raised by that swing
+  above V_BF0, where g_mF is lowest, and reads zc and z. A sweep of P at
+  V_BF0 is shared by both ends.
+- It runs AC at the stimulus frequency with the VDTA wired as in the loop:
+  P, zc and x+ on IN, z and copy A on Z, and C1 on Z. The outputs reach
+  their nodes through pairs of resistors that the control script swaps
+  (1 mΩ and 1 TΩ), so that one netlist serves both wirings.
+
+The transfer curves come from a slow ramp in a transient run, not from
+``.dc``. Under the kit's HSPICE compatibility mode, which signoff uses,
+ngspice's ``.dc`` took 56 s for one run at tt, 27 °C, 1.8 V on the
+schematic, and the ramp takes about 5 s. The ramp runs from 0 V up to the positive rail, down to the
+negative rail and back to 0 V in 20 ms, so every voltage is passed rising
+and falling. ``benches/vdta_dc.tcl`` puts both passes onto a 5 mV grid and
+fails the run if they differ by more than 50 nA anywhere. That is how a
+transfer that is not single-valued, or a ramp that is not quasi-static,
+shows up. Over the 45 points on the schematic the two passes differed by at
+most 26 nA, and the mean of the two is used. With ngspice's default
+relative tolerance of 1e-3, the passes differed by up to 91 nA (on 545 µA of
+zc at ff, -40 °C, 1.98 V), so the testbench sets ``reltol=1e-4``.
+
+v_z,peak is I_m/(ωmC1) = 0.2122 V, from the stimulus in ``spec/memcap.toml``.
+I_x,peak is the larger |x+| at ±v_z,peak. The peak current of zc is
+sqrt(I_m² + I_x,peak²), because i_in and the x+ current are in quadrature
+(mobcap-sizer architecture, section Physical bounds). v_in,peak is that
+current over the lowest g_mF of the two P sweeps.
+
+.. list-table:: Figures of vdta_dc (each printed once for each V_BS end, low end first)
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Figure
+     - What it is
+     - Row
+   * - ``z_residue_pct``
+     - Largest \|r(v_z) - r(0)\| over ±v_z,peak, with r = x+/m + copy A, as a
+       share of I_x,peak/m
+     - loop_z_residue, at most 2 %
+   * - ``z_offset_ua``
+     - Rest current at Z that the servo carries: r(0) plus the first cell's
+       rest pair zc/m + z at v_in = 0 (the input node settles where zc and
+       x+ cancel, which moves z by zc(0)/m + x+(0)/m)
+     - loop_z_offset, within ±25 µA, half of the servo clamp in
+       ``spec/memcap.toml``
+   * - ``z_track_pct``
+     - Largest deviation of z + zc/m from its value at 0 over ±v_in,peak,
+       at V_BF0 and at the swing, as a share of the largest \|zc/m\| there;
+       or the residue share of copy A against x+/m, if that is larger
+     - loop_z_track, at most 2 %
+   * - ``zc_reach_ua``, ``xp_reach_ua``
+     - Smaller of the largest sourced and the largest sunk current of zc
+       (the lower of the two P sweeps) and of x+
+     - printed only; the rows read the margins below
+   * - ``reach_margin_f``
+     - Reach of zc over its peak current sqrt(I_m² + I_x,peak²), or of z
+       over that current divided by m, whichever is smaller
+     - loop_in_reach_f, at least 1.2
+   * - ``reach_margin_s``
+     - Reach of x+ over I_x,peak, or of copy A over I_x,peak/m, whichever is
+       smaller
+     - loop_in_reach_s, at least 1.2
+   * - ``lin_span_f_v``
+     - Narrower side of the span around 0 V over which the g_m of zc and of
+       z stays within 10 % of its value at 0, in either P sweep
+     - printed only; the row reads ``lin_margin_f``
+   * - ``lin_margin_f``
+     - ``lin_span_f_v`` over v_in,peak
+     - loop_span_f, at least 1
+   * - ``lin_span_s_v``
+     - The same span for x+, copy A and copy B on the Z sweep
+     - loop_span_s, at least 0.2123 V (v_z,peak, rounded up)
+   * - ``g_z_us``
+     - Real part of the admittance of Z at the stimulus frequency, in the
+       loop wiring, without a servo
+     - loop_z_conductance, from 0 to 15.7 µS (5 % of ωC1)
+   * - ``xp_peak_ua``, ``in_peak_ua``, ``gmf_min_ms``, ``gmf_ms``,
+       ``gms_ms``, ``vz_peak_v``, ``vin_peak_v``, ``vc2_swing_v``,
+       ``r0_ua``, ``rz0_ua``
+     - I_x,peak, the zc peak current, the lowest g_mF and g_mF at V_BF0,
+       g_mS, v_z,peak, v_in,peak, the V_C2 swing, r(0) and the first cell's
+       rest pair
+     - printed only
+
+The reach and the first cell's span are held as margins because what the
+loop needs of them changes with g_mS and g_mF, which change with the corner
+and with V_BS. A fixed number of µA or volts would have to cover the
+largest I_x,peak and the lowest g_mF of different corners at once: 311 µA
+at fs, -40 °C, 1.98 V and 0.30 mS at sf, -40 °C, 1.62 V would ask the first
+cell for a span of 1.25 V, beyond the rails. The second cell's swing,
+v_z,peak, does not depend on the corner, so its span is held in volts. The
+tests in ``tests/vdta_dc.test`` hold the numbers of loop_span_s,
+loop_z_conductance and loop_z_offset to ``spec/memcap.toml``.
+
+.. list-table:: vdta_dc on the extracted VDTA, run I of the design review table (low and high V_BS end)
+   :header-rows: 1
+   :widths: 22 22 34 22
+
+   * - Figure
+     - tt, 27 °C, 1.8 V
+     - Worst of 90 values
+     - Row
+   * - z_residue_pct
+     - 1.50, 0.42
+     - 3.98 (sf, -40 °C, 1.62 V, high end)
+     - at most 2
+   * - z_offset_ua
+     - 2.50, 3.18
+     - 16.86 (fs, 125 °C, 1.98 V, low end); least -3.68
+     - ±25
+   * - z_track_pct
+     - 4.82, 2.78
+     - 8.45 (sf, -40 °C, 1.98 V, low end)
+     - at most 2
+   * - zc_reach_ua
+     - 254.4, 281.0
+     - 50.9 (sf, -40 °C, 1.62 V, low end)
+     -
+   * - xp_reach_ua
+     - 355.5, 225.6
+     - 41.3 (sf, -40 °C, 1.62 V, high end)
+     -
+   * - reach_margin_f
+     - 0.86, 1.26
+     - 0.215 (sf, -40 °C, 1.62 V, low end)
+     - at least 1.2
+   * - reach_margin_s
+     - 1.61, 2.28
+     - 0.554 (sf, -40 °C, 1.62 V, low end)
+     - at least 1.2
+   * - lin_span_f_v
+     - 0.117, 0.173
+     - 0.037 (sf, -40 °C, 1.62 V)
+     -
+   * - lin_margin_f
+     - 0.221, 0.536
+     - 0.049 (sf, -40 °C, 1.62 V, low end); best 0.936
+     - at least 1
+   * - lin_span_s_v
+     - 0.123, 0.097
+     - 0.029 (sf, -40 °C, 1.62 V, low end); best 0.299
+     - at least 0.2123
+   * - g_z_us
+     - 79.0, 37.7
+     - 107.5 (ff, 125 °C, 1.98 V, low end); least 18.8
+     - 0 to 15.7
+   * - xp_peak_ua
+     - 216.9, 98.9
+     - 310.5 (fs, -40 °C, 1.98 V, low end)
+     -
+   * - gmf_min_ms (gmf_ms)
+     - 0.555, 0.690 (0.818)
+     - 0.296 (sf, -40 °C, 1.62 V, low end)
+     -
+   * - vin_peak_v
+     - 0.532, 0.323
+     - 0.752 (sf, -40 °C, 1.62 V, low end)
+     -
+   * - vc2_swing_v
+     - 0.115, 0.055
+     - 0.162 (ff, -40 °C, 1.98 V, low end)
+     -
+
+Only the rest current at Z meets its row. At tt, at the low-V_BS end, the
+loop's input swing reaches 0.53 V, because the V_C2 swing of 0.115 V lowers
+g_mF from 0.818 to 0.555 mS. The first cell stays within 10 % of its g_m
+over ±0.117 V only, so z stops tracking zc/m, and zc reaches 254 µA where
+the loop carries 295 µA. The sf corner (fast NMOS, slow PMOS) at -40 °C
+and 1.62 V is the worst point of nearly every figure: there g_mF at V_BF0
+is 0.35 mS and zc reaches 51 µA. These are rows for the size step of the
+emulator study, and every one stands in ``signoff/pending`` with its figure.
+The extracted figures agree with those of the schematic
+(``signoff sim signoff/memcap.toml vdta_dc --corner ss,sf,tt,fs,ff --at
+temp=-40,27,125 --at vdd=1.62,1.8,1.98 --schematic``) within 0.3 % at all
+90 values, and within 0.5 nA where a rest current is near zero. The
+extraction adds wire capacitance and no resistance, so it barely moves DC
+figures, and it moves g_z_us by 0.2 % at most.
+
+``tests/vdta_dc.test`` checks the measurement. Synthetic transfer curves
+with a known mismatch, rest currents and tanh saturation give the hand
+figures of every printed quantity, among them the residue within 0.5 % and
+the spans within 0.5 % of acosh(1/sqrt(0.9)) I_sat/g_m. For every row it
+runs one case just past the limit and one just inside. Each worst-case
+choice is run with unequal values in both orders: sourced against sunk, the
+two sides of a span, the outputs of a cell, the two P sweeps, and the two
+pairs of the tracking figure. Missing, garbled, one-way, short and
+inconsistent data fail with no figure. The deck itself runs on the ideal
+stand-in ``tests/cases/vdta_ideal.spice`` with a 2 % tracking error and x+
+and zc saturating at 400 and 300 µA, where the residue, both spans, the Z
+conductance and the V_C2 swing match the hand figures within 0.5 %. On the
+schematic at tt, 27 °C, 1.8 V the ramp's r(0), residue, first cell's rest
+pair and x+ reach agree within 5 % with ``.dc`` sweeps of
+``tests/cases/vdta_dc_sweep.sp``, and g_z_us within 1 % with
+``tests/cases/vdta_z_admittance.sp``, which drives Z alone.

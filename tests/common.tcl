@@ -74,6 +74,13 @@ proc write_text {path text} {
     close $fh
 }
 
+# Replace one line of a text file (counted from 0)
+proc replace_line {path row text} {
+    set lines [split [string trimright [read_text $path] \n] \n]
+    lset lines $row $text
+    write_text $path "[join $lines \n]\n"
+}
+
 # Kit root and figure lines, as the case deck runner reads them
 source [file join $root tests deck.tcl]
 interp alias {} pdk_root {} deck::kit

@@ -58,12 +58,6 @@ proc edit_field {path row column value} {
     write_text $path "[join $lines \n]\n"
 }
 
-proc replace_line {path row text} {
-    set lines [split [string trimright [read_text $path] \n] \n]
-    lset lines $row $text
-    write_text $path "[join $lines \n]\n"
-}
-
 proc measure {dir} {
     run [info nameofexecutable] $::script $dir
 }

@@ -65,6 +65,20 @@ test netlist-committed-current {the committed netlist and bias file match a fres
     set result
 } -result 0
 
+test netlist-bias-stimulus {the bias file carries a changed stimulus and servo clamp of the design inputs} -body {
+    # amplitude 150 uA, 20 MHz, C1 4 pF, C2 6 pF and a 30 uA clamp
+    set spec [file join [scratch] memcap.toml]
+    write_text $spec [string map {"amplitude_ua = 200.0" "amplitude_ua = 150.0"
+        "frequency_mhz = 10.0" "frequency_mhz = 20.0" "c1_pf = 5.0" "c1_pf = 4.0"
+        "c2_pf = 5.0" "c2_pf = 6.0" "clamp_ua = 50" "clamp_ua = 30"} \
+        [read_text [file join $root spec memcap.toml]]]
+    set out [scratch]
+    lassign [run [info nameofexecutable] [file join $root bin mobcap-sizer] write --spec $spec --out $out] code
+    set text [read_text [file join $out design memcap bias.spice]]
+    list $code [regexp -line {^\.param stim_i=150u stim_f=20meg stim_c1=4p stim_c2=6p$} $text] \
+        [regexp -line {^\.param servo_clamp_ua=30$} $text]
+} -result {0 1 1}
+
 # Mirror ratios in the sizes file and the design inputs
 
 test netlist-mirror-m {m from the mirror fingers of both cells equals m in spec/memcap.toml} -body {

@@ -160,6 +160,8 @@ set design_cases {
     no-mirror-m    "m = 3\n"                  "\n"                               mirror.m
     word-k         "k = 0.16667"              "k = \"one sixth\""               mirror.k
     stimulus-list  "\[stimulus\]"             "stimulus = 1\n\[unused\]"            stimulus
+    no-servo-clamp "clamp_ua = 50\n"          "\n"                               servo.clamp_ua
+    zero-clamp     "clamp_ua = 50"            "clamp_ua = 0"                      servo.clamp_ua
 }
 foreach {name old new key} $design_cases {
     test spec-design-$name "design inputs ($name) fail and name $key and the file" -body {

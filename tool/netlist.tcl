@@ -289,9 +289,11 @@ proc netlist::files {sizes sizes_path} {
             "" [vdta {ag_half.spice mirror.spice}]] \n]\n]
 }
 
-# Bias references that the benches feed into a replica tail finger
+# Bias references that the benches feed into a replica tail finger, and the
+# stimulus and servo clamp of the design inputs that the decks read
 proc netlist::bias_text {design sizes spec_path} {
     set bias [dict get $design bias]
+    set stimulus [dict get $design stimulus]
     set finger [dict get $sizes class bias_p]
     set follower [dict get $sizes class follow_p]
     lassign [dict get $bias vbs_finger_ua] low high
@@ -307,7 +309,11 @@ proc netlist::bias_text {design sizes spec_path} {
              [expr {double([dict get $sizes mirror s full]) / [dict get $sizes mirror s scaled]}] \
              [expr {double([dict get $sizes mirror s state]) / [dict get $sizes mirror s full]}]] \
         [format ".param rep_w=%g rep_l=%g" [dict get $finger w] [dict get $finger l]] \
-        [format ".param follow_w=%g follow_l=%g" [dict get $follower w] [dict get $follower l]]]
+        [format ".param follow_w=%g follow_l=%g" [dict get $follower w] [dict get $follower l]] \
+        [format ".param stim_i=%gu stim_f=%gmeg stim_c1=%gp stim_c2=%gp" \
+             [dict get $stimulus amplitude_ua] [dict get $stimulus frequency_mhz] \
+             [dict get $stimulus c1_pf] [dict get $stimulus c2_pf]] \
+        [format ".param servo_clamp_ua=%g" [dict get $design servo clamp_ua]]]
     return "[join $lines \n]\n"
 }
 

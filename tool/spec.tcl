@@ -8,6 +8,7 @@ namespace eval spec {
         stimulus {c1_pf positive c2_pf positive amplitude_ua positive frequency_mhz positive}
         bias {vbf0_finger_ua positive vbs_finger_ua pair mirror_finger_ua positive}
         mirror {m positive k positive}
+        servo {clamp_ua positive}
     }
 }
 

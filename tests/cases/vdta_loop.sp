@@ -1,13 +1,14 @@
 * vdta_loop: the VDTA in the direct-mode loop with ideal C1, C2, RESET switch and Z servo
 .include design/memcap/bias.spice
-.param im=200u freq=10meg c1=5p c2=5p acquire=50
+* stimulus and servo clamp from the design inputs, through the bias file
+.param im={stim_i} freq={stim_f} c1={stim_c1} c2={stim_c2} acquire=50
 .param period={1 / freq}
 .param release={(acquire + 0.25) * period}
 .param stop={release + 5 * period}
 
 * servo gains: proportional (A of Z current per A of copy B current),
 * integral zero (rad/s), and the clamp of the held correction (uA)
-.param kp_acquire=0.2 kp_hold=0.02 wi_acquire=2.5e6 wi_hold=2.5e5 clamp=50
+.param kp_acquire=0.2 kp_hold=0.02 wi_acquire=2.5e6 wi_hold=2.5e5 clamp={servo_clamp_ua}
 
 * split supplies about ground
 vdd vdd 0 {vdd/2}

@@ -50,6 +50,12 @@ A fifth argument names another folder with `netlist/` and `design/memcap/bias.sp
 
 While you work on one check, run part of the sign-off, for example `signoff run signoff/memcap.toml --only lvs,spec -v`. To see what a bench prints on the schematic, use `signoff sim signoff/memcap.toml gm_ac --corner ss --schematic`.
 
+The sign-off holds the VDTA to eight project rows for the direct-mode loop, named `loop_*` in `signoff/memcap.toml`. They come from mobcap-sizer architecture, section Budgets, and are not limits of the specification. The `vdta_dc` bench measures them at every corner, at -40, 27 and 125 °C and at 1.62, 1.8 and 1.98 V, at both V_BS ends: the residue, rest current and tracking of the output pairs, the reach of the outputs that drive the input node, the linear span of each cell, and the real admittance of Z at 10 MHz. The VDTA description in `doc/vdta.rst` explains each row and what it measures. To see the figures at one point:
+
+```sh
+signoff sim signoff/memcap.toml vdta_dc --corner sf --at temp=-40 --at vdd=1.62
+```
+
 ## The mobcap-sizer command
 
 `tclsh bin/mobcap-sizer STEP [OPTION VALUE ...]` runs one step. `mobcap-sizer help`, or `--help` after any step, prints the steps and their options. Relative paths are taken from the project's root.
