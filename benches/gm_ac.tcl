@@ -1,60 +1,19 @@
 # gm_ac: -3 dB frequencies from the AC data of benches/gm_ac.sp
 
 namespace eval gm_ac {}
+source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 # Frequencies and one magnitude list per output
 #
 # Each file holds, for every output, columns of frequency and |i_out| with the
 # input at 1 V. Any defect raises an error, so that no figure comes of it.
 proc gm_ac::load {path} {
-    if {![file readable $path]} {
-        error "no data file $path"
-    }
-    set fh [open $path]
-    set text [::read $fh]
-    close $fh
-    set freqs {}
-    set columns {}
-    set count 0
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        incr count
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] < 2 || [llength $fields] % 2} {
-            error "$path line $count: expected pairs of frequency and value, got '$line'"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field]
-                    || [string match -nocase *inf* $field]} {
-                error "$path line $count: '$field' is not a number"
-            }
-        }
-        set freq [lindex $fields 0]
-        foreach {f value} $fields {
-            if {$f != $freq} {
-                error "$path line $count: the outputs disagree on the frequency"
-            }
+    lassign [post::columns $path] freqs columns
+    foreach values $columns {
+        foreach value $values {
             if {$value < 0} {
-                error "$path line $count: negative magnitude $value"
+                error "$path: negative magnitude $value"
             }
-        }
-        if {[llength $freqs] && $freq <= [lindex $freqs end]} {
-            error "$path line $count: frequency $freq does not increase"
-        }
-        if {[llength $columns] && [llength $columns] != [llength $fields] / 2} {
-            error "$path line $count: the number of outputs changes"
-        }
-        lappend freqs $freq
-        set index 0
-        foreach {f value} $fields {
-            if {[llength $columns] <= $index} {
-                lappend columns [list $value]
-            } else {
-                lset columns $index [concat [lindex $columns $index] $value]
-            }
-            incr index
         }
     }
     if {[llength $freqs] < 2} {
@@ -117,6 +76,5 @@ proc gm_ac::main {dir} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    source [file join [file dirname [file normalize [info script]]] post.tcl]
     post::main gm_ac {tclsh benches/gm_ac.tcl [DIR]} 0 gm_ac::main $argv
 }

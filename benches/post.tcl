@@ -1,9 +1,67 @@
-# Command line of the benches' measurement scripts
+# Data files and command line of the benches' measurement scripts
 #
 # signoff runs a script after each run of its deck with SIGNOFF_DIR set to
 # the run folder; by hand the folder is the first argument.
 
-namespace eval post {}
+namespace eval ::post {}
+
+# The columns of one file that ngspice's wrdata wrote
+#
+# wrdata writes each vector as a pair of columns, the scale (frequency,
+# time or the swept value) and the vector's value. Returns the scale and one
+# list for each vector, as {scale {values ...}}. A missing file, a line of
+# an odd count of fields, a field that is not a finite number, pairs that
+# disagree on the scale, a change in the count of vectors and a scale that
+# does not increase all raise an error, so that no figure comes of them.
+proc ::post::columns {path} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set scale {}
+    set columns {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 2 || [llength $fields] % 2} {
+            error "$path line $number: expected pairs of scale and value, got '$line'"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
+                error "$path line $number: '$field' is not a number"
+            }
+        }
+        set x [lindex $fields 0]
+        foreach {point value} $fields {
+            if {$point != $x} {
+                error "$path line $number: the vectors disagree on the scale"
+            }
+        }
+        if {[llength $scale] && [llength $columns] != [llength $fields] / 2} {
+            error "$path line $number: the number of vectors changes"
+        }
+        if {[llength $scale] && $x <= [lindex $scale end]} {
+            error "$path line $number: scale value $x does not increase"
+        }
+        if {![llength $scale]} {
+            set columns [lrepeat [expr {[llength $fields] / 2}] {}]
+        }
+        set index 0
+        foreach {point value} $fields {
+            lset columns $index [concat [lindex $columns $index] $value]
+            incr index
+        }
+        lappend scale $x
+    }
+    return [list $scale $columns]
+}
 
 # Run a measurement on the words of its command line and exit
 #
@@ -11,7 +69,7 @@ namespace eval post {}
 # the words it takes after the folder, at most. command is called with the
 # folder and the extra words; any error exits 1 with its message, and a
 # wrong call exits 2.
-proc post::main {name usage extra command argv} {
+proc ::post::main {name usage extra command argv} {
     if {[llength $argv] > 1 + $extra} {
         puts stderr "usage: $usage"
         exit 2

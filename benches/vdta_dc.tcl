@@ -9,6 +9,8 @@
 # other output held at 0 V. The figures follow mobcap-sizer architecture,
 # sections Physical bounds and Budgets.
 
+source [file join [file dirname [file normalize [info script]]] post.tcl]
+
 namespace eval vdta_dc {
     variable here [file dirname [file normalize [info script]]]
     # the share of the origin's g_m that bounds the linear span
@@ -23,49 +25,12 @@ namespace eval vdta_dc {
     variable ramp_tolerance 50e-9
 }
 
-# Columns of one wrdata file, as the scale values and one list per vector
-#
-# wrdata writes each vector as a pair of columns, the scale (time, or
-# frequency) and the vector's value. Any defect raises an error, so that no
-# figure comes of it.
+# Columns of one wrdata file with count vectors and at least least points,
+# as {scale {values ...}}
 proc vdta_dc::load {path count least} {
-    if {![file readable $path]} {
-        error "no data file $path"
-    }
-    set fh [open $path]
-    set text [::read $fh]
-    close $fh
-    set scale {}
-    set columns [lrepeat $count {}]
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 * $count} {
-            error "$path line $line_number: expected [expr {2 * $count}] columns, got '$line'"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field]
-                    || [string match -nocase *inf* $field]} {
-                error "$path line $line_number: '$field' is not a number"
-            }
-        }
-        set x [lindex $fields 0]
-        set index 0
-        foreach {point value} $fields {
-            if {$point != $x} {
-                error "$path line $line_number: the vectors disagree on the scale"
-            }
-            lset columns $index [concat [lindex $columns $index] $value]
-            incr index
-        }
-        if {[llength $scale] && $x <= [lindex $scale end]} {
-            error "$path line $line_number: scale value $x does not increase"
-        }
-        lappend scale $x
+    lassign [post::columns $path] scale columns
+    if {[llength $columns] != $count} {
+        error "$path holds [llength $columns] vectors, not $count"
     }
     if {[llength $scale] < $least} {
         error "$path holds [llength $scale] points, fewer than $least"
@@ -436,6 +401,5 @@ proc vdta_dc::main {dir {spec_path ""}} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    source [file join [file dirname [file normalize [info script]]] post.tcl]
     post::main vdta_dc {tclsh benches/vdta_dc.tcl [DIR [SPEC]]} 1 vdta_dc::main $argv
 }

@@ -356,10 +356,11 @@ set garbled_cases {
     missing-file {file delete [file join $dir z_high.dat]} {no data file}
     not-a-number {replace_line [file join $dir z_low.dat] 5 " 1e-2 0.1 1e-2 abc 1e-2 0 1e-2 0 "} {not a number}
     nan {replace_line [file join $dir p_rest.dat] 5 " 1e-2 0.1 1e-2 nan 1e-2 0 1e-2 0 "} {not a number}
-    columns {replace_line [file join $dir p_low.dat] 5 " 1e-2 0.1 1e-2 0 "} {expected 8 columns}
+    columns {replace_line [file join $dir p_low.dat] 5 " 1e-2 0.1 1e-2 0 "} {number of vectors changes}
     time-back {replace_line [file join $dir z_low.dat] 5 " 0 0.1 0 0 0 0 0 0 "} {does not increase}
     scales-disagree {replace_line [file join $dir z_low.dat] 5 " 1.1e-2 0.1 1.2e-2 0 1.1e-2 0 1.1e-2 0 "} {disagree}
-    empty {write_text [file join $dir p_high.dat] ""} {fewer than}
+    empty {write_text [file join $dir p_high.dat] ""} {holds 0 vectors}
+    few-points {write_text [file join $dir z_high.dat] [join [lrange [split [read_text [file join $dir z_high.dat]] \n] 0 4] \n]} {fewer than 11}
     one-way {keep_rising [file join $dir z_low.dat]} {falling pass holds 0 points}
     hysteresis {write_ramp [file join $dir z_low.dat] 0.9 {{1e-3 * $v + ($t > 0.5 && $t <= 1.5 ? 1e-6 : 0)} {-1e-3 * $v / 3} {0}}} {rising and the falling}
     short-sweep {set model [linear_model]; foreach f {rest low high} shift [list 0.0 [swing $model low] [swing $model high]] {write_ramp [file join $dir p_$f.dat] 0.2 [list [dict get $model rest_zc] [dict get $model rest_z]] $shift}} {does not reach}
