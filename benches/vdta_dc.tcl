@@ -1,10 +1,12 @@
-# vdta_dc: loop figures of the VDTA from the sweeps of benches/vdta_dc.sp
+# vdta_dc: loop figures of the VDTA from the data of benches/vdta_dc.sp
 #
-# The deck writes, in its run folder:
-#   p_rest.dat          P swept at V_BF0: zc, z and the V_BF shift (0)
-#   z_low.dat, z_high.dat   Z swept at each V_BS end: x+, copy A, copy B
-#   p_low.dat, p_high.dat   P swept at V_BF0 plus the V_C2 swing of that end
-#   ac_low.dat, ac_high.dat real and imaginary admittance of Z at 10 MHz
+# The deck writes, in its run folder, each vector against time:
+#   p_rest.dat              P ramp at V_BF0: v(P), zc, z and the V_BF shift (0)
+#   z_low.dat, z_high.dat   Z ramp at each V_BS end: v(Z), x+, copy A, copy B
+#   p_low.dat, p_high.dat   P ramp at V_BF0 plus the V_C2 swing of that end
+# and, against frequency:
+#   ac_low.dat, ac_high.dat real and imaginary admittance of Z at the
+#                           stimulus frequency
 # Every current is the one the VDTA sources at its pin, in A, with every
 # other output held at 0 V. The figures follow mobcap-sizer architecture,
 # sections Physical bounds and Budgets.
