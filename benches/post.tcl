@@ -1,7 +1,6 @@
-# Data files and command line of the benches' measurement scripts
-#
-# signoff runs a script after each run of its deck with SIGNOFF_DIR set to
-# the run folder; by hand the folder is the first argument.
+# Bench measurement helpers
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] tool number.tcl]
 
 namespace eval ::post {}
 
@@ -10,7 +9,7 @@ namespace eval ::post {}
 # wrdata writes each vector as a pair of columns, the scale (frequency,
 # time or the swept value) and the vector's value. Returns the scale and one
 # list for each vector, as {scale {values ...}}. A missing file, a line of
-# an odd count of fields, a field that is not a finite number, pairs that
+# an odd count of fields, a field that is not a finite decimal number, pairs that
 # disagree on the scale, a change in the count of vectors and a scale that
 # does not increase all raise an error, so that no figure comes of them.
 proc ::post::columns {path} {
@@ -33,11 +32,11 @@ proc ::post::columns {path} {
             error "$path line $number: expected pairs of scale and value, got '$line'"
         }
         foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field]
-                    || [string match -nocase *inf* $field]} {
+            if {![number::is_real $field]} {
                 error "$path line $number: '$field' is not a number"
             }
         }
+        set fields [lmap field $fields {scan $field %g}]
         set x [lindex $fields 0]
         foreach {point value} $fields {
             if {$point != $x} {
@@ -65,10 +64,11 @@ proc ::post::columns {path} {
 
 # Run a measurement on the words of its command line and exit
 #
-# name is the script's name for messages, usage its usage line, and extra
-# the words it takes after the folder, at most. command is called with the
-# folder and the extra words; any error exits 1 with its message, and a
-# wrong call exits 2.
+# signoff runs a script after each run of its deck with SIGNOFF_DIR set to
+# the run folder; by hand the folder is the first argument. name is the
+# script's name for messages, usage its usage line, and extra the words it
+# takes after the folder, at most. command is called with the folder and the
+# extra words; any error exits 1 with its message, and a wrong call exits 2.
 proc ::post::main {name usage extra command argv} {
     if {[llength $argv] > 1 + $extra} {
         puts stderr "usage: $usage"

@@ -71,6 +71,70 @@ test cli-option-twice {an option given twice is named in the message and exits 2
     list $code [string match "*--out*more than once*" $output] [glob -nocomplain -directory $out *]
 } -result {2 1 {}}
 
+# Output folder that cannot take the set
+
+test cli-out-file {--out naming a file stops the step, names that file and leaves it as it was} -body {
+    set dir [scratch]
+    set file [file join $dir README.md]
+    write_text $file "# readme\n"
+    puts "  bin/mobcap-sizer write --out $file"
+    lassign [sizer write --out $file] code output
+    list $code [string match "*cannot write into $file: it is a file*" $output] \
+        [string match *.mobcap-write* $output] [read_text $file] \
+        [expr {[glob -nocomplain -directory $dir *] eq [list $file]}]
+} -result [list 1 1 0 "# readme\n" 1]
+
+test cli-out-unwritable {an output folder that cannot be written is named in the message} -body {
+    puts "  bin/mobcap-sizer write --out /proc"
+    lassign [sizer write --out /proc] code output
+    list $code [string match "*cannot write into the folder /proc: *" $output] \
+        [string match *.mobcap-write* $output]
+} -result {1 1 0}
+
+# m and k of the design inputs against the finger counts
+
+# Copy spec/memcap.toml with one text replaced
+proc design_with {old new} {
+    set text [read_text [file join $::root spec memcap.toml]]
+    if {[string first $old $text] < 0} {
+        error "spec/memcap.toml no longer holds '$old'"
+    }
+    set path [file join [scratch] memcap.toml]
+    write_text $path [string map [list $old $new] $text]
+    return $path
+}
+
+foreach {name old new key} {
+    m-four     "m = 3\n"       "m = 4\n"       mirror.m
+    m-near     "m = 3\n"       "m = 3.001\n"   mirror.m
+    k-fifth    "k = 0.16667"   "k = 0.2"       mirror.k
+    k-near     "k = 0.16667"   "k = 0.1668"    mirror.k
+} {
+    test cli-ratio-$name "write stops when $key of the design inputs disagrees with the sizes, naming both files" -body {
+        set spec [design_with $old $new]
+        set out [scratch]
+        puts "  bin/mobcap-sizer write --spec $spec --out $out ('[string trim $new]')"
+        lassign [sizer write --spec $spec --out $out] code output
+        list $code [string match "*$spec*$key*design/memcap/sizes.tcl*" $output] \
+            [glob -nocomplain -directory $out *]
+    } -result {1 1 {}}
+}
+
+test cli-ratio-rounded {k rounded to five digits agrees with the finger counts} -body {
+    set spec [design_with "k = 0.16667" "k = 0.16666"]
+    set out [scratch]
+    puts "  bin/mobcap-sizer write --spec $spec --out $out (k = 0.16666)"
+    lindex [sizer write --spec $spec --out $out] 0
+} -result 0
+
+test cli-vbs-order {a V_BS range in the wrong order names the key and the file} -body {
+    set spec [design_with "\[3.0, 0.5\]" "\[0.5, 3.0\]"]
+    set out [scratch]
+    puts "  bin/mobcap-sizer write --spec $spec --out $out (vbs_finger_ua = \[0.5, 3.0\])"
+    lassign [sizer write --spec $spec --out $out] code output
+    list $code [string match "*$spec*bias.vbs_finger_ua*" $output] [glob -nocomplain -directory $out *]
+} -result {1 1 {}}
+
 # All or nothing
 
 # Fill a folder with an older copy of every output, each with its own text

@@ -87,6 +87,38 @@ test dc-sweep-bad-corner {the runner stops on a corner that is not the kit's} -b
     list [catch {deck::run $sweep_deck nokit 27 1.8} message] [string match "*corner 'nokit'*" $message]
 } -result {1 1}
 
+# Each case: temperature, supply, what the message must hold
+foreach {name temp vdd message} {
+    overflow-temperature  1e400    1.8    {temperature must be a finite decimal number, not '1e400'}
+    hex-supply            27       0x2    {supply must be a finite decimal number, not '0x2'}
+    word-temperature      warm     1.8    {temperature must be a finite decimal number, not 'warm'}
+    past-hot              200.01   1.8    {temperature 200.01 is outside -100 to 200}
+    past-cold             -100.01  1.8    {temperature -100.01 is outside -100 to 200}
+    past-high-supply      27       3.601  {supply 3.601 is outside 0.1 to 3.6}
+    past-low-supply       27       0.0999 {supply 0.0999 is outside 0.1 to 3.6}
+} {
+    test deck-point-$name "the runner stops at $temp C and $vdd V before ngspice starts" -body {
+        set folder [file join [scratch] run]
+        puts "  deck::run at tt, $temp C, $vdd V"
+        list [catch {deck::run $sweep_deck tt $temp $vdd "" $folder} result] $result [file exists $folder]
+    } -result [list 1 $message 0]
+}
+
+test deck-point-ends {a temperature or supply at the ends of its range is taken} -body {
+    puts "  deck::point at -100 and 200 C, 0.1 and 3.6 V, and 027 C read as decimal"
+    list [deck::point tt -100 0.1] [deck::point ff 200 3.6] [deck::point ss 027 1.8]
+} -result {{} {} {}}
+
+test deck-progress {the runner prints a line as ngspice starts, naming the deck and the point} -body {
+    set base [ideal_base {}]
+    puts "  tclsh tests/deck.tcl tests/cases/vdta_z_admittance.sp tt 27 1.8 on the ideal stand-in"
+    lassign [run [info nameofexecutable] [file join $root tests deck.tcl] \
+        [file join $cases vdta_z_admittance.sp] tt 27 1.8 $base] code output
+    show $output
+    list $code [string match "ngspice: vdta_z_admittance.sp at tt, 27 C, 1.8 V on [file tail $base]" \
+        [lindex [split $output \n] 0]]
+} -result {0 1}
+
 test dc-sweep-ngspice-error {the runner stops when ngspice stops on the deck} -body {
     set base [ideal_base {".subckt vdta P N" ".subckt other P N"}]
     puts "  deck::run with the stand-in renamed, so that vdta is undefined"

@@ -3,6 +3,8 @@
 
 namespace eval deck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    # temperature in C and supply in V that a deck may run at, ends included
+    variable ranges {temperature {-100 200} supply {0.1 3.6}}
     variable usage {usage: tclsh tests/deck.tcl DECK CORNER TEMP VDD [BASE]
   Runs a deck of tests/cases on the schematic VDTA at one corner, temperature
   (C) and supply (V). BASE is the folder whose netlist/vdta.spice and
@@ -11,11 +13,29 @@ namespace eval deck {
   when BASE is given.}
 }
 
+source [file join $deck::root tool number.tcl]
+
 proc deck::kit {} {
     if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
         return $::env(PDK_ROOT)
     }
     return /opt/pdk
+}
+
+# Stop on a corner that is not the kit's, or a temperature or supply that is
+# not a finite number inside its range
+proc deck::point {corner temp vdd} {
+    variable ranges
+    if {$corner ni {tt ss ff sf fs}} {
+        error "corner '$corner' is not one of tt ss ff sf fs"
+    }
+    foreach {name value} [list temperature $temp supply $vdd] {
+        set number [number::real $value $name]
+        lassign [dict get $ranges $name] low high
+        if {$number < $low || $number > $high} {
+            error "$name $value is outside $low to $high"
+        }
+    }
 }
 
 # Run a deck at one point in a folder of its own; return ngspice's output.
@@ -35,14 +55,7 @@ proc deck::run {deck corner temp vdd {base ""} {folder ""}} {
             error "$base has no $name"
         }
     }
-    if {$corner ni {tt ss ff sf fs}} {
-        error "corner '$corner' is not one of tt ss ff sf fs"
-    }
-    foreach {name value} [list temperature $temp supply $vdd] {
-        if {![string is double -strict $value]} {
-            error "$name '$value' is not a number"
-        }
-    }
+    point $corner $temp $vdd
     set lib [file join [kit] sky130A libs.tech combined sky130.lib.spice]
     if {![file readable $lib]} {
         error "no kit library at $lib"
@@ -56,6 +69,7 @@ proc deck::run {deck corner temp vdd {base ""} {folder ""}} {
     }
     file delete -force $folder
     file mkdir [file join $folder init]
+    puts stderr "ngspice: [file tail $deck] at $corner, $temp C, $vdd V[expr {$base ne $root ? " on [file tail $base]" : ""}]"
 
     # one thread, and includes found from the base folder
     set fh [open [file join $folder init .spiceinit] w]
@@ -124,12 +138,11 @@ proc deck::latched {figures end vdd {limit_mv 200} {margin_v 0.1}} {
             continue
         }
         set value [dict get $figures $name]
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                || [string match -nocase *inf* $value]} {
+        if {![number::is_real $value]} {
             lappend reasons "$name is not a number: '$value'"
             continue
         }
-        dict set values $name $value
+        dict set values $name [scan $value %g]
     }
     if {[llength $reasons]} {
         return $reasons

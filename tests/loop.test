@@ -19,6 +19,9 @@ foreach {name figures vdd expected} [list \
     missing       {vin_peak_low_v 0.40}                           1.8  {{vc2_dev_low_mv is missing}} \
     garbled       {vc2_dev_low_mv 1.5e vin_peak_low_v 0.40}       1.8  {{vc2_dev_low_mv is not a number: '1.5e'}} \
     nan           {vc2_dev_low_mv nan vin_peak_low_v 0.40}        1.8  {{vc2_dev_low_mv is not a number: 'nan'}} \
+    overflow      {vc2_dev_low_mv 1e400 vin_peak_low_v 0.40}      1.8  {{vc2_dev_low_mv is not a number: '1e400'}} \
+    underflow     {vc2_dev_low_mv 150.0 vin_peak_low_v -1e400}    1.8  {{vin_peak_low_v is not a number: '-1e400'}} \
+    leading-zero  {vc2_dev_low_mv 0210 vin_peak_low_v 0.40}       1.8  {{V_C2 left V_BF0 by 210.0 mV}} \
     other-end     {vc2_dev_high_mv 10.0 vin_peak_high_v 0.10}     1.8  {{vc2_dev_low_mv is missing} {vin_peak_low_v is missing}}] {
     test loop-latched-$name "latch judgement: $figures at $vdd V" -body {
         puts "  deck::latched {$figures} low $vdd"

@@ -137,7 +137,15 @@ set bad_cases [list \
     no-length     "ref_n    \{model nfet w 0.5 l 4.0\}" "ref_n    \{model nfet w 0.5\}"  "*sizes.tcl*class ref_n*l*" \
     no-class      "dict set sizes class core_n"      "set unused"                      "*sizes.tcl*class*core_n*" \
     bad-model     "mirror_p \{model pfet"            "mirror_p \{model nokit"          "*sizes.tcl*class mirror_p*model*nokit*" \
-    stray-command "dict set sizes half f"            "source /etc/hosts\ndict set sizes half f" "*sizes.tcl line *source*"]
+    stray-command "dict set sizes half f"            "source /etc/hosts\ndict set sizes half f" "*sizes.tcl line *source*" \
+    huge-width    "follow_p \{model pfet w 1.0"      "follow_p \{model pfet w 1e400"   "*sizes.tcl*class follow_p*w*1e400*" \
+    hex-width     "follow_p \{model pfet w 1.0"      "follow_p \{model pfet w 0x1"     "*sizes.tcl*class follow_p*w*0x1*" \
+    wide-width    "follow_p \{model pfet w 1.0"      "follow_p \{model pfet w 2e9"     "*sizes.tcl*class follow_p*w*2e9*100 um*" \
+    past-width    "follow_p \{model pfet w 1.0"      "follow_p \{model pfet w 100.005" "*sizes.tcl*class follow_p*w*100.005*100 um*" \
+    past-length   "ref_n    \{model nfet w 0.5 l 4.0\}" "ref_n    \{model nfet w 0.5 l 100.005\}" "*sizes.tcl*class ref_n*l*100.005*100 um*" \
+    huge-finger   "core_p 4"                         "core_p 1e400"                    "*sizes.tcl*half f*core_p*1e400*" \
+    past-fingers  "core_p 4"                         "core_p 201"                      "*sizes.tcl*half f*core_p*201*200*" \
+    many-fingers  "scaled 2 state"                   "scaled 1000000 state"            "*sizes.tcl*mirror s*scaled*1000000*200*"]
 foreach {name old new pattern} $bad_cases {
     test netlist-sizes-$name "sizes with '$new' in place of '$old' stop the write step, name the key and file, and write nothing" -body {
         set path [bad_sizes $old [subst -nocommands -novariables $new]]
@@ -158,6 +166,30 @@ test netlist-sizes-at-minimum {widths of 0.42 um and lengths at each model's min
     lassign [write_step --sizes $path] code out
     list $code [file exists [file join $out netlist mirror.spice]]
 } -result {0 1}
+
+test netlist-sizes-at-bounds {a finger 100 um wide and 100 um long and a device of 200 fingers are written} -body {
+    set path [bad_sizes "mirror_n \{model nfet w 1.0 l 0.3\}" "mirror_n \{model nfet w 100 l 100.0\}"]
+    write_text $path [string map {"core_p 4" "core_p 200"} [read_text $path]]
+    puts "  bin/mobcap-sizer write with mirror_n at 100/100 um and 200 core_p fingers"
+    lassign [write_step --sizes $path] code out
+    set text [read_text [file join $out netlist ag_half.spice]]
+    list $code [regexp -all -line {^XCPP_[0-9]+ } $text]
+} -result {0 400}
+
+# Count of one device's finger lines in both half cells
+proc core_p_lines {count} {
+    set path [bad_sizes "core_p 4" "core_p $count"]
+    puts "  bin/mobcap-sizer write with core_p $count"
+    lassign [write_step --sizes $path] code out
+    if {$code} {
+        return "exit $code"
+    }
+    regexp -all -line {^XCPP_[0-9]+ } [read_text [file join $out netlist ag_half.spice]]
+}
+
+test netlist-sizes-decimal-count {finger counts with a leading zero are read as decimal} -body {
+    list [core_p_lines 010] [core_p_lines 08] [core_p_lines 0004]
+} -result {20 16 8}
 
 test netlist-sizes-missing {a missing sizes file stops the write step and writes nothing} -body {
     set path [file join [scratch] sizes.tcl]

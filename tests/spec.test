@@ -84,6 +84,26 @@ test spec-infinite-max {a negative infinite figure raises an error rather than m
     spec::meets $ceiling -Inf
 } -returnCodes error -result {figure '-Inf' is not a number}
 
+test spec-overflow-min {a figure past the largest double raises an error rather than meeting a min} -body {
+    puts "  gmf_bandwidth against '1e400'"
+    spec::meets $floor 1e400
+} -returnCodes error -result {figure '1e400' is not a number}
+
+test spec-overflow-max {a negative figure past the largest double raises an error rather than meeting a max} -body {
+    puts "  supply_current against '-1e400'"
+    spec::meets $ceiling -1e400
+} -returnCodes error -result {figure '-1e400' is not a number}
+
+test spec-hex-figure {a hexadecimal figure raises an error} -body {
+    puts "  gmf_bandwidth against '0x100'"
+    spec::meets $floor 0x100
+} -returnCodes error -result {figure '0x100' is not a number}
+
+test spec-leading-zero {a figure with a leading zero is read as decimal} -body {
+    puts "  gmf_bandwidth (min 100) against '0100' and '099'"
+    list [spec::meets $floor 0100] [spec::meets $floor 099]
+} -result {1 0}
+
 test spec-no-bounds {a row without min or max raises an error} -body {
     puts "  row with neither bound"
     spec::meets {name loose unit MHz} 150
@@ -162,6 +182,17 @@ set design_cases {
     stimulus-list  "\[stimulus\]"             "stimulus = 1\n\[unused\]"            stimulus
     no-servo-clamp "clamp_ua = 50\n"          "\n"                               servo.clamp_ua
     zero-clamp     "clamp_ua = 50"            "clamp_ua = 0"                      servo.clamp_ua
+    huge-capacitor "c1_pf = 5.0"              "c1_pf = 1e300"                     stimulus.c1_pf
+    past-capacitor "c1_pf = 5.0"              "c1_pf = 1000.001"                  stimulus.c1_pf
+    overflow       "c2_pf = 5.0"              "c2_pf = 1e400"                     stimulus.c2_pf
+    past-frequency "frequency_mhz = 10.0"     "frequency_mhz = 10000.5"           stimulus.frequency_mhz
+    past-finger    "vbf0_finger_ua = 1.75"    "vbf0_finger_ua = 1001"             bias.vbf0_finger_ua
+    past-range     "\[3.0, 0.5\]"             "\[1000.5, 0.5\]"                   bias.vbs_finger_ua
+    rising-range   "\[3.0, 0.5\]"             "\[0.5, 3.0\]"                      bias.vbs_finger_ua
+    flat-range     "\[3.0, 0.5\]"             "\[1.0, 1.0\]"                      bias.vbs_finger_ua
+    past-m         "m = 3\n"                  "m = 100.5\n"                       mirror.m
+    past-k         "k = 0.16667"              "k = 10.5"                          mirror.k
+    past-clamp     "clamp_ua = 50"            "clamp_ua = 10001"                  servo.clamp_ua
 }
 foreach {name old new key} $design_cases {
     test spec-design-$name "design inputs ($name) fail and name $key and the file" -body {
@@ -177,6 +208,22 @@ test spec-design-small-positive {a small positive value meets the positive bound
     puts "  spec::design with c2_pf = 1e-9"
     dict get [spec::design $path] stimulus c2_pf
 } -result 1e-09
+
+test spec-design-huge-integer {a whole number of 401 digits fails and names the key and file} -body {
+    set path [bad_design "amplitude_ua = 200.0" "amplitude_ua = 1[string repeat 0 400]"]
+    puts "  spec::design with amplitude_ua = 1e400 written as a whole number"
+    list [catch {spec::design $path} message] [string match "*memcap.toml*stimulus.amplitude_ua*" $message]
+} -result {1 1}
+
+test spec-design-at-bounds {values at their bounds are accepted} -body {
+    set path [bad_design "c1_pf = 5.0" "c1_pf = 1000"]
+    write_text $path [string map {"frequency_mhz = 10.0" "frequency_mhz = 10000.0"
+        "\[3.0, 0.5\]" "\[1000, 999.9\]" "clamp_ua = 50" "clamp_ua = 10000"} [read_text $path]]
+    puts "  spec::design with c1_pf = 1000, frequency_mhz = 10000, vbs_finger_ua = \[1000, 999.9\], clamp_ua = 10000"
+    set design [spec::design $path]
+    list [dict get $design stimulus c1_pf] [dict get $design stimulus frequency_mhz] \
+        [dict get $design bias vbs_finger_ua] [dict get $design servo clamp_ua]
+} -result {1000 10000.0 {1000 999.9} 10000}
 
 test spec-design-integer {a whole number is accepted where a number is read} -body {
     set path [bad_design "c1_pf = 5.0" "c1_pf = 5"]

@@ -356,6 +356,9 @@ set garbled_cases {
     missing-file {file delete [file join $dir z_high.dat]} {no data file}
     not-a-number {replace_line [file join $dir z_low.dat] 5 " 1e-2 0.1 1e-2 abc 1e-2 0 1e-2 0 "} {not a number}
     nan {replace_line [file join $dir p_rest.dat] 5 " 1e-2 0.1 1e-2 nan 1e-2 0 1e-2 0 "} {not a number}
+    overflow {replace_line [file join $dir z_low.dat] 5 " 1e-2 0.1 1e-2 1e400 1e-2 0 1e-2 0 "} {z_low.dat line 6: '1e400' is not a number}
+    overflow-scale {replace_line [file join $dir p_high.dat] 5 " 1e400 0.1 1e400 0 1e400 0 1e400 0 "} {p_high.dat line 6: '1e400' is not a number}
+    hex {replace_line [file join $dir z_high.dat] 5 " 1e-2 0x1 1e-2 0 1e-2 0 1e-2 0 "} {z_high.dat line 6: '0x1' is not a number}
     columns {replace_line [file join $dir p_low.dat] 5 " 1e-2 0.1 1e-2 0 "} {number of vectors changes}
     time-back {replace_line [file join $dir z_low.dat] 5 " 0 0.1 0 0 0 0 0 0 "} {does not increase}
     scales-disagree {replace_line [file join $dir z_low.dat] 5 " 1.1e-2 0.1 1.2e-2 0 1.1e-2 0 1.1e-2 0 "} {disagree}

@@ -1,11 +1,21 @@
 # VDTA netlist writer
 
+source [file join [file dirname [file normalize [info script]]] number.tcl]
+
 namespace eval netlist {
     # kit devices, with the least drawn width and length of each, in um
     variable models {
         pfet {name sky130_fd_pr__pfet_01v8_lvt w_min 0.42 l_min 0.35}
         nfet {name sky130_fd_pr__nfet_01v8_lvt w_min 0.42 l_min 0.15}
     }
+
+    # bounds that no sizing of this block reaches: um per finger, fingers
+    # per device
+    variable longest 100
+    variable most_fingers 200
+
+    # how far m and k of the design inputs may sit from the finger ratios
+    variable ratio_tolerance 1e-4
 
     # keys that the writer and the layout read from a sizes file
     variable classes {bias_p bias_n ref_n follow_p follow_n core_p core_n mirror_p mirror_n}
@@ -40,8 +50,7 @@ proc netlist::sizes {path {shown ""}} {
     } finally {
         interp delete $reader
     }
-    check $sizes $shown
-    return $sizes
+    return [check $sizes $shown]
 }
 
 # Keys of a dict entry against the expected ones
@@ -61,11 +70,15 @@ proc netlist::keys {value expected where shown} {
     }
 }
 
-# A drawn width or length in um: positive, on the 5 nm grid, at least the least
-proc netlist::length {value least model where shown} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value] || $value <= 0} {
-        error "$shown: $where must be a positive number of um, not '$value'"
+# A drawn width or length in um, as a number: positive, on the 5 nm grid,
+# at least the least and at most the longest
+proc netlist::length {text least model where shown} {
+    variable longest
+    if {![number::is_real $text] || [set value [scan $text %g]] <= 0} {
+        error "$shown: $where must be a positive number of um, not '$text'"
+    }
+    if {$value > $longest} {
+        error "$shown: $where = $text um is above $longest um, more than any finger of this block"
     }
     set nm [expr {$value * 1000.0}]
     if {abs($nm - round($nm)) > 1e-6 || round($nm) % 5} {
@@ -74,16 +87,23 @@ proc netlist::length {value least model where shown} {
     if {round($nm) < round($least * 1000.0)} {
         error "$shown: $where = $value um is below the kit's minimum of $least um for $model"
     }
+    return $value
 }
 
-# A finger count: a whole number of at least 1
-proc netlist::fingers {value where shown} {
-    if {![regexp {^[0-9]+$} $value] || $value < 1} {
-        error "$shown: $where must be a whole number of fingers, at least 1, not '$value'"
+# A finger count, as a decimal number from 1 to the most fingers
+proc netlist::fingers {text where shown} {
+    variable most_fingers
+    if {[catch {number::count $text $where} count] || $count < 1} {
+        error "$shown: $where must be a whole number of fingers, at least 1, not '$text'"
     }
+    if {$count > $most_fingers} {
+        error "$shown: $where = $text fingers is above $most_fingers, more than any device of this block"
+    }
+    return $count
 }
 
-# Check every entry that the writer and the layout read
+# Check every entry that the writer and the layout read; returns the sizes
+# with every number in its plain decimal form
 proc netlist::check {sizes shown} {
     variable models
     variable classes
@@ -103,8 +123,8 @@ proc netlist::check {sizes shown} {
         }
         set model [dict get $models $kind]
         foreach key {w l} {
-            length [dict get $info $key] [dict get $model ${key}_min] [dict get $model name] \
-                "class $class: $key" $shown
+            dict set sizes class $class $key [length [dict get $info $key] \
+                [dict get $model ${key}_min] [dict get $model name] "class $class: $key" $shown]
         }
     }
 
@@ -114,7 +134,7 @@ proc netlist::check {sizes shown} {
         set half [dict get $sizes half $cell]
         keys $half $half_keys "half $cell" $shown
         foreach key $half_keys {
-            fingers [dict get $half $key] "half $cell: $key" $shown
+            dict set sizes half $cell $key [fingers [dict get $half $key] "half $cell: $key" $shown]
         }
     }
     keys [dict get $sizes mirror] {f s} "mirror" $shown
@@ -122,7 +142,36 @@ proc netlist::check {sizes shown} {
         set mirror [dict get $sizes mirror $cell]
         keys $mirror $expected "mirror $cell" $shown
         foreach key $expected {
-            fingers [dict get $mirror $key] "mirror $cell: $key" $shown
+            dict set sizes mirror $cell $key [fingers [dict get $mirror $key] "mirror $cell: $key" $shown]
+        }
+    }
+    return $sizes
+}
+
+# m of each cell and k, from the finger counts
+proc netlist::ratios {sizes} {
+    set f [dict get $sizes mirror f]
+    set s [dict get $sizes mirror s]
+    dict create \
+        m_f [expr {double([dict get $f full]) / [dict get $f scaled]}] \
+        m_s [expr {double([dict get $s full]) / [dict get $s scaled]}] \
+        k [expr {double([dict get $s state]) / [dict get $s full]}]
+}
+
+# Stop where m or k of the design inputs disagrees with the finger counts
+proc netlist::agree {design sizes spec_path sizes_path} {
+    variable ratio_tolerance
+    set ratios [ratios $sizes]
+    foreach {key name counts} {
+        m m_f "full/scaled of mirror f"
+        m m_s "full/scaled of mirror s"
+        k k "state/full of mirror s"
+    } {
+        set quoted [dict get $design mirror $key]
+        set drawn [dict get $ratios $name]
+        if {abs($quoted - $drawn) > $ratio_tolerance * $drawn} {
+            error [format "%s gives mirror.%s = %s, but the finger counts of %s give %s = %.6g" \
+                $spec_path $key $quoted $sizes_path $counts $drawn]
         }
     }
 }
@@ -297,9 +346,6 @@ proc netlist::bias_text {design sizes spec_path} {
     set finger [dict get $sizes class bias_p]
     set follower [dict get $sizes class follow_p]
     lassign [dict get $bias vbs_finger_ua] low high
-    if {$low eq "" || $high eq "" || $low <= $high} {
-        error "vbs_finger_ua must list the low-V_BS current first and the high-V_BS current second"
-    }
     set lines [list \
         "* Bias references for the benches" \
         "* Generated by bin/mobcap-sizer write from $spec_path and the sizes file; do not edit." \
@@ -323,12 +369,20 @@ proc netlist::bias_text {design sizes spec_path} {
 # target is then checked, and only then are the files moved into place, the
 # old ones kept in the stage until the last is in, so that a failure at any
 # point leaves every file as it was. Folders made on the way may remain.
-# Returns the paths written.
-proc netlist::install {files folder} {
+# Errors name the folder as shown. Returns the paths written.
+proc netlist::install {files folder {shown ""}} {
+    if {$shown eq ""} {
+        set shown $folder
+    }
     set folder [file normalize $folder]
+    if {[file exists $folder] && ![file isdirectory $folder]} {
+        error "cannot write into $shown: it is a file, not a folder"
+    }
     set stage [file join $folder .mobcap-write-[pid]]
-    file delete -force $stage
-    file mkdir $stage
+    if {[catch {file delete -force $stage; file mkdir $stage} message]} {
+        regexp {: ([^:]*)$} $message -> message
+        error "cannot write into the folder $shown: $message"
+    }
     try {
         # write the set into the stage
         dict for {name text} $files {
@@ -345,14 +399,14 @@ proc netlist::install {files folder} {
             foreach part [lrange [file split $name] 0 end-1] {
                 set parent [file join $parent $part]
                 if {[file exists $parent] && ![file isdirectory $parent]} {
-                    error "cannot write $name: [string range $parent [string length $folder/] end] is not a folder"
+                    error "cannot write $name in $shown: [string range $parent [string length $folder/] end] is not a folder"
                 }
             }
             if {[file exists $parent] && ![file writable $parent]} {
-                error "cannot write $name: its folder is not writable"
+                error "cannot write $name in $shown: its folder is not writable"
             }
             if {[file isdirectory [file join $folder $name]]} {
-                error "cannot write $name: a folder stands in its place"
+                error "cannot write $name in $shown: a folder stands in its place"
             }
         }
 

@@ -1,14 +1,23 @@
 # Specification and design-input reader
 
 package require json
+source [file join [file dirname [file normalize [info script]]] number.tcl]
 
 namespace eval spec {
-    # design inputs of spec/memcap.toml: table, then key and rule
+    # design inputs of spec/memcap.toml: table, then key, rule and a bound
+    # above 0 that no design of this block reaches. A falling pair lists two
+    # numbers, the larger first.
     variable design_schema {
-        stimulus {c1_pf positive c2_pf positive amplitude_ua positive frequency_mhz positive}
-        bias {vbf0_finger_ua positive vbs_finger_ua pair mirror_finger_ua positive}
-        mirror {m positive k positive}
-        servo {clamp_ua positive}
+        stimulus {
+            c1_pf {positive 1000} c2_pf {positive 1000}
+            amplitude_ua {positive 10000} frequency_mhz {positive 10000}
+        }
+        bias {
+            vbf0_finger_ua {positive 1000} vbs_finger_ua {falling 1000}
+            mirror_finger_ua {positive 1000}
+        }
+        mirror {m {positive 100} k {positive 10}}
+        servo {clamp_ua {positive 10000}}
     }
 }
 
@@ -34,7 +43,9 @@ def walk(node, path):
         return [walk(value, path + [str(index)]) for index, value in enumerate(node)]
     if isinstance(node, bool):
         kind = "boolean"
-    elif isinstance(node, (int, float)):
+    elif isinstance(node, int):
+        kind = "number"
+    elif isinstance(node, float):
         kind = "number" if math.isfinite(node) else "non-finite number"
     elif isinstance(node, str):
         kind = "string"
@@ -77,19 +88,24 @@ proc spec::design {path} {
             error "$path: $table must be a table \[$table\], not a $type"
         }
         dict for {key rule} $rules {
+            lassign $rule kind bound
             set where [list $table $key]
             if {![dict exists $entries $where]} {
                 error "$path: $table.$key is missing"
             }
-            if {$rule eq "pair"} {
+            if {$kind eq "falling"} {
                 if {[dict get $entries $where] ne {array 2}} {
                     error "$path: $table.$key must be a list of two numbers"
                 }
                 foreach index {0 1} {
-                    positive $path [dict get $entries [concat $where $index]] $table.$key
+                    positive $path [dict get $entries [concat $where $index]] $table.$key $bound
+                }
+                lassign [dict get $value $table $key] first second
+                if {$first <= $second} {
+                    error "$path: $table.$key must list the larger number first, not \[$first, $second\]"
                 }
             } else {
-                positive $path [dict get $entries $where] $table.$key
+                positive $path [dict get $entries $where] $table.$key $bound
             }
         }
         foreach key [dict keys [dict get $value $table]] {
@@ -101,8 +117,9 @@ proc spec::design {path} {
     return $value
 }
 
-# One entry, as its type and value, that must be a number above 0
-proc spec::positive {path entry name} {
+# One entry, as its type and value, that must be a number above 0 and at
+# most the bound
+proc spec::positive {path entry name bound} {
     lassign $entry type number
     if {$type eq "non-finite number"} {
         error "$path: $name must be a finite number, not $number"
@@ -112,6 +129,9 @@ proc spec::positive {path entry name} {
     }
     if {$number <= 0} {
         error "$path: $name must be above 0, not $number"
+    }
+    if {$number > $bound} {
+        error "$path: $name = $number is above $bound, more than any design of this block takes"
     }
 }
 
@@ -130,10 +150,10 @@ proc spec::row {limits name} {
 
 # Whether a figure meets a row's min and max
 proc spec::meets {row value} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value]} {
+    if {![number::is_real $value]} {
         error "figure '$value' is not a number"
     }
+    set value [scan $value %g]
     if {![dict exists $row min] && ![dict exists $row max]} {
         error "row [dict get $row name] has no min or max"
     }
