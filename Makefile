@@ -2,7 +2,11 @@
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORNERS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+# stop before a tool starts when a file of the kit is missing
+need = @test -r $(1) || { echo "make: $(2) $(1) is missing; set PDK_ROOT to the folder that holds sky130A" >&2; exit 1; }
 
 LEAVES := layout/lib.tcl layout/ag_half.tcl layout/mirror.tcl
 SIZES := design/memcap/sizes.tcl
@@ -21,12 +25,14 @@ build/written/netlist/vdta.spice: $(SIZES) spec/memcap.toml tool/netlist.tcl too
 layout: build/gds/vdta.gds
 
 build/gds/vdta.gds: layout/vdta.tcl $(LEAVES) $(SIZES) tool/netlist.tcl
+	$(call need,$(MAGICRC),Magic's start-up file)
 	mkdir -p build/layout build/gds
 	$(MAGIC) layout/vdta.tcl > build/layout/vdta.log 2>&1 || { tail -20 build/layout/vdta.log; exit 1; }
 	test -s $@
 
 # tests, then the whole sign-off on what was just built
 test: all
+	$(call need,$(CORNERS),the kit's corner library)
 	tclsh tests/all.tcl
 	signoff run signoff/memcap.toml
 
@@ -40,6 +46,7 @@ picture: build/gds/vdta.gds doc/vdta_layout.py
 
 # copy the locked specification; CI never runs this
 lock:
+	@test -d ../shared/lock || { echo "make: no locked specification in ../shared/lock beside the project" >&2; exit 1; }
 	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:

@@ -1,5 +1,4 @@
-#!/usr/bin/env python3
-# Draws the VDTA layout from build/gds/vdta.gds as doc/vdta_layout.png
+# VDTA layout picture
 
 import os
 import sys
@@ -62,6 +61,8 @@ view.max_hier()
 view.zoom_box(box)
 
 # Write the picture
+# KLayout writes no time into the PNG and ignores the dates that Magic stamps
+# into the GDS, so two builds of one layout give the same bytes.
 os.makedirs(os.path.dirname(os.path.abspath(png_path)), exist_ok=True)
 view.save_image(png_path, WIDTH, height)
 print(f"vdta_layout: wrote {png_path} ({WIDTH}x{height})")

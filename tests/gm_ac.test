@@ -315,14 +315,19 @@ proc simulate {vdd} {
         "set ng_nomodcheck" \
         "setcs sourcepath = ( \$sourcepath '$root' )"] \n]\n
 
+    set lib [file join [pdk_root] sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $lib]} {
+        error "no kit library at $lib"
+    }
     set body [lrange [split [read_text [file join $root benches gm_ac.sp]] \n] 1 end]
     set header [list \
         "* gm_ac on the single-pole stand-in, tt, $vdd V, 27 C" \
-        ".lib [pdk_root]/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+        ".lib $lib tt" \
         ".temp 27" \
         ".param vdd=$vdd"]
     write_text [file join $dir run.sp] "[join $header \n]\n[read_text $stand_in][join $body \n]"
 
+    puts stderr "ngspice: gm_ac.sp on the stand-in at tt, 27 C, $vdd V"
     set previous [pwd]
     set ::env(SPICE_USERINIT_DIR) $init
     cd $dir

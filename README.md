@@ -37,7 +37,7 @@ make                               # rebuild the netlist and layout in build/
 signoff run signoff/memcap.toml    # judge them
 ```
 
-`make write` rewrites the schematics in `netlist/` and `design/memcap/bias.spice`. They are generated files, and the sign-off fails when a committed copy differs from the one `make` builds. The schematics carry one device line for each drawn finger, at the finger's width, because the kit's models shift the threshold with each device's width. Design inputs that are not limits, such as the stimulus and the V_BS range, are in `spec/memcap.toml`. The limits themselves are in `signoff/memcap.limits.toml` and `signoff/register.limits.toml`, which are locked copies. You can refresh them with `make lock`, and you must never edit them.
+`make write` rewrites the schematics in `netlist/` and `design/memcap/bias.spice`. They are generated files, and the sign-off fails when a committed copy differs from the one `make` builds. The schematics carry one device line for each drawn finger, at the finger's width, because the kit's models shift the threshold with each device's width. Design inputs that are not limits, such as the stimulus and the V_BS range, are in `spec/memcap.toml`. The limits themselves are in `signoff/memcap.limits.toml` and `signoff/register.limits.toml`, which are locked copies that you must never edit. `make lock` copies them again from the locked specification in `../shared/lock/`, the shared folder beside the project, and it fails where there is no such folder. CI never runs it, because `signoff run` compares the copies with the lock itself.
 
 The decks in `tests/cases/` run on the schematic VDTA outside the sign-off, one corner at a time, through `tests/deck.tcl`. For example, the direct-mode loop with ideal C1, C2, RESET switch and Z servo, and the DC sweep of the outputs:
 
@@ -66,7 +66,18 @@ signoff sim signoff/memcap.toml vdta_dc --corner sf --at temp=-40 --at vdd=1.62
 | | `--spec FILE` | `spec/memcap.toml` | design inputs |
 | | `--out DIR` | `.` | folder that receives `netlist/` and `design/memcap/` |
 
-`write` checks its inputs before it writes anything. Every width and length must be a positive number of µm on the kit's 5 nm grid and at least the kit's minimum for its device (0.42 µm wide for both flavours, 0.15 µm long for the nfet and 0.35 µm for the pfet), and every finger count a whole number of at least 1. Every table and key of the design inputs must be present with a number above 0. An error names the file and the key, or the line of a sizes file that does not run, and the step exits 1 without writing. The files are written as one set, so a failure leaves every earlier file in place. An unknown step or option prints the usage and exits 2.
+`write` checks its inputs before it writes anything:
+
+| input | rule |
+|---|---|
+| width and length of a finger | a decimal number of µm on the kit's 5 nm grid, from the kit's minimum for its device (0.42 µm wide for both flavours, 0.15 µm long for the nfet and 0.35 µm for the pfet) to 100 µm |
+| finger count | a whole decimal number from 1 to 200 (a leading zero does not make it octal) |
+| capacitances, stimulus and bias currents | a finite number above 0, at most 1000 pF, 10 mA, 10 GHz, 1 mA a finger and a 10 mA servo clamp |
+| `bias.vbs_finger_ua` | two such currents, the low-V_BS (larger) one first |
+| `mirror.m`, `mirror.k` | equal, within 1 part in 10,000, to the ratios of the finger counts in the sizes file (full over scaled in both cells, state over full in the second) |
+| `--out` | a folder, or a path where one can be made |
+
+Every table and key of the design inputs must be present. An error names the file and the key, or the line of a sizes file that does not run, and the step exits 1 without writing. The files are written as one set, so a failure leaves every earlier file in place. An unknown step or option prints the usage and exits 2.
 
 ## Layout of the repository
 
@@ -85,4 +96,4 @@ signoff sim signoff/memcap.toml vdta_dc --corner sf --at temp=-40 --at vdd=1.62
 
 ## Tests
 
-`tclsh tests/all.tcl` runs every suite and ends with a line `N passed, N failed`. A known failing case stays in the suite and is listed in `tests/misses.txt` with its reason, and it does not fail the run. The tests take the kit from `$PDK_ROOT`, as the Makefile does.
+`tclsh tests/all.tcl` runs every suite and ends with a line `N passed, N failed`. A known failing case stays in the suite and is listed in `tests/misses.txt` with its reason, and it does not fail the run. The tests take the kit from `$PDK_ROOT`, as the Makefile does. Every ngspice run of a test prints a line naming its deck, corner, temperature and supply as it starts. `make` stops with the name of the missing file when `$PDK_ROOT` holds no Magic start-up file for sky130A, and `make test` when it holds no corner library (`libs.tech/combined/sky130.lib.spice`), before Magic or ngspice starts.
