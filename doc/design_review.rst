@@ -8,16 +8,13 @@ It is built around one VDTA made of two Arbel–Goldminz transconductance
 cells on the sky130A PDK. The first cell (g_mF) is controlled by the voltage
 on C2 through its PMOS tail, M9 in Figure 1b of the reference paper
 (Section 2), and the second cell (g_mS) is tuned by V_BS through its own
-PMOS tail. This table lists every failure case found against mobcap-sizer
-architecture and during sizing of the VDTA. For each case it gives the severity, the change
-made to the design or the reason why there is none, and the testbench or run
-that must show the case is closed.
+PMOS tail.
 
-Only the VDTA core, its layout, its gm_ac and vdta_dc testbenches and the
-case decks of its outputs exist so far. Most covering tests
-belong to later parts of the work, and the status column says "not yet run"
-for every test that has not been run. When you add a testbench or fault that
-covers a row, update that row's status to name the run.
+Only the VDTA core, its layout, its gm_ac, vdta_op and vdta_dc testbenches
+and the case decks of its outputs exist so far, so most covering tests
+belong to later parts of the work. A status that says "not yet run" means
+that the test has not been run. When you add a testbench or fault that
+covers a row, name its run in that row's status.
 
 Parts of the work
 -----------------
@@ -34,8 +31,8 @@ The parts are numbered as in mobcap-sizer architecture, section Order of work.
    * - 1
      - VDTA core (half AG cell, mirror, VDTA with the 1/m and k copies and
        the PMOS-tail V_BS control) with the gm_ac testbench
-     - Built. DRC, LVS and PEX pass, and gm_ac meets both bandwidth rows on
-       the extracted VDTA
+     - Built. DRC, LVS and PEX pass (runs G and I), and gm_ac meets both
+       bandwidth rows on the extracted VDTA (runs G and K)
    * - 2
      - VDTA outputs for the loop (odd, complementary pairs), the transistor
        VDTA in an ideal loop as a test case, the vdta_dc testbench and its
@@ -115,7 +112,8 @@ from that document and were not repeated for this table.
        idle. A slow servo holds v_z at the null of copy B, and copy B becomes
        a cascoded long-channel copy. The C2 budget of mobcap-sizer
        architecture (section Budgets)
-       applies. In the VDTA now, copy B is one plain finger (k = 1/12) and is
+       applies. In the VDTA now, copy B is one plain direct finger and one
+       plain inverted finger, against six of each for x+ (k = 1/6), and is
        not yet cascoded or long.
      - .op and .ac at every corner printing the conductance of and current
        into C2 at idle. Memory testbench at 27 °C at all five corners, also
@@ -243,12 +241,13 @@ the specification alone and simulated nothing.
        sign-off pending list.
      - gm_ac at both V_BS ends on the extracted VDTA at ss, 125 °C. Loop and
        agreement testbenches at both V_BS ends.
-     - Part 1 for gm_ac, run on the extracted VDTA (run A in the last
-       section). The case holds: ``gms_f3db_mhz`` is 107.6 MHz at the
-       high-V_BS end against 400.2 to 470.1 MHz at the low end, and at ss,
-       125 °C and 1.98 V the quiescent current is 0.58 mA at the low end
-       against 0.34 mA at the high end (run B). Part 4 for loop and
-       agreement, not yet run.
+     - Part 1 for gm_ac, run on the extracted VDTA (run K in the last
+       section). The case holds: at ss, 125 °C ``gms_f3db_mhz`` is 118.0 to
+       127.7 MHz at the high-V_BS end against 374.7 to 412.0 MHz at the low
+       end (run K), and at ss, 125 °C and 1.98 V the quiescent current is
+       0.78 mA at the low end against 0.45 mA at the high end (run J). On
+       the first VDTA these figures were 107.6 MHz and 0.58 against 0.34 mA
+       (runs A and B). Part 4 for loop and agreement, not yet run.
    * - 2
      - With a servo or leak on Z, a charge-balanced train leaves a small
        opposite v_z after the last pulse, and copy B integrates it until the
@@ -287,14 +286,14 @@ by the runs listed in the last section.
        tail. A regular pfet_01v8 finger of the follower's size (w = 1 µm,
        l = 0.35 µm) at the 3 µA tail finger current needs 1173 mV at ss,
        -40 °C, 1.62 V and 1213 mV at sf, -40 °C, 1.62 V, the kit's slow-pfet
-       corner (run D). At 1.62 V it needs at least 816 mV at every corner and
-       temperature, so at the low supply the follower cannot be biased at
-       all.
+       corner (run D, repeated on the current VDTA by run J). At 1.62 V it
+       needs at least 816 mV at every corner and temperature, so at the low
+       supply the follower cannot be biased at all.
      - Blocks every emulator row at the low supply, so the supply row cannot
        pass at all 45 points.
      - Every VDTA device is the low-Vt flavour. The same pfet_01v8_lvt finger
        needs 648 mV at ss, -40 °C and 695 mV at sf, and the VDTA's own
-       follower sits at 638 mV at ss (run D). The low-Vt devices are a
+       follower sits at 638 mV at ss (runs D and J). The low-Vt devices are a
        deliberate departure from the specification and from mobcap-sizer
        architecture (section VDTA sizing flow). It is listed in the sign-off
        pending list as ``plan:spec:device_flavour`` and printed by every CI
@@ -302,9 +301,10 @@ by the runs listed in the last section.
      - vdta_op testbench at every corner at 1.62 V. gm_ac testbench at
        ss, 125 °C on the extracted VDTA. Supply row at all 45 points by the
        loop testbench.
-     - Run D for the device flavour. Part 1 for gm_ac, run on the extracted
-       VDTA (run A): both bandwidth rows are met at ss, 125 °C and every
-       supply. Part 4 for the loop testbench, not yet run.
+     - Runs D and J for the device flavour. Part 1 for gm_ac, run on the
+       extracted VDTA (run K): both bandwidth rows are met at ss, 125 °C and
+       every supply, as they were on the first VDTA (run A). Part 4 for the
+       loop testbench, not yet run.
    * - S2
      - In the plain AG cell the PMOS core transistor sits between X and an
        NMOS diode, and that path holds two NMOS gate-source drops. A random
@@ -318,20 +318,21 @@ by the runs listed in the last section.
        strength. A sink of the FVF bias current at the sensor input keeps
        that current out of the copies. Systematic output offsets remain,
        caused by channel-length modulation between the diodes and the
-       copies: 5 to 25 µA at x+ and 6 to 13 µA at zc over the five corners
-       on the first VDTA (run B). With the output pairs of row 11 they are
-       -2.8 to 7.5 µA at x+ and -1.5 to 7.6 µA at zc (run H). The Z servo
-       and the emulator study must handle them.
+       copies. Over the five corners at -40, 27 and 125 °C and 1.62, 1.8
+       and 1.98 V they run from -3.5 to 12.5 µA at x+ and from -2.0 to
+       12.8 µA at zc, largest at fs, 125 °C, 1.98 V (run J). On the first
+       VDTA they were 5 to 25 µA at x+ and 6 to 13 µA at zc over the five
+       corners (run B). The Z servo and the emulator study must handle them.
      - gm_ac testbench on the extracted VDTA. Offset handling in the Z servo
        and the emulator study.
-     - Part 1 for gm_ac, run on the extracted VDTA (run A). Part 3 for the
+     - Part 1 for gm_ac, run on the extracted VDTA (run K). Part 3 for the
        offsets, not yet run.
    * - S3
      - With the second cell at its low-V_BS end, the first extracted VDTA
        drew 0.58 mA of quiescent current at ss, 125 °C and 1.98 V, and
        0.73 mA at ff, 125 °C and 1.98 V, where the low-Vt PMOS threshold is
        near zero (run B). The output pairs of row 11 raise the worst point
-       to 1.027 mA at fs, 125 °C, 1.98 V (run H). The class-AB signal
+       to 1.027 mA at fs, 125 °C, 1.98 V (runs H and J). The class-AB signal
        current adds more, so the specification's 0.75 mA supply row is
        exceeded.
      - Blocks the supply row as the VDTA is sized now.
@@ -353,21 +354,23 @@ by the runs listed in the last section.
        spans only its stubs and its track, and only one bus of each net runs
        on to the mirror axis. Wiring fell from 1030 fF to 627 fF.
      - gm_ac on the extracted VDTA.
-     - Part 1, run A: 298.4 MHz for g_mF and 107.6 MHz for g_mS at the worst
-       point. After the output rework, run G: 229.2 MHz and 118.0 MHz.
+     - Part 1. On the current VDTA, 229.2 MHz for g_mF and 118.0 MHz for
+       g_mS at the worst point (runs G and K). On the first VDTA, 298.4 MHz
+       and 107.6 MHz (run A).
    * - S5
      - The tuning row needs C_M at the highest V_BS over C_M at the lowest of
        at least 2, and that ratio equals the ratio of g_mS at the two ends.
-       On the extracted VDTA at ss, 125 °C the ratio is only 1.58 at 1.62 V
-       and 1.83 at 1.98 V (``gms_low_ms`` over ``gms_high_ms``, run A),
-       while the g_mS bandwidth at the high-V_BS end has only 7.6 % of
-       margin. A wider V_BS range would cost that bandwidth, and more current
+       On the first extracted VDTA at ss, 125 °C the ratio was only 1.58 at
+       1.62 V and 1.83 at 1.98 V (``gms_low_ms`` over ``gms_high_ms``,
+       run A), while the g_mS bandwidth at the high-V_BS end had only 7.6 %
+       of margin. A wider V_BS range would cost that bandwidth, and more current
        at the low-V_BS end would cost supply.
      - Expected to fail the tuning row at ss.
      - The mirrors' FVF bias, sink and FVF reference now hang on their own
        bias VBM, which does not follow V_BS. On the extracted VDTA the g_mS
-       ratio is then 2.15 at 1.62 V and 2.42 at 1.98 V (run G), with 18 % of
-       bandwidth margin at the high-V_BS end. The tuning row itself needs
+       ratio is then 2.15 at 1.62 V and 2.42 at 1.98 V (runs G and K) and
+       2.36 at 1.8 V (run K), with 18 % of bandwidth margin at the high-V_BS
+       end (runs G and K). The tuning row itself needs
        the tuning testbench, and the size step must make VBM from IBIAS.
      - Tuning testbench at both V_BS ends at every corner.
      - Parts 3 and 4, not yet run.
@@ -383,9 +386,10 @@ by the runs listed in the last section.
      - Every schematic figure, and the tool's fit that reads the schematic,
        were about 13 % off the layout.
      - The writer puts one device line for each drawn finger, at the
-       finger's width, with no m= or mult=. The schematic now draws 455.9 µA
-       and 261.3 µA, equal to the extracted VDTA to the printed digits
-       (run C).
+       finger's width, with no m= or mult=. The schematic of the first VDTA
+       then drew 455.9 µA and 261.3 µA, equal to the extracted VDTA to the
+       printed digits (run C). The current VDTA draws 617.86 µA and
+       354.42 µA on both (run H).
      - tcltest cases ``netlist-finger-width``, ``netlist-finger-lines`` and
        ``netlist-finger-count``. vdta_op with and without ``--schematic`` at
        tt.
@@ -516,7 +520,7 @@ What was run
 Only the following runs stand behind this table:
 
 Runs A to D were made on the first VDTA, before the output rework of
-row 11, and runs E to H on the reworked one.
+row 11, and runs E to K on the reworked one.
 
 - Run A: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the layout and
   netlist that ``make`` built from the sizes of the first VDTA. DRC, LVS and PEX of
@@ -557,6 +561,14 @@ row 11, and runs E to H on the reworked one.
   (90 values a row); and ``signoff sim signoff/memcap.toml vdta_dc --corner
   ss,sf,tt,fs,ff --at temp=-40,27,125 --at vdd=1.62,1.8,1.98 --schematic``
   on the schematic.
+- Run J: ``signoff sim signoff/memcap.toml vdta_op --corner
+  ss,sf,tt,fs,ff --at temp=-40,27,125 --at vdd=1.62,1.8,1.98`` on
+  2026-12-24, on the extracted VDTA that ``make`` built from the committed
+  sizes, with the lone follower fingers of both pfet flavours beside it
+  (45 points).
+- Run K: ``signoff sim signoff/memcap.toml gm_ac --corner ss --at
+  temp=125 --at vdd=1.62,1.8,1.98`` on 2026-12-24, on the same build as
+  run J. Both bandwidth rows are met.
 - The sizing run behind row S2, a random search over 120 sizings of the
   plain AG cell. It was an exploratory deck and is not kept in the
   repository. The first figures of row S1 came from exploratory decks too,

@@ -1,13 +1,11 @@
 # VDTA device sizes
-#
-# The size step of mobcap-sizer will write this file from the specification.
-# Until that step exists the file is edited directly. The netlist writer
-# (tool/netlist.tcl) and the layout scripts (layout/*.tcl) both read it, so a
-# change here reaches the schematic and the layout together.
-#
-# Every device is low-Vt: at 1.62 V and -40 C the regular pfet_01v8 needs
-# about 0.9 V of gate drive, which leaves no headroom for the AG cell (see the
-# design review table).
+
+# Every class is the low-Vt flavour. At the 3 uA tail finger current a regular
+# pfet_01v8 follower finger needs 1173 mV of source-gate voltage at ss, -40 C,
+# 1.62 V and at least 816 mV at every corner and temperature at 1.62 V, past
+# the 0.81 V half rail its 0 V gate allows (vsg_regular_mv from signoff sim
+# signoff/memcap.toml vdta_op --corner ss,sf,tt,fs,ff --at temp=-40,27,125
+# --at vdd=1.62).
 
 # finger width and length of each device class, in um
 dict set sizes class bias_p   {model pfet w 0.5 l 1.0}
