@@ -93,17 +93,6 @@ test cli-out-unwritable {an output folder that cannot be written is named in the
 
 # m and k of the design inputs against the finger counts
 
-# Copy spec/memcap.toml with one text replaced
-proc design_with {old new} {
-    set text [read_text [file join $::root spec memcap.toml]]
-    if {[string first $old $text] < 0} {
-        error "spec/memcap.toml no longer holds '$old'"
-    }
-    set path [file join [scratch] memcap.toml]
-    write_text $path [string map [list $old $new] $text]
-    return $path
-}
-
 foreach {name old new key} {
     m-four     "m = 3\n"       "m = 4\n"       mirror.m
     m-near     "m = 3\n"       "m = 3.001\n"   mirror.m
@@ -111,7 +100,7 @@ foreach {name old new key} {
     k-near     "k = 0.16667"   "k = 0.1668"    mirror.k
 } {
     test cli-ratio-$name "write stops when $key of the design inputs disagrees with the sizes, naming both files" -body {
-        set spec [design_with $old $new]
+        set spec [bad_design $old $new]
         set out [scratch]
         puts "  bin/mobcap-sizer write --spec $spec --out $out ('[string trim $new]')"
         lassign [sizer write --spec $spec --out $out] code output
@@ -121,14 +110,14 @@ foreach {name old new key} {
 }
 
 test cli-ratio-rounded {k rounded to five digits agrees with the finger counts} -body {
-    set spec [design_with "k = 0.16667" "k = 0.16666"]
+    set spec [bad_design "k = 0.16667" "k = 0.16666"]
     set out [scratch]
     puts "  bin/mobcap-sizer write --spec $spec --out $out (k = 0.16666)"
     lindex [sizer write --spec $spec --out $out] 0
 } -result 0
 
 test cli-vbs-order {a V_BS range in the wrong order names the key and the file} -body {
-    set spec [design_with "\[3.0, 0.5\]" "\[0.5, 3.0\]"]
+    set spec [bad_design "\[3.0, 0.5\]" "\[0.5, 3.0\]"]
     set out [scratch]
     puts "  bin/mobcap-sizer write --spec $spec --out $out (vbs_finger_ua = \[0.5, 3.0\])"
     lassign [sizer write --spec $spec --out $out] code output

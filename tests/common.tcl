@@ -81,6 +81,25 @@ proc replace_line {path row text} {
     write_text $path "[join $lines \n]\n"
 }
 
+# A copy of a project file, in a new folder, with one text replaced
+proc edited_copy {name old new} {
+    set text [read_text [file join $::root $name]]
+    if {[string first $old $text] < 0} {
+        error "$name no longer holds '$old'"
+    }
+    set path [file join [scratch] [file tail $name]]
+    write_text $path [string map [list $old $new] $text]
+    return $path
+}
+
+proc bad_design {old new} {
+    edited_copy spec/memcap.toml $old $new
+}
+
+proc bad_sizes {old new} {
+    edited_copy design/memcap/sizes.tcl $old $new
+}
+
 # Kit root and figure lines, as the case deck runner reads them
 source [file join $root tests deck.tcl]
 interp alias {} pdk_root {} deck::kit

@@ -104,17 +104,6 @@ test netlist-mirror-k {k from the mirror fingers equals k in spec/memcap.toml wi
 
 # Bad sizes and design inputs must stop the write step
 
-# Copy the committed sizes with one text replaced
-proc bad_sizes {old new} {
-    set text [read_text [file join $::root design memcap sizes.tcl]]
-    if {[string first $old $text] < 0} {
-        error "the sizes file no longer holds '$old'"
-    }
-    set path [file join [scratch] sizes.tcl]
-    write_text $path [string map [list $old $new] $text]
-    return $path
-}
-
 # Each case: name, text replaced, replacement, what the message must name
 set bad_cases [list \
     no-sink       " sink 2 "                         " "                               "*sizes.tcl*mirror*sink*" \

@@ -136,17 +136,6 @@ test spec-row-no-rows {limits without spec rows raise an error} -body {
 
 set writer [file join $root bin mobcap-sizer]
 
-# Copy spec/memcap.toml with one text replaced
-proc bad_design {old new} {
-    set text [read_text [file join $::root spec memcap.toml]]
-    if {[string first $old $text] < 0} {
-        error "spec/memcap.toml no longer holds '$old'"
-    }
-    set path [file join [scratch] memcap.toml]
-    write_text $path [string map [list $old $new] $text]
-    return $path
-}
-
 test spec-design-committed {the committed design inputs pass the checks} -body {
     puts "  spec::design on spec/memcap.toml"
     set design [spec::design [file join $root spec memcap.toml]]
