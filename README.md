@@ -15,7 +15,7 @@ make         # builds every layout and netlist into build/
 make test    # runs the tests, then signoff run signoff/memcap.toml
 ```
 
-`make test` takes 5 to 7 minutes on 8 cores (4 to 6 minutes of tests, then 1 to 1.5 minutes of sign-off) and about 10 minutes on 2 cores (5 minutes of tests and 4.5 of sign-off). These times come from three runs of `.ci/run` on fresh clones on 2026-12-24, and from `taskset -c 0,1 make test` in one of those clones. `signoff run` spreads its ngspice runs over every core that the process may use, unless you give it `-j N`. Each ngspice run of the tests prints a line as it starts, while the sign-off prints its spec group only when the group ends.
+`make test` takes 5 to 8 minutes on 8 cores (4 to 6 minutes of tests, then 1 to 1.5 minutes of sign-off) and about 10 minutes on 2 cores (5 minutes of tests and 4.5 of sign-off). These times come from four runs of `.ci/run` on fresh clones on 2026-12-24, and from `taskset -c 0,1 make test` in one of those clones. `signoff run` spreads its ngspice runs over every core that the process may use, unless you give it `-j N`. Each ngspice run of the tests prints a line as it starts, while the sign-off prints its spec group only when the group ends.
 
 Only a sign-off whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is not a sign-off. `.ci/run` installs the Debian packages it uses, runs both commands and prints the pending list.
 
