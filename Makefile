@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 # stop before a tool starts when a file of the kit is missing
 need = @test -r $(1) || { echo "make: $(2) $(1) is missing; set PDK_ROOT to the folder that holds sky130A" >&2; exit 1; }
 
-LEAVES := layout/lib.tcl layout/ag_half.tcl layout/mirror.tcl
+LEAVES := layout/lib.tcl layout/ag_half.tcl layout/mirror.tcl layout/replica.tcl
 SIZES := design/memcap/sizes.tcl
 
 .PHONY: all netlist layout test write picture lock clean

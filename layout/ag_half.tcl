@@ -4,7 +4,7 @@ namespace eval ag_half {
     variable row_gap 300
     variable left_margin 1000
     # nets that leave the AG cell and so reach the top edge
-    variable outside {INP INN VB VBM VBNM VC DP DN EP EN VDD VSS}
+    variable outside {INP INN VB VBN VBM VBNM VC VW DP DN EP EN VDD VSS}
 }
 
 # Ports of ag_half_CELL in the order of the schematic
@@ -43,7 +43,6 @@ proc ag_half::one {half key} {
 # source and drain are one net, so that LVS drops it.
 proc ag_half::rows {half} {
     set tail [expr {[count $half tail 1] / 2}]
-    set ref [expr {[count $half ref 1] / 2}]
     set bias [expr {[count $half bias_n 1] / 2}]
     set core_n [expr {[count $half core_n 1] / 2}]
     set core_p [expr {[count $half core_p 1] / 2}]
@@ -55,35 +54,38 @@ proc ag_half::rows {half} {
         error "finger count follow_p must be 2 in this arrangement"
     }
 
-    # NMOS bias: follower sinks and the bias diode, then the mirrors' bias
-    # diode at the axis end
-    lassign [lay::pairs VSS [list [list VBN BP $bias] [list VBN BN $bias] [list VBN VBN $bias]]] s g
-    set bias_row [list [concat VSS $s [lay::alternate $mref VBNM VSS]] \
-                      [concat VSS $g [lrepeat $mref VBNM]]]
+    # mirrors' bias diode, its drain on the axis
+    set bias_row [list [concat VSS VSS [lay::alternate $mref VBNM VSS]] \
+                      [concat VSS [lrepeat $mref VBNM]]]
+
+    # follower sinks on the replica's VBN
+    lassign [lay::pairs VSS [list [list VBN BP $bias] [list VBN BN $bias]]] s g
+    set sink_row [list [concat VSS $s] [concat VSS $g]]
 
     # NMOS core with the shared source X
     lassign [lay::pairs X [list [list AP DP $core_n] [list AN DN $core_n]]] s g
     set core_n_row [list [concat X $s] [concat X $g]]
 
-    # PMOS core in its own well tied to X
+    # PMOS core in a well of its own, on the replica's VW
     lassign [lay::pairs X [list [list BP EP $core_p] [list BN EN $core_p]]] s g
     set core_p_row [list [concat X $s] [concat X $g]]
 
-    # PMOS tails, NMOS bias feed and FVF reference feed
-    lassign [lay::pairs VDD [list [list VB AP $tail] [list VB AN $tail] [list VB VBN $ref]]] s g
+    # PMOS tails
+    lassign [lay::pairs VDD [list [list VB AP $tail] [list VB AN $tail]]] s g
     set tail_row [list [concat VDD $s] [concat VDD $g]]
 
     # mirror bias feed and FVF reference feed, both on VBM
     set feed_row [list [concat [lreverse [lay::alternate $mref VBNM VDD]] VDD VC] \
                       [lrepeat [expr {$mref + 1}] VBM]]
 
-    # the B nets stay in rows two to four and the A nets in the top three, so
+    # the B nets stay in rows three to five and the A nets in the top three, so
     # that D and E have a short way up to the channel
     return [list \
         [list nfet ref_n VSS [list {{VSS VSS VC} {VSS VC}}]] \
         [list nfet bias_n VSS [list $bias_row]] \
+        [list nfet sink_n VSS [list $sink_row]] \
         [list nfet follow_n VSS [list {{BP BP VDD BN} {BP INP INN}}]] \
-        [list pfet core_p X [list $core_p_row]] \
+        [list pfet core_p VW [list $core_p_row]] \
         [list nfet core_n VSS [list $core_n_row]] \
         [list pfet follow_p VDD [list {{AP AP VSS AN VSS AP} {AP INP INN INN INP}}]] \
         [list pfet bias_p VDD [list $tail_row $feed_row]]]
@@ -106,8 +108,11 @@ proc ag_half::draw {cell sizes} {
     set axis [expr {$left_margin + [lay::widest $rows $sizes] - $::lay::strip / 2}]
     lassign [lay::stack $rows $sizes axis $axis $axis $row_gap] left top
 
-    # one track per port near its stubs, then the buses
-    set places [lay::places $ports [expr {$left + 600}] [expr {$axis - 500}]]
+    # one track per port near its stubs, then the buses; tracks that do not
+    # fit over the rows stand to their left
+    set high [expr {$axis - 500}]
+    set low [expr {min($left + 600, $high - ([llength $ports] - 1) * $::lay::track_pitch)}]
+    set places [lay::places $ports $low $high]
     set buses [lay::route $places $axis]
     lay::join $buses $places
     foreach net $outside {

@@ -617,3 +617,40 @@ proc lay::tapped {l segments} {
     }
     return $tapped
 }
+
+# Rows of a leaf cell from its devices, one row for each class in the order
+# given, bottom first: kind, class, bulk, segments. The devices of a class
+# share one bulk, which is the row's well or substrate and the rail its
+# drain-sharing pairs stand on.
+proc lay::class_rows {name devices classes sizes} {
+    foreach device $devices {
+        lassign $device instance drain gate source bulk class
+        if {$class ni $classes} {
+            error "$name: device $instance of class $class has no row"
+        }
+    }
+    set rows {}
+    foreach class $classes {
+        set kind [dict get $sizes class $class model]
+        set members {}
+        set rail ""
+        foreach device $devices {
+            lassign $device instance drain gate source bulk device_class fingers
+            if {$device_class ne $class} {
+                continue
+            }
+            if {$rail eq ""} {
+                set rail $bulk
+            } elseif {$bulk ne $rail} {
+                error "$name: device $instance has its bulk on $bulk, not on $rail like the rest of class $class"
+            }
+            lappend members [list $gate $drain $source $fingers]
+        }
+        if {[llength $members]} {
+            set segments [segments $rail $members]
+            lappend rows [list $kind $class $rail \
+                              [tapped [dict get $sizes class $class l] $segments]]
+        }
+    }
+    return $rows
+}

@@ -11,39 +11,7 @@ namespace eval mirror {
 # Rows of a mirror from its devices: kind, class, bulk, segments
 proc mirror::rows {name sizes} {
     variable classes
-    set devices [netlist::mirror_devices $sizes $name]
-
-    # check that every device has a row
-    foreach device $devices {
-        lassign $device instance drain gate source bulk class
-        if {$class ni $classes} {
-            error "$name: device $instance of class $class has no row in the mirror"
-        }
-    }
-
-    # sort the devices into rows by class
-    set rows {}
-    foreach class $classes {
-        set kind [dict get $sizes class $class model]
-        set rail [expr {$kind eq "pfet" ? "VDD" : "VSS"}]
-        set members {}
-        foreach device $devices {
-            lassign $device instance drain gate source bulk device_class fingers
-            if {$device_class ne $class} {
-                continue
-            }
-            if {$bulk ne $rail} {
-                error "$name: device $instance has its bulk on $bulk, not on the $kind rail $rail"
-            }
-            lappend members [list $gate $drain $source $fingers]
-        }
-        if {[llength $members]} {
-            set segments [lay::segments $rail $members]
-            lappend rows [list $kind $class $rail \
-                              [lay::tapped [dict get $sizes class $class l] $segments]]
-        }
-    }
-    return $rows
+    lay::class_rows $name [netlist::mirror_devices $sizes $name] $classes $sizes
 }
 
 # Draw mirror cell NAME and return its top edge and tracks

@@ -5,6 +5,7 @@ set root [file dirname $here]
 source [file join $here lib.tcl]
 source [file join $here ag_half.tcl]
 source [file join $here mirror.tcl]
+source [file join $here replica.tcl]
 source [file join $root tool netlist.tcl]
 
 set out [file join $root build layout]
@@ -20,7 +21,7 @@ namespace eval vdta {
     # leaf instances from left to right; each AG half has a twin, drawn as its
     # mirror image, and the twin ports listed rise from that image because it
     # stands nearer the mirror on the right
-    variable leaves {XMFP XF1 XMFN XMSP XS1 XMSN}
+    variable leaves {XRF XMFP XF1 XMFN XRS XMSP XS1 XMSN}
     variable twins {XF1 XF2 XS1 XS2}
     variable twin_ports {DN EN}
 }
@@ -48,6 +49,8 @@ proc vdta::connections {sizes instances instance} {
     lassign [dict get $instances $instance] cell nets
     if {[regexp {^ag_half_(.+)$} $cell -> half]} {
         set ports [ag_half::ports $half $sizes]
+    } elseif {[string match replica_* $cell]} {
+        set ports [netlist::replica_ports]
     } else {
         set ports [netlist::mirror_ports $cell]
     }
@@ -127,6 +130,9 @@ proc vdta::build {sizes} {
     }
     foreach name [dict keys [netlist::mirrors]] {
         dict set info $name [mirror::draw $name $sizes]
+    }
+    foreach cell {f s} {
+        dict set info replica_$cell [replica::draw $cell $sizes]
     }
 
     # find the nets that leave their leaf: the ports and those of two leaves or more

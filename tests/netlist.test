@@ -5,7 +5,7 @@ source [file join $root tool netlist.tcl]
 source [file join $root tool spec.tcl]
 
 set writer [file join $root bin mobcap-sizer]
-set outputs {netlist/ag_half.spice netlist/mirror.spice netlist/vdta.spice design/memcap/bias.spice}
+set outputs {netlist/ag_half.spice netlist/mirror.spice netlist/replica.spice netlist/vdta.spice design/memcap/bias.spice}
 
 # Run the write step into a new folder
 proc write_step {args} {
@@ -106,15 +106,19 @@ test netlist-mirror-k {k from the mirror fingers equals k in spec/memcap.toml wi
 
 # Each case: name, text replaced, replacement, what the message must name
 set bad_cases [list \
-    no-sink       " sink 2 "                         " "                               "*sizes.tcl*mirror*sink*" \
+    no-sink       " sink 1 "                         " "                               "*sizes.tcl*mirror*sink*" \
     no-mirror     "dict set sizes mirror s \{"       "set unused \{"                   "*sizes.tcl*mirror*" \
     half-finger   "core_p 4"                         "core_p 2.5"                      "*sizes.tcl*half f*core_p*2.5*" \
     no-tail       "half s \{tail 2"                  "half s \{tail 0"                 "*sizes.tcl*half s*tail*" \
     minus-finger  "follow_n 1 core_p"                "follow_n -1 core_p"              "*sizes.tcl*half f*follow_n*" \
     word-finger   "scaled 2 state"                   "scaled two state"                "*sizes.tcl*mirror s*scaled*two*" \
-    no-invert     "sink 2 invert 1 full 6 scaled 2\}" "sink 2 full 6 scaled 2\}"      "*sizes.tcl*mirror f*invert*" \
+    no-invert     "sink 1 invert 1 full 6 scaled 2\}" "sink 1 full 6 scaled 2\}"      "*sizes.tcl*mirror f*invert*" \
     zero-invert   "invert 2 full 6 scaled 2 state"   "invert 0 full 6 scaled 2 state"  "*sizes.tcl*mirror s*invert*" \
-    no-mref       "half f \{tail 2 ref 2 vc 1 mref 1" "half f \{tail 2 ref 2 vc 1"    "*sizes.tcl*half f*mref*" \
+    no-mref       "half f \{tail 2 vc 1 mref 1"     "half f \{tail 2 vc 1"           "*sizes.tcl*half f*mref*" \
+    no-replica    "dict set sizes replica s \{"      "set unused \{"                   "*sizes.tcl*replica*" \
+    no-target     "feed 2 target 3 sense 1"         "feed 2 sense 1"                  "*sizes.tcl*replica f*target*" \
+    zero-sense    "feed 2 target 2 sense 1"         "feed 2 target 2 sense 0"         "*sizes.tcl*replica s*sense*" \
+    odd-diode     "mirror s \{diode 4"               "mirror s \{diode 3"              "*replica of cell s*even diode*" \
     garbled       "mirror f \{diode"                 "mirror f \{\{diode"              "*sizes.tcl line *: missing close-brace*" \
     minus-width   "bias_p   \{model pfet w 0.5"      "bias_p   \{model pfet w -1.0"    "*sizes.tcl*class bias_p*w*-1.0*" \
     zero-length   "core_n   \{model nfet w 2.0 l 0.15" "core_n   \{model nfet w 2.0 l 0" "*sizes.tcl*class core_n*l*" \
@@ -196,7 +200,7 @@ test netlist-spec-garbled {a garbled design input file stops the write step and 
 # Instances of the committed netlist
 
 set circuits [dict create]
-foreach name {ag_half mirror vdta} {
+foreach name {ag_half mirror replica vdta} {
     set circuits [dict merge $circuits [subcircuits [file join $root netlist $name.spice]]]
 }
 

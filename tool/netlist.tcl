@@ -18,8 +18,9 @@ namespace eval netlist {
     variable ratio_tolerance 1e-4
 
     # keys that the writer and the layout read from a sizes file
-    variable classes {bias_p bias_n ref_n follow_p follow_n core_p core_n mirror_p mirror_n}
-    variable half_keys {tail ref vc mref bias_n refdiode follow_p follow_n core_p core_n}
+    variable classes {bias_p bias_n sink_n ref_n follow_p follow_n core_p core_n mirror_p mirror_n}
+    variable half_keys {tail vc mref bias_n refdiode follow_p follow_n core_p core_n}
+    variable replica_keys {feed target sense}
     variable mirror_keys {
         f {diode follower fvf sink full scaled invert}
         s {diode follower fvf sink full scaled state invert}
@@ -109,7 +110,8 @@ proc netlist::check {sizes shown} {
     variable classes
     variable half_keys
     variable mirror_keys
-    keys $sizes {class half mirror} "the sizes dict" $shown
+    variable replica_keys
+    keys $sizes {class half mirror replica} "the sizes dict" $shown
 
     # device classes
     set entries [dict get $sizes class]
@@ -137,6 +139,14 @@ proc netlist::check {sizes shown} {
             dict set sizes half $cell $key [fingers [dict get $half $key] "half $cell: $key" $shown]
         }
     }
+    keys [dict get $sizes replica] {f s} "replica" $shown
+    foreach cell {f s} {
+        set replica [dict get $sizes replica $cell]
+        keys $replica $replica_keys "replica $cell" $shown
+        foreach key $replica_keys {
+            dict set sizes replica $cell $key [fingers [dict get $replica $key] "replica $cell: $key" $shown]
+        }
+    }
     keys [dict get $sizes mirror] {f s} "mirror" $shown
     dict for {cell expected} $mirror_keys {
         set mirror [dict get $sizes mirror $cell]
@@ -156,6 +166,29 @@ proc netlist::ratios {sizes} {
         m_f [expr {double([dict get $f full]) / [dict get $f scaled]}] \
         m_s [expr {double([dict get $s full]) / [dict get $s scaled]}] \
         k [expr {double([dict get $s state]) / [dict get $s full]}]
+}
+
+# Design rest currents of the sourcing legs of zc and x+, in uA, from the
+# reference currents of the design inputs and the finger counts
+#
+# Each replica holds its diode current at target/sense fingers of the sink
+# current, which is feed/bias_n of a tail finger's current. A side of a cell
+# carries twice the replica's core current, and a full output copies full
+# of the diode's fingers from each side.
+proc netlist::rest_design {design sizes} {
+    set bias [dict get $design bias]
+    lassign [dict get $bias vbs_finger_ua] low high
+    set result {}
+    foreach {name cell finger} [list zc f [dict get $bias vbf0_finger_ua] \
+                                    xp_low s $low xp_high s $high] {
+        set replica [dict get $sizes replica $cell]
+        set mirror [dict get $sizes mirror $cell]
+        set sink [expr {double([dict get $replica feed]) * $finger / [dict get $sizes half $cell bias_n]}]
+        set core [expr {2 * ([dict get $mirror diode] / 2.0) / [dict get $replica sense] \
+                            * [dict get $replica target] * $sink}]
+        dict set result $name [expr {2.0 * [dict get $mirror full] / [dict get $mirror diode] * $core}]
+    }
+    return $result
 }
 
 # Stop where m or k of the design inputs disagrees with the finger counts
@@ -196,24 +229,22 @@ proc netlist::device {sizes name nets class fingers} {
 # One half of an AG cell: both sides at half their fingers
 proc netlist::ag_half {sizes cell} {
     set half [dict get $sizes half $cell]
-    set lines [list ".subckt ag_half_$cell INP INN VB VBN VBM VBNM VC X AP AN BP BN DP DN EP EN VDD VSS"]
+    set lines [list ".subckt ag_half_$cell [join [ag_half_ports]]"]
     foreach {name nets class key} {
         TAILP {AP VB VDD VDD}   bias_p tail
         TAILN {AN VB VDD VDD}   bias_p tail
-        REF   {VBN VB VDD VDD}  bias_p ref
         VCREF {VC VBM VDD VDD}  bias_p vc
         MREF  {VBNM VBM VDD VDD} bias_p mref
         FPP   {VSS INP AP VDD}  follow_p follow_p
         FPN   {VSS INN AN VDD}  follow_p follow_p
         FNP   {VDD INP BP VSS}  follow_n follow_n
         FNN   {VDD INN BN VSS}  follow_n follow_n
-        CPP   {EP BP X X}       core_p core_p
-        CPN   {EN BN X X}       core_p core_p
+        CPP   {EP BP X VW}      core_p core_p
+        CPN   {EN BN X VW}      core_p core_p
         CNP   {DP AP X VSS}     core_n core_n
         CNN   {DN AN X VSS}     core_n core_n
-        BNP   {BP VBN VSS VSS}  bias_n bias_n
-        BNN   {BN VBN VSS VSS}  bias_n bias_n
-        BDIODE {VBN VBN VSS VSS} bias_n bias_n
+        BNP   {BP VBN VSS VSS}  sink_n bias_n
+        BNN   {BN VBN VSS VSS}  sink_n bias_n
         MDIODE {VBNM VBNM VSS VSS} bias_n mref
         VCDIODE {VC VC VSS VSS} ref_n refdiode
     } {
@@ -221,6 +252,66 @@ proc netlist::ag_half {sizes cell} {
     }
     lappend lines ".ends"
     return [join $lines \n]
+}
+
+proc netlist::ag_half_ports {} {
+    return {INP INN VB VBN VBM VBNM VC VW X AP AN BP BN DP DN EP EN VDD VSS}
+}
+
+# Devices of the bias replica of a cell as {name drain gate source bulk class
+# fingers}
+#
+# The replica is one side of one half cell at rest, with its input on GND and
+# its core drains on a diode and an FVF like the mirror's. REF feeds the
+# tail's reference current into the diode that biases the follower sinks of
+# the cell. The rest current of the core is held by the well VW of the core
+# PMOS devices: SENSE copies the replica's diode current into VW against a
+# multiple of the reference, so VW rises and the PMOS threshold with it until
+# the two are equal.
+proc netlist::replica_devices {sizes cell} {
+    set half [dict get $sizes half $cell]
+    set mirror [dict get $sizes mirror $cell]
+    set replica [dict get $sizes replica $cell]
+    set diode [dict get $mirror diode]
+    if {$diode % 2} {
+        error "the replica of cell $cell needs an even diode count in its mirror, not $diode"
+    }
+    list \
+        [list TAIL A VB VDD VDD bias_p [dict get $half tail]] \
+        [list FP VSS GND A VDD follow_p [dict get $half follow_p]] \
+        [list FN VDD GND B VSS follow_n [dict get $half follow_n]] \
+        [list BN B VBN VSS VSS sink_n [dict get $half bias_n]] \
+        [list CN D A X VSS core_n [dict get $half core_n]] \
+        [list CP E B X VW core_p [dict get $half core_p]] \
+        [list DP D D VDD VDD mirror_p [expr {$diode / 2}]] \
+        [list DN E Y VSS VSS mirror_n [expr {$diode / 2}]] \
+        [list FF Y VC E VSS mirror_n [dict get $mirror follower]] \
+        [list FVF Y VBM VDD VDD bias_p [dict get $mirror fvf]] \
+        [list SINK E VBNM VSS VSS bias_n [dict get $mirror sink]] \
+        [list REF VBN VB VDD VDD bias_p [dict get $replica feed]] \
+        [list BDIODE VBN VBN VSS VSS sink_n [dict get $half bias_n]] \
+        [list SENSE VW D VDD VDD mirror_p [dict get $replica sense]] \
+        [list TARGET VW VBN VSS VSS sink_n [dict get $replica target]]
+}
+
+proc netlist::replica_ports {} {
+    return {GND VB VBN VBM VBNM VC VW VDD VSS}
+}
+
+# A subcircuit from its ports and its devices as listed by *_devices
+proc netlist::subckt {sizes name ports devices} {
+    set lines [list ".subckt $name [join $ports]"]
+    foreach device $devices {
+        lassign $device instance drain gate source bulk class fingers
+        lappend lines [device $sizes $instance [list $drain $gate $source $bulk] $class $fingers]
+    }
+    lappend lines ".ends"
+    return [join $lines \n]
+}
+
+# The bias replica of a cell
+proc netlist::replica {sizes cell} {
+    subckt $sizes replica_$cell [replica_ports] [replica_devices $sizes $cell]
 }
 
 # Devices of a mirror as {name drain gate source bulk class fingers}
@@ -271,13 +362,7 @@ proc netlist::mirror_ports {name} {
 
 # A mirror subcircuit
 proc netlist::mirror {sizes name} {
-    set lines [list ".subckt $name [join [mirror_ports $name]]"]
-    foreach device [mirror_devices $sizes $name] {
-        lassign $device instance drain gate source bulk class fingers
-        lappend lines [device $sizes $instance [list $drain $gate $source $bulk] $class $fingers]
-    }
-    lappend lines ".ends"
-    return [join $lines \n]
+    subckt $sizes $name [mirror_ports $name] [mirror_devices $sizes $name]
 }
 
 # The four mirrors: the AG cell and side each serves, and its outputs as
@@ -302,14 +387,16 @@ proc netlist::vdta {includes} {
     }
     lappend lines "" ".subckt vdta P N Z ZC XP XA XB VBF VBS VBM GND VDD VSS"
     # first cell: input on P and N, tail gate VBF
+    lappend lines "XRF GND VBF VBNF VBM VBNMF VCF VWF VDD VSS replica_f"
     foreach half {1 2} {
-        lappend lines "XF$half P N VBF VBNF VBM VBNMF VCF XF APF ANF BPF BNF DPF DNF EPF ENF VDD VSS ag_half_f"
+        lappend lines "XF$half P N VBF VBNF VBM VBNMF VCF VWF XF APF ANF BPF BNF DPF DNF EPF ENF VDD VSS ag_half_f"
     }
     lappend lines "XMFP DPF EPF VBM VBNMF VCF Z ZC VDD VSS mirror_fp"
     lappend lines "XMFN DNF ENF VBM VBNMF VCF ZC Z VDD VSS mirror_fn"
     # second cell: input on Z against GND, tail gate VBS
+    lappend lines "XRS GND VBS VBNS VBM VBNMS VCS VWS VDD VSS replica_s"
     foreach half {1 2} {
-        lappend lines "XS$half Z GND VBS VBNS VBM VBNMS VCS XS APS ANS BPS BNS DPS DNS EPS ENS VDD VSS ag_half_s"
+        lappend lines "XS$half Z GND VBS VBNS VBM VBNMS VCS VWS XS APS ANS BPS BNS DPS DNS EPS ENS VDD VSS ag_half_s"
     }
     lappend lines "XMSP DPS EPS VBM VBNMS VCS XP XA XB VDD VSS mirror_sp"
     lappend lines "XMSN DNS ENS VBM VBNMS VCS XA XB XP VDD VSS mirror_sn"
@@ -328,14 +415,19 @@ proc netlist::files {sizes sizes_path} {
     foreach name [dict keys [mirrors]] {
         lappend mirrors [mirror $sizes $name]
     }
+    set replicas {}
+    foreach cell {f s} {
+        lappend replicas [replica $sizes $cell]
+    }
     return [dict create \
         netlist/ag_half.spice [join [list "* Half AG cells" $note \
             "* A half holds half the fingers of every device on both sides." \
             "" [join $halves \n\n]] \n]\n \
         netlist/mirror.spice [join [list "* Mirror cells" $note "" [join $mirrors \n\n]] \n]\n \
+        netlist/replica.spice [join [list "* Bias replicas of the AG cells" $note "" [join $replicas \n\n]] \n]\n \
         netlist/vdta.spice [join [list "* VDTA schematic netlist" $note \
             "* Each AG cell is two instances of its half cell." \
-            "" [vdta {ag_half.spice mirror.spice}]] \n]\n]
+            "" [vdta {ag_half.spice mirror.spice replica.spice}]] \n]\n]
 }
 
 # Bias references that the benches feed into a replica tail finger, and the
@@ -360,6 +452,20 @@ proc netlist::bias_text {design sizes spec_path} {
              [dict get $stimulus amplitude_ua] [dict get $stimulus frequency_mhz] \
              [dict get $stimulus c1_pf] [dict get $stimulus c2_pf]] \
         [format ".param servo_clamp_ua=%g" [dict get $design servo clamp_ua]]]
+
+    # finger classes and counts that the vdta_op probes copy
+    foreach class {mirror_p core_n core_p} {
+        lappend lines [format ".param %s_w=%g %s_l=%g" $class [dict get $sizes class $class w] \
+                           $class [dict get $sizes class $class l]]
+    }
+    foreach cell {f s} {
+        set mirror [dict get $sizes mirror $cell]
+        set half [dict get $sizes half $cell]
+        lappend lines [format ".param full_%s=%d scaled_%s=%d invert_%s=%d core_n_%s=%d" \
+            $cell [dict get $mirror full] $cell [dict get $mirror scaled] \
+            $cell [dict get $mirror invert] $cell [dict get $half core_n]]
+    }
+    lappend lines [format ".param state_s=%d" [dict get $sizes mirror s state]]
     return "[join $lines \n]\n"
 }
 

@@ -10,6 +10,7 @@
 # finger width and length of each device class, in um
 dict set sizes class bias_p   {model pfet w 0.5 l 1.0}
 dict set sizes class bias_n   {model nfet w 0.5 l 1.0}
+dict set sizes class sink_n   {model nfet w 2.0 l 0.5}
 dict set sizes class ref_n    {model nfet w 0.5 l 4.0}
 dict set sizes class follow_p {model pfet w 1.0 l 0.35}
 dict set sizes class follow_n {model nfet w 1.0 l 0.15}
@@ -20,16 +21,21 @@ dict set sizes class mirror_n {model nfet w 1.0 l 0.3}
 
 # fingers in one half of an AG cell; each cell is two mirrored halves
 #   tail      follower bias, the M9 of the reference, per side
-#   ref       PMOS feeding the NMOS bias diode
 #   vc        PMOS on the mirror bias feeding the FVF reference diode
 #   mref      PMOS on the mirror bias feeding the mirrors' NMOS bias diode,
 #             and that diode
-#   bias_n    NMOS follower bias, per side, and the NMOS bias diode
+#   bias_n    NMOS follower bias (class sink_n), per side, on the gate
+#             VBN that the cell's replica sets
 #   refdiode  FVF reference diode
-dict set sizes half f {tail 2 ref 2 vc 1 mref 1 bias_n 2 refdiode 1
+dict set sizes half f {tail 2 vc 1 mref 1 bias_n 2 refdiode 1
                        follow_p 2 follow_n 1 core_p 4 core_n 2}
-dict set sizes half s {tail 2 ref 2 vc 1 mref 1 bias_n 2 refdiode 1
+dict set sizes half s {tail 2 vc 1 mref 1 bias_n 2 refdiode 1
                        follow_p 2 follow_n 1 core_p 4 core_n 2}
+
+# bias replica of each cell, one side of one half at rest: REF fingers on the
+# tail gate feed VBN, and SENSE fingers copy the replica's FVF diode out of it
+dict set sizes replica f {feed 2 target 3 sense 1}
+dict set sizes replica s {feed 2 target 2 sense 1}
 
 # fingers of each mirror of a cell: diode, FVF follower and its bias, the
 # inverted branch, and the copies. Every output has this many fingers on its
@@ -41,5 +47,5 @@ dict set sizes half s {tail 2 ref 2 vc 1 mref 1 bias_n 2 refdiode 1
 #   full    zc and x+
 #   scaled  z and copy A, full/m
 #   state   copy B, k times full
-dict set sizes mirror f {diode 4 follower 1 fvf 2 sink 2 invert 1 full 6 scaled 2}
-dict set sizes mirror s {diode 4 follower 1 fvf 2 sink 2 invert 2 full 6 scaled 2 state 1}
+dict set sizes mirror f {diode 4 follower 1 fvf 1 sink 1 invert 1 full 6 scaled 2}
+dict set sizes mirror s {diode 4 follower 1 fvf 1 sink 1 invert 2 full 6 scaled 2 state 1}
