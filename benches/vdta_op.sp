@@ -1,4 +1,4 @@
-* vdta_op: quiescent supply current, output offsets and follower drive of the VDTA
+* vdta_op: rest current by branch, core headroom, output offsets and follower drive of the VDTA
 .include design/memcap/bias.spice
 
 * split supplies about ground
@@ -35,6 +35,94 @@ ireg vdd sreg {ibs_low}
 xlvt vss 0 slvt slvt sky130_fd_pr__pfet_01v8_lvt w={follow_w} l={follow_l}
 ilvt vdd slvt {ibs_low}
 
+
+* Probes of the rest current and core headroom. Each probe is one finger of
+* the class it copies, outside the VDTA, with its terminals held by
+* controlled sources at the node voltages of the finger it copies; the
+* extracted VDTA renumbers its devices, but its nets keep their names.
+* The probes run from supplies of their own, so that idd counts the VDTA.
+vdd_probe vdp 0 {vdd/2}
+vss_probe vsp 0 {-vdd/2}
+* Output copies, their drains at 0 V like the outputs, by gate node
+epdpf gdpf 0 xdut.dpf 0 1
+xpdpf ddpf gdpf vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+vpdpf ddpf 0 0
+epdnf gdnf 0 xdut.dnf 0 1
+xpdnf ddnf gdnf vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+vpdnf ddnf 0 0
+epwfp gwfp 0 xdut.xmfp.w 0 1
+xpwfp dwfp gwfp vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+vpwfp dwfp 0 0
+epwfn gwfn 0 xdut.xmfn.w 0 1
+xpwfn dwfn gwfn vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+vpwfn dwfn 0 0
+epdps gdps 0 xdut.dps 0 1
+xpdps ddps gdps vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+vpdps ddps 0 0
+epdns gdns 0 xdut.dns 0 1
+xpdns ddns gdns vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+vpdns ddns 0 0
+epwsp gwsp 0 xdut.xmsp.w 0 1
+xpwsp dwsp gwsp vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+vpwsp dwsp 0 0
+epwsn gwsn 0 xdut.xmsn.w 0 1
+xpwsn dwsn gwsn vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+vpwsn dwsn 0 0
+
+* Inverted branches: the feed into U and the diode W of each mirror
+eufp_d ufp_d0 0 xdut.xmfp.u 0 1
+vufp ufp_d0 ufp_d 0
+xufp ufp_d gdpf vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+eufn_d ufn_d0 0 xdut.xmfn.u 0 1
+vufn ufn_d0 ufn_d 0
+xufn ufn_d gdnf vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+eusp_d usp_d0 0 xdut.xmsp.u 0 1
+vusp usp_d0 usp_d 0
+xusp usp_d gdps vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+eusn_d usn_d0 0 xdut.xmsn.u 0 1
+vusn usn_d0 usn_d 0
+xusn usn_d gdns vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+vwfp gwfp wfp_d 0
+xwfp wfp_d gwfp vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+vwfn gwfn wfn_d 0
+xwfn wfn_d gwfn vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+vwsp gwsp wsp_d 0
+xwsp wsp_d gwsp vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+vwsn gwsn wsn_d 0
+xwsn wsn_d gwsn vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+
+* AG cores, P side of each cell: NMOS from D to X, PMOS from X to E in the
+* well VW
+ecnf_g cnf_g 0 xdut.apf 0 1
+ecnf_s cnf_s 0 xdut.xf 0 1
+ecnf_d cnf_d0 0 xdut.dpf 0 1
+vcnf cnf_d0 cnf_d 0
+xcnf cnf_d cnf_g cnf_s vsp sky130_fd_pr__nfet_01v8_lvt w={core_n_w} l={core_n_l}
+ecpf_g cpf_g 0 xdut.bpf 0 1
+ecpf_d cpf_d 0 xdut.epf 0 1
+ecpf_b cpf_b 0 xdut.vwf 0 1
+vcpf cnf_s cpf_s 0
+xcpf cpf_d cpf_g cpf_s cpf_b sky130_fd_pr__pfet_01v8_lvt w={core_p_w} l={core_p_l}
+ecns_g cns_g 0 xdut.aps 0 1
+ecns_s cns_s 0 xdut.xs 0 1
+ecns_d cns_d0 0 xdut.dps 0 1
+vcns cns_d0 cns_d 0
+xcns cns_d cns_g cns_s vsp sky130_fd_pr__nfet_01v8_lvt w={core_n_w} l={core_n_l}
+ecps_g cps_g 0 xdut.bps 0 1
+ecps_d cps_d 0 xdut.eps 0 1
+ecps_b cps_b 0 xdut.vws 0 1
+vcps cns_s cps_s 0
+xcps cps_d cps_g cps_s cps_b sky130_fd_pr__pfet_01v8_lvt w={core_p_w} l={core_p_l}
+.csparam full_f={full_f}
+.csparam scaled_f={scaled_f}
+.csparam invert_f={invert_f}
+.csparam core_n_f={core_n_f}
+.csparam full_s={full_s}
+.csparam scaled_s={scaled_s}
+.csparam invert_s={invert_s}
+.csparam core_n_s={core_n_s}
+.csparam state_s={state_s}
+
 .control
 * supply current without the replica and lone-finger branches, then output
 * offsets and follower source-gate voltages
@@ -53,6 +141,27 @@ let vsg_lvt_mv = v(slvt) * 1e3
 print vsg_lvt_mv
 let vsg_regular_mv = v(sreg) * 1e3
 print vsg_regular_mv
+
+* rest current of each branch from the probes, in uA: the sourcing legs of
+* the outputs, the inverted branches and the AG cores
+let zc_rest_ua = full_f * (i(vpdnf) + i(vpwfp)) * 1e6
+let z_rest_ua = scaled_f * (i(vpdpf) + i(vpwfn)) * 1e6
+let invert_f_ua = -invert_f * (i(vufp) + i(vufn) + i(vwfp) + i(vwfn)) * 1e6
+let core_f_ua = 4 * core_n_f * i(vcnf) * 1e6
+let core_s_low_ua = 4 * core_n_s * i(vcns) * 1e6
+let xp_rest_low_ua = full_s * (i(vpdps) + i(vpwsn)) * 1e6
+let xa_rest_low_ua = scaled_s * (i(vpdns) + i(vpwsp)) * 1e6
+let xb_rest_low_ua = state_s * (i(vpdns) + i(vpwsp)) * 1e6
+let invert_s_low_ua = -invert_s * (i(vusp) + i(vusn) + i(vwsp) + i(vwsn)) * 1e6
+
+* core headroom: V_DS over V_DSAT + 50 mV of the probe fingers, in mV
+let headroom_nf_mv = (@m.xcnf.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcnf.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1e3 - 50
+let headroom_pf_mv = (@m.xcpf.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcpf.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1e3 - 50
+let headroom_ns_low_mv = (@m.xcns.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcns.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1e3 - 50
+let headroom_ps_low_mv = (@m.xcps.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcps.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1e3 - 50
+print idd_low_ua zc_rest_ua z_rest_ua invert_f_ua core_f_ua core_s_low_ua xp_rest_low_ua xa_rest_low_ua xb_rest_low_ua invert_s_low_ua headroom_nf_mv headroom_pf_mv headroom_ns_low_mv headroom_ps_low_mv > rest_low.txt
+print zc_rest_ua z_rest_ua invert_f_ua core_f_ua core_s_low_ua xp_rest_low_ua xa_rest_low_ua xb_rest_low_ua invert_s_low_ua headroom_nf_mv headroom_pf_mv headroom_ns_low_mv headroom_ps_low_mv
+
 alter ireps dc = $&ibs_high
 op
 let idd_high_ua = (-i(vdd) - ibf - ibm - ibs_high - 2 * ibs_low) * 1e6
@@ -61,5 +170,14 @@ let offset_xp_high_ua = i(vxp) * 1e6
 print offset_xp_high_ua
 let offset_xa_high_ua = i(vxa) * 1e6
 print offset_xa_high_ua
+let core_s_high_ua = 4 * core_n_s * i(vcns) * 1e6
+let xp_rest_high_ua = full_s * (i(vpdps) + i(vpwsn)) * 1e6
+let xa_rest_high_ua = scaled_s * (i(vpdns) + i(vpwsp)) * 1e6
+let xb_rest_high_ua = state_s * (i(vpdns) + i(vpwsp)) * 1e6
+let invert_s_high_ua = -invert_s * (i(vusp) + i(vusn) + i(vwsp) + i(vwsn)) * 1e6
+let headroom_ns_high_mv = (@m.xcns.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcns.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1e3 - 50
+let headroom_ps_high_mv = (@m.xcps.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcps.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1e3 - 50
+print idd_high_ua core_s_high_ua xp_rest_high_ua xa_rest_high_ua xb_rest_high_ua invert_s_high_ua headroom_ns_high_mv headroom_ps_high_mv > rest_high.txt
+print core_s_high_ua xp_rest_high_ua xa_rest_high_ua xb_rest_high_ua invert_s_high_ua headroom_ns_high_mv headroom_ps_high_mv
 .endc
 .end
