@@ -23,15 +23,30 @@ the cell is class AB: the current of either core transistor can grow well
 past its quiescent value. The core NMOS drains into a PMOS diode, and the
 core PMOS drains into a flipped voltage follower (FVF) that holds its input
 about 0.2 V above VSS. Each side of a cell has its own mirror cell with the
-PMOS diode D and the FVF sensor, whose gate node is Y.
+PMOS diode D and the FVF sensor, whose gate node is Y. The core PMOS devices
+of a cell stand in a well of their own, VW, which the cell's bias replica
+drives.
 
 The tails set the currents of the AG cell. A replica finger in the
 testbench, fed with a reference current, makes VBF or VBS, so the tail
-currents follow the reference at every corner. The FVF bias, the sink that
-returns it, and the FVF reference of every mirror hang on VBM instead, made
-the same way from a fixed reference. The size step will make VBM from
-IBIAS. With the mirrors off the tail bias, g_mS follows V_BS more closely
-(see Results).
+currents follow the reference at every corner. The emulator's tuning input
+V_BS is therefore a current, a fraction of IBIAS, and not a voltage: a
+fixed gate voltage would spread the second cell's tail current by orders of
+magnitude over temperature (finding 27 of the design review of the
+architecture). The FVF bias, the sink that returns it, and the FVF
+reference of every mirror hang on VBM instead, made the same way from a
+fixed reference. The size step will make VBM from IBIAS.
+
+Each AG cell has a bias replica, one side of one half cell at rest with its
+input on GND, its core drains on a diode and an FVF like the mirror's, and
+its core PMOS in the well VW. The replica feeds the tail current into the
+diode VBN that biases every follower sink of its cell, so each sink carries
+one tail finger's current. It holds the rest current of the cores by the
+well: a PMOS copy of the replica's diode current (SENSE) and a multiple of
+the sink current (TARGET) meet at VW, so VW rises, and the core PMOS
+threshold with it, until the replica's core current is the design multiple
+of the tail current. The cell's own cores share VBN and VW and so carry the
+same current density. Section Rest current gives the figures.
 
 Output pairs
 ~~~~~~~~~~~~
@@ -117,23 +132,27 @@ Sizes and layout
 
 The sizes are in ``design/memcap/sizes.tcl``. ``bin/mobcap-sizer write``
 turns them into the schematics ``netlist/ag_half.spice``,
-``netlist/mirror.spice`` and ``netlist/vdta.spice``, and
+``netlist/mirror.spice``, ``netlist/replica.spice`` and
+``netlist/vdta.spice``, and
 ``layout/vdta.tcl`` turns them into the layout. Each AG cell is two
 instances of its half cell, the second one mirrored about the axis. The
 half cell holds half the fingers of every device of both sides, so every
 pair is common-centroid, and each row begins with a dummy that LVS drops.
-The four mirror cells stand beside the AG cells in one row, and a metal4
-channel above the row joins the leaf cells.
+The four mirror cells and the two replicas stand beside the AG cells in one
+row, and a metal4 channel above the row joins the leaf cells. The mirrors
+and the replicas are drawn from their device lists, one row of fingers for
+each device class.
 
 The schematics carry one device line for each drawn finger, at the finger's
 width, and no m= or mult=. The kit's models shift the threshold with each
 device's width, so a lumped device of twelve fingers draws another current
 than the twelve fingers the layout holds. With one line a finger, the
-schematic VDTA draws 617.9 µA at the low-V_BS end and 354.4 µA at the high
-end at tt, 27 °C, 1.8 V, the same as the extracted VDTA
-(``signoff sim signoff/memcap.toml vdta_op --corner tt --at temp=27 --at
-vdd=1.8``, with and without ``--schematic``). The VDTA holds 280 devices,
-which LVS matches with 13 ports, and takes 6575 µm².
+schematic VDTA draws 561.8 µA at the low-V_BS end and 306.9 µA at the high
+end at tt, 27 °C, 1.8 V, the same as the extracted VDTA (``tclsh
+tests/deck.tcl benches/vdta_op.sp tt 27 1.8`` and ``signoff sim
+signoff/memcap.toml vdta_op --corner tt --at temp=27 --at vdd=1.8``). The
+VDTA holds 311 fingers, which LVS merges into 131 devices with 13 ports,
+and takes 8428 µm².
 
 Device flavour
 --------------
@@ -192,11 +211,10 @@ current of one tail finger:
 Results
 -------
 
-The figures below come from ``signoff run signoff/memcap.toml`` and
-``signoff sim signoff/memcap.toml gm_ac --corner ss --at temp=125 --at
-vdd=1.62,1.8,1.98`` on 2026-12-24, on the extracted VDTA built by ``make``
-from the committed sizes (run G of the design review table). The bandwidth
-rows are judged at ss, 125 °C only.
+The figures below come from ``signoff sim signoff/memcap.toml gm_ac
+--corner ss --at temp=125 --at vdd=1.62,1.8,1.98`` on 2026-12-24, on the
+extracted VDTA built by ``make`` from the committed sizes (run M of the
+design review table). The bandwidth rows are judged at ss, 125 °C only.
 
 .. list-table::
    :header-rows: 1
@@ -206,56 +224,244 @@ rows are judged at ss, 125 °C only.
      - 1.8 V
      - 1.98 V
    * - g_mF -3 dB (MHz)
-     - 229.2
-     - 244.9
-     - 257.4
+     - 237.7
+     - 260.2
+     - 275.9
    * - g_mS -3 dB, low V_BS end (MHz)
-     - 374.7
-     - 401.2
-     - 412.0
+     - 347.1
+     - 371.2
+     - 384.6
    * - g_mS -3 dB, high V_BS end (MHz)
-     - 118.0
-     - 123.2
-     - 127.7
+     - 122.1
+     - 129.9
+     - 136.9
    * - g_mF (mS)
-     - 0.615
-     - 0.759
-     - 0.874
+     - 0.570
+     - 0.640
+     - 0.698
    * - g_mS, low and high V_BS end (mS)
-     - 0.720, 0.335
-     - 0.937, 0.398
-     - 1.119, 0.463
+     - 0.645, 0.193
+     - 0.745, 0.216
+     - 0.822, 0.239
 
 The testbench ``benches/gm_ac.sp`` holds every output at AC ground, drives
 P for the first cell and Z for the second, and ``benches/gm_ac.tcl`` reads
 the -3 dB point of each output against its value at 100 kHz. The figure of a
 cell is the lowest over its two outputs that feed the loop (zc and z, or x+
 and copy A). Copy B only feeds C2, which integrates it, so its bandwidth is
-not judged. With the mirrors on VBM, g_mS changes by 2.15 to 2.42 between
-the two V_BS ends at ss, 125 °C, where the first VDTA, whose mirrors took
-the tail gate, changed by 1.58 to 1.83.
+not judged. With the core current held to the tail current, g_mS changes by
+3.34 to 3.44 between the two V_BS ends at ss, 125 °C, against 2.15 to 2.42
+before the rest-current rework and 1.58 to 1.83 on the first VDTA.
 
-The output pairs cost quiescent current. The worst point over the five
-corners at -40, 27 and 125 °C and 1.98 V is fs, 125 °C, where the VDTA
-draws 1026.9 µA at the low-V_BS end and 640.3 µA at the high end, against
-728.0 µA and 480.1 µA for the first VDTA (schematic, ``tclsh tests/deck.tcl
-benches/vdta_op.sp fs 125 1.98 tests/cases/first_vdta`` on a copy of the
-testbench whose follower probe reads ``v(xdut.xcore.aps)``, the node's name
-inside the wrapper of the first VDTA). The
-extracted figures come from ``signoff sim signoff/memcap.toml vdta_op
---corner ss,sf,tt,fs,ff --at temp=-40,27,125 --at vdd=1.98``, and ff, 125 °C
-follows at 1018.4 µA. Of the 299 µA added at fs, about 120 µA runs in the
-inverted branches, and most of the rest in the output copies, because the
-inverted copies see two stages of channel-length modulation (the feed
-devices sit at about 1.3 V of drain voltage against 0.5 V on the diodes) and
-so copy about 30 % more than the direct ones. The specification's supply
-row is left to the emulator study, which must rebalance it (see
-``signoff/pending``).
+Rest current
+------------
 
-Arrangements tried
-------------------
+Before the rework the rest current of the AG core was set by the loop of
+four gate-source voltages alone, and it followed the corner: zc rested at
+27 µA at sf, -40 °C, 1.62 V and at 161.5 µA at fs, 125 °C, 1.98 V, and the
+extracted VDTA drew 1026.9 µA at fs, 125 °C, 1.98 V (runs J and H, and a
+schematic deck that read the device currents, which was not kept). The
+replicas now hold the core current of each cell to a multiple of its tail
+current through the well VW. The testbench ``benches/vdta_op.sp`` reads the
+rest current of every branch and the headroom of the core devices, and
+``benches/vdta_op.tcl`` takes the larger rest current of the two V_BS ends
+and the least headroom.
 
-Each arrangement was run through the two case decks on its schematic. The
+The extracted VDTA renumbers its devices, so the testbench cannot read their
+currents by name. It reads them through probes instead: each probe is one
+finger of the class it copies, outside the VDTA and on supplies of its own,
+whose terminals controlled sources hold at the node voltages of the finger
+it copies. A probe on a mirror's diode node gives the current of every
+direct copy on it (their drains sit at 0 V like the outputs), a probe on W
+gives every inverted PMOS copy, and probes on the feed into U and on the
+diode W give the inverted branch. The core probes take the gate, source,
+drain and well voltages of the P side of each cell, which at rest equals the
+N side, and give the core current and the headroom V_DS - V_DSAT - 50 mV
+from their own operating point. ``tests/vdta_op.test`` runs the testbench on
+the schematic at tt, 27 °C, 1.8 V and finds the zc figure equal to the sum
+of the VDTA's own zc fingers, and the first cell's NMOS headroom within
+0.5 mV of the one from the node voltages and the device's V_DSAT.
+
+.. list-table:: Rest current at fs, 125 °C, 1.98 V, low-V_BS end, extracted (µA)
+   :header-rows: 1
+
+   * - Branch
+     - Before the rework
+     - After
+   * - outputs: zc, z, x+, copy A, copy B
+     - 161.5, 53.8, 214.5, 71.5, 35.8
+     - 99.3, 33.1, 124.1, 41.4, 20.7
+   * - inverted branches, first and second cell
+     - 50.1, 135.8
+     - 29.5, 75.3
+   * - AG cores, first and second cell
+     - 73.4, 102.8
+     - 40.3, 54.0
+   * - tails, followers, FVF bias, references and replicas
+     - 127.6
+     - 171.6
+   * - VDTA
+     - 1026.9
+     - 689.3
+
+.. list-table:: Spread over the 45 supply points, extracted (µA, largest over least)
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Largest
+     - Spread
+   * - first cell's cores
+     - 29.87 (ss, -40 °C, 1.62 V)
+     - 43.85 (ff, 125 °C, 1.98 V)
+     - 1.47
+   * - second cell's cores, low and high V_BS end
+     - 36.65, 6.26
+     - 57.59, 11.35
+     - 1.57, 1.81
+   * - zc (design value 63)
+     - 53.84 (sf, -40 °C, 1.62 V)
+     - 103.14 (ff, 125 °C, 1.98 V)
+     - 1.92
+   * - x+, low V_BS end (design value 72)
+     - 63.90
+     - 128.09
+     - 2.00
+   * - x+, high V_BS end (design value 12)
+     - 14.40
+     - 38.66
+     - 2.68
+   * - VDTA, low and high V_BS end
+     - 428.5, 237.1
+     - 718.7, 407.4
+     - 1.68, 1.72
+
+The figures come from ``signoff sim signoff/memcap.toml vdta_op --corner
+ss,sf,tt,fs,ff --at temp=-40,27,125 --at vdd=1.62,1.8,1.98`` (run L). The
+cores hold within 1.47 to 1.81 where they spread by about 6 before, but the
+outputs still spread by 1.9 to 2.7, because each copy carries 18 to 64 %
+more than its finger ratio, more so at high supply and temperature and at
+small currents. The copies are as they were, and the copy row of
+mobcap-sizer architecture (section Budgets) is part 2 of the rework. The
+worst point of the rest current has moved from fs to ff, 125 °C, 1.98 V.
+
+The least core headroom is -127.6 mV at fs, 125 °C, 1.62 V, where the slow
+NMOS pulls X down so far that the core PMOS of the first cell has 142 mV of
+V_SD against 220 mV of V_DSAT. It is -23.2 mV at fs, 125 °C, 1.8 V and
+-44.2 mV at sf, -40 °C, 1.62 V, where the second cell's core NMOS drains
+into the mirror's diode at 0.75 V below VDD. The other 42 points keep every
+core device 10 mV or more above V_DSAT + 50 mV.
+
+The project's rows in ``signoff/memcap.toml`` hold these figures at the 45
+points: rest_current (at most 450 µA at both V_BS ends), rest_zc,
+rest_xp_low and rest_xp_high (0.88 to 1.14 times the design value) and
+core_headroom (at least 0). They are not limits of the specification. The
+design values follow from ``spec/memcap.toml`` and the finger counts (each
+replica holds its diode current at target/sense sink fingers, a side
+carries twice the replica's core current, and a full output copies
+full/diode of both sides), and ``tests/vdta_op.test`` ties the limits to
+them. Every one of the five rows is unmet and stands in
+``signoff/pending`` with its figure.
+
+Arrangements tried for the rest current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each arrangement was written by the netlist writer as it stood at the time,
+or by editing its netlists, and run on the schematic at the 45 points with
+a scratch deck that read every device's current and V_DS - V_DSAT by name.
+Neither the intermediate writers nor the scratch decks are kept, so these
+rows cannot be repeated from this commit. The landed arrangement's figures
+come from the commands given above. Spreads are of the core current per
+side, largest over least.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 16 32
+
+   * - Arrangement
+     - Core spread: first cell, second cell low and high end
+     - Worst VDTA rest current (µA)
+     - Outcome
+   * - Replica sets the follower sinks: a copy of the replica's FVF diode
+       into VBN against the tail reference, both core drains on FVFs
+     - 1.15, 1.12, 1.66
+     - 781 (sf, -40 °C, 1.62 V)
+     - The sinks must move their current 60-fold over the corners in weak
+       inversion: 29 µA a follower at sf, -40 °C and 0.4 µA at fs, 125 °C
+   * - As above with half the FVF bias and the PMOS FVF reference at
+       l = 4 µm
+     - 1.17, 1.17, 1.34
+     - 817 (sf, -40 °C, 1.62 V)
+     - The loop test case oscillated near 500 MHz at tt (v_in 0.89 V);
+       the input node's impedance had a negative real part near 1 GHz
+   * - As above with NMOS followers of w = 0.5 µm, l = 0.5 µm
+     - 1.15, 1.15, 1.75
+     - 734
+     - Followers starve at 0.07 µA at ff, 125 °C
+   * - As above with a fixed floor of one sink finger on VBNM
+     - 2.35, 2.44, 7.87
+     - 1333 (ff, 125 °C, 1.98 V)
+     - The floor alone gives too much core current when hot
+   * - No replica, both core drains on FVFs, sinks following the tail
+     - 3.39, 3.47, 4.93
+     - 1621 (ff, 125 °C, 1.98 V)
+     - The spread that the core's own loop gives with low-voltage loads
+   * - Replica sets the sinks, core NMOS on the diode
+     - 1.32, 1.32, 1.34
+     - 918 (sf, -40 °C, 1.62 V)
+     - The loop holds, but g_mS reaches only 13.7 to 26.5 MHz at the
+       high-V_BS end at ss, 125 °C extracted, because the sinks starve
+   * - Replica sets the well VW of the core PMOS (landed), sinks following
+       the tail at one finger's current
+     - 1.49, 1.58, 1.66 (extracted 1.47, 1.57, 1.81)
+     - 713 (extracted 719, ff, 125 °C, 1.98 V)
+     - Both bandwidth rows met, the input node's real part positive at
+       eight points, headroom short at 3 of 45 points
+   * - As landed with 1.5 and 2 times the sink current
+     - 1.62, 1.62, 1.55 and 1.76, 1.76, 1.50
+     - 908 and 1096
+     - The well cannot pull the hot corners down far enough
+   * - As landed with the core NMOS on a PMOS FVF (gate node G)
+     - not run at 45 points
+     - not run
+     - The input node's impedance has a real part of -11 kΩ at 1.06 GHz at
+       tt (``tests/cases/vdta_in_impedance.sp``)
+   * - As above with 3 MOS capacitors (w = 2 µm, l = 1.5 µm) from G to
+       VDD and the VC diode at l = 2 µm
+     - 1.54, 1.68, 2.01
+     - 788
+     - Every core device at 17 mV or more of headroom, but g_mS falls to
+       85.4 MHz at the high-V_BS end at ss, 125 °C, 1.62 V extracted, and
+       the input node's real part is negative near 0.6 to 0.8 GHz at five
+       of eight points (-17.5 kΩ at tt)
+
+The FVF on the diode side is what the headroom row needs, and it must be
+made stable before it lands: its two poles, at D and at the heavily loaded
+gate node G, add phase to the first cell's transconductance, and the input
+node, where zc drives its own input P, then shows a negative real part. A
+capacitor from G to VDD large enough to damp it at every point costs the
+g_mS bandwidth row, so it is left to part 2 of the rework with the copy
+cascodes, which change the load on G. The input node's impedance is
+checked with
+
+.. code-block:: sh
+
+   tclsh tests/deck.tcl tests/cases/vdta_in_impedance.sp tt 27 1.8
+
+which prints the least real part (in_real_min_ohm) from 1 MHz to 3 GHz, at
+the high-V_BS end. The landed VDTA gives 959 to 1260 Ω at tt, 27 °C,
+1.8 V, ss, -40 °C and ss, 125 °C, 1.62 V, sf, -40 °C, 1.62 V, fs and tt,
+125 °C, 1.62 V and ff at -40 and 125 °C, 1.98 V.
+
+Arrangements tried for the outputs
+----------------------------------
+
+The output pairs were chosen on the VDTA before the rest-current rework (up
+to commit 7872bfe), and the figures of this section and the next were
+measured there. ``tests/cases/output_study.tcl`` now writes its
+arrangements from the current sizes, with the replicas, so to repeat a row
+check out that commit first. Each arrangement was run through the two case
+decks on its schematic. The
 DC sweep ``tests/cases/vdta_dc_sweep.sp`` holds every output at 0 V and
 sweeps v_z over ±0.9 V at both V_BS ends, then v_in. It prints the residue
 r(v_z) - r(0) with r = x+/m + copy A over ±v_z,peak (0.212 V, from 200 µA
@@ -465,67 +671,78 @@ rest residue at Z, beyond the servo's clamp, where the loop must latch. It
 also runs the first VDTA (``tests/cases/first_vdta``) at tt, where the loop
 must latch at both V_BS ends, as it does.
 
-.. list-table:: Chosen arrangement, ``tclsh tests/deck.tcl tests/cases/vdta_loop.sp CORNER TEMP VDD`` (low and high V_BS end)
+.. list-table:: ``tclsh tests/deck.tcl tests/cases/vdta_loop.sp CORNER TEMP VDD`` after the rest-current rework (low and high V_BS end)
    :header-rows: 1
 
    * - Figure
      - tt, 27 °C, 1.8 V
      - ff, 125 °C, 1.98 V
+     - fs, 125 °C, 1.98 V
+     - ss, -40 °C, 1.62 V
+     - sf, -40 °C, 1.62 V
    * - supply current, fifth period (mA)
-     - 0.695, 0.425
-     - 1.112, 0.709
+     - 0.632, 0.382
+     - 0.802, 0.511
+     - 0.794, 0.529
+     - 0.448, 0.291
+     - 0.368, 0.189
    * - pinch (%)
-     - 93.0, 96.2
-     - 87.8, 92.5
+     - 93.4, 98.5
+     - 91.3, 97.9
+     - 91.7, 98.5
+     - 99.6, 100.0
+     - 100.0, 99.9
    * - v_z peak, fifth period (V)
-     - 0.182, 0.189
-     - 0.203, 0.201
+     - 0.185, 0.193
+     - 0.200, 0.192
+     - 0.195, 0.214
+     - 0.127, 0.168
+     - 0.110, 0.147
    * - v_in peak after release (V)
-     - 0.396, 0.287
-     - 0.308, 0.248
+     - 0.401, 0.274
+     - 0.358, 0.280
+     - 0.372, 0.299
+     - 0.793, 0.874
+     - 0.915, 1.014
    * - largest V_C2 - V_BF0 after release (mV)
-     - 146, 48
-     - 123, 85
+     - 135, 34
+     - 88, 80
+     - 101, 114
+     - 57, 37
+     - 155, 135
    * - change of mean V_C2 from the fourth to the fifth period (mV)
-     - 5.34, 0.71
-     - -2.33, -4.97
+     - 6.83, -1.09
+     - -0.73, -11.29
+     - -7.07, -21.67
+     - 1.09, -2.22
+     - 15.44, 20.62
    * - mean copy B current, fifth period (nA)
-     - 253, 47
-     - 52, -141
+     - 417, -42
+     - 83, -519
+     - -263, -1071
+     - 106, -91
+     - 686, 962
    * - servo correction at the end (µA)
-     - -2.05, -2.83
-     - -12.0, -10.7
+     - -2.61, -2.73
+     - -11.1, -8.77
+     - -16.1, -12.4
+     - -2.52, -3.27
+     - 9.67, 7.56
 
-The loop holds at both points and both V_BS ends, but it does not settle to
-the 1 mV rule of mobcap-sizer architecture (section Operating point and
-memory). The servo acquires slowly because Z is not a pure integrator. The
-output conductances at the input node and at Z give Z a real admittance at
-10 MHz, which ``tests/cases/vdta_z_admittance.sp`` measures with the VDTA
-wired as in the loop:
-
-.. list-table:: Real admittance of Z at 10 MHz, low and high V_BS end (µS)
-   :header-rows: 1
-
-   * - Point
-     - chosen
-     - first
-   * - tt, 27 °C, 1.8 V
-     - 79.0, 37.7
-     - 53.4, 25.3
-   * - ss, 125 °C, 1.62 V
-     - 63.5, 32.7
-     - 53.6, 28.5
-   * - ff, 125 °C, 1.98 V
-     - 107.5, 57.9
-     - 84.5, 43.4
-
-That is 12 to 34 % of ωC1 (314 µS), against the 5 % (16 µS) of the budget
-in mobcap-sizer architecture (section Budgets). The admittance is positive,
-so it damps the loop, but it takes C_M^-1 off phase. The rework did not
-address it. The vdta_dc testbench below holds it to the Z conductance row,
-and the row is listed in ``signoff/pending``. At ff the rest residue
-at Z is about 12 µA (r(0) of 4.7 µA from the second cell's pair and 5.4 µA
-from the first cell's), which the servo carries.
+The loop holds at tt, 27 °C, 1.8 V and at ff and fs, 125 °C, 1.98 V at both
+V_BS ends, but it does not settle to the 1 mV rule of mobcap-sizer
+architecture (section Operating point and memory). At ss and sf, -40 °C,
+1.62 V the input swing runs past the 0.81 V half rail, because zc and x+
+cannot reach the loop's peak currents there (the reach rows of the next
+section); that is part 2 of the rework, drive at the cold slow corner. The
+servo acquires slowly because Z is not a pure integrator: the output
+conductances at the input node and at Z give Z a real admittance at 10 MHz
+of 23.2 to 79.5 µS over the 45 points (27.6 to 66.0 µS at tt, g_z_us of
+the vdta_dc testbench, run N), that is 7 to 25 % of ωC1 (314 µS), against
+the 5 % (16 µS) of the budget in mobcap-sizer architecture (section
+Budgets). The admittance is positive, so it damps the loop, but it takes
+C_M^-1 off phase. The copy cascodes of part 2 are to lower it. At fs,
+125 °C, 1.98 V the rest current at Z is 16.1 µA, which the servo carries.
 
 vdta_dc testbench
 -----------------
@@ -640,7 +857,7 @@ v_z,peak, does not depend on the corner, so its span is held in volts. The
 tests in ``tests/vdta_dc.test`` hold the numbers of loop_span_s,
 loop_z_conductance and loop_z_offset to ``spec/memcap.toml``.
 
-.. list-table:: vdta_dc on the extracted VDTA, run I of the design review table (low and high V_BS end)
+.. list-table:: vdta_dc on the extracted VDTA after the rest-current rework, run N of the design review table (both V_BS ends)
    :header-rows: 1
    :widths: 22 22 34 22
 
@@ -649,80 +866,76 @@ loop_z_conductance and loop_z_offset to ``spec/memcap.toml``.
      - Worst of 90 values
      - Row
    * - z_residue_pct
-     - 1.50, 0.42
-     - 3.98 (sf, -40 °C, 1.62 V, high end)
+     - 0.43 to 1.43
+     - 3.50 (sf, -40 °C, 1.62 V)
      - at most 2
    * - z_offset_ua
-     - 2.50, 3.18
-     - 16.86 (fs, 125 °C, 1.98 V, low end); least -3.68
+     - 2.86 to 2.96
+     - 16.05 (fs, 125 °C, 1.98 V); least -5.45
      - ±25
    * - z_track_pct
-     - 4.82, 2.78
-     - 8.45 (sf, -40 °C, 1.98 V, low end)
+     - 2.53 to 4.55
+     - 7.46 (sf, -40 °C, 1.98 V)
      - at most 2
    * - zc_reach_ua
-     - 254.4, 281.0
-     - 50.9 (sf, -40 °C, 1.62 V, low end)
+     - 208.9 to 243.4
+     - 73.8 (sf, -40 °C, 1.62 V)
      -
    * - xp_reach_ua
-     - 355.5, 225.6
-     - 41.3 (sf, -40 °C, 1.62 V, high end)
+     - 143.4 to 278.8
+     - 38.3 (fs, -40 °C, 1.62 V)
      -
    * - reach_margin_f
-     - 0.86, 1.26
-     - 0.215 (sf, -40 °C, 1.62 V, low end)
+     - 0.77 to 1.16
+     - 0.236 (fs, -40 °C, 1.62 V)
      - at least 1.2
    * - reach_margin_s
-     - 1.61, 2.28
-     - 0.554 (sf, -40 °C, 1.62 V, low end)
+     - 1.52 to 2.19
+     - 0.501 (fs, -40 °C, 1.62 V)
      - at least 1.2
    * - lin_span_f_v
-     - 0.117, 0.173
-     - 0.037 (sf, -40 °C, 1.62 V)
+     - 0.120 to 0.170
+     - 0.028 (sf, -40 °C, 1.62 V)
      -
    * - lin_margin_f
-     - 0.221, 0.536
-     - 0.049 (sf, -40 °C, 1.62 V, low end); best 0.936
+     - 0.214 to 0.525
+     - 0.055 (sf, -40 °C, 1.62 V); best 0.619
      - at least 1
    * - lin_span_s_v
-     - 0.123, 0.097
-     - 0.029 (sf, -40 °C, 1.62 V, low end); best 0.299
+     - 0.084 to 0.212
+     - 0.023 (sf, -40 °C, 1.62 V); best 0.343
      - at least 0.2123
    * - g_z_us
-     - 79.0, 37.7
-     - 107.5 (ff, 125 °C, 1.98 V, low end); least 18.8
+     - 27.6 to 66.0
+     - 79.5 (ff, -40 °C, 1.98 V); least 23.2
      - 0 to 15.7
    * - xp_peak_ua
-     - 216.9, 98.9
-     - 310.5 (fs, -40 °C, 1.98 V, low end)
+     - 65.4 to 183.3
+     - 241.4 (fs, -40 °C, 1.98 V)
      -
    * - gmf_min_ms (gmf_ms)
-     - 0.555, 0.690 (0.818)
-     - 0.296 (sf, -40 °C, 1.62 V, low end)
+     - 0.485 to 0.651 (0.741)
+     - 0.402 (fs, 125 °C, 1.62 V)
      -
    * - vin_peak_v
-     - 0.532, 0.323
-     - 0.752 (sf, -40 °C, 1.62 V, low end)
+     - 0.323 to 0.560
+     - 0.654 (tt, -40 °C, 1.98 V)
      -
    * - vc2_swing_v
-     - 0.115, 0.055
-     - 0.162 (ff, -40 °C, 1.98 V, low end)
+     - 0.033 to 0.098
+     - 0.128 (ff, -40 °C, 1.98 V)
      -
 
-Only the rest current at Z meets its row. At tt, at the low-V_BS end, the
-loop's input swing reaches 0.53 V, because the V_C2 swing of 0.115 V lowers
-g_mF from 0.818 to 0.555 mS. The first cell stays within 10 % of its g_m
-over ±0.117 V only, so z stops tracking zc/m, and zc reaches 254 µA where
-the loop carries 295 µA. The sf corner (fast NMOS, slow PMOS) at -40 °C
-and 1.62 V is the worst point of nearly every figure: there g_mF at V_BF0
-is 0.35 mS and zc reaches 51 µA. These are rows for the size step of the
-emulator study, and every one stands in ``signoff/pending`` with its figure.
-The extracted figures agree with those of the schematic
-(``signoff sim signoff/memcap.toml vdta_dc --corner ss,sf,tt,fs,ff --at
-temp=-40,27,125 --at vdd=1.62,1.8,1.98 --schematic``) within 0.3 % at all
-90 values, and within 0.5 nA where a rest current is near zero. The
-extraction adds wire capacitance and no resistance, so it barely moves DC
-figures, and it moves g_z_us by 0.2 % at most.
+Only the rest current at Z meets its row, as before the rework. At tt the
+loop's input swing reaches 0.56 V at the low-V_BS end, because the V_C2
+swing lowers g_mF from 0.741 to 0.485 mS. The first cell stays within 10 %
+of its g_m over ±0.12 V only, so z stops tracking zc/m. The cold points at
+1.62 V are the worst of nearly every figure: there zc reaches 74 µA and the
+second cell's span shrinks to 23 mV. These are rows for part 2 of the
+rework and the size step of the emulator study, and every one stands in
+``signoff/pending`` with its figure. Before the rework the same testbench
+gave the figures of run I, for example 254.4 µA of zc reach and 79.0 µS
+at Z at tt at the low-V_BS end.
 
 ``tests/vdta_dc.test`` checks the measurement. Synthetic transfer curves
 with a known mismatch, rest currents and tanh saturation give the hand
