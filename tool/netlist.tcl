@@ -130,21 +130,15 @@ proc netlist::check {sizes shown} {
         }
     }
 
-    # finger counts of the half cells and mirrors
-    keys [dict get $sizes half] {f s} "half" $shown
-    foreach cell {f s} {
-        set half [dict get $sizes half $cell]
-        keys $half $half_keys "half $cell" $shown
-        foreach key $half_keys {
-            dict set sizes half $cell $key [fingers [dict get $half $key] "half $cell: $key" $shown]
-        }
-    }
-    keys [dict get $sizes replica] {f s} "replica" $shown
-    foreach cell {f s} {
-        set replica [dict get $sizes replica $cell]
-        keys $replica $replica_keys "replica $cell" $shown
-        foreach key $replica_keys {
-            dict set sizes replica $cell $key [fingers [dict get $replica $key] "replica $cell: $key" $shown]
+    # finger counts of the half cells, replicas and mirrors
+    foreach {group expected} [list half $half_keys replica $replica_keys] {
+        keys [dict get $sizes $group] {f s} $group $shown
+        foreach cell {f s} {
+            set counts [dict get $sizes $group $cell]
+            keys $counts $expected "$group $cell" $shown
+            foreach key $expected {
+                dict set sizes $group $cell $key [fingers [dict get $counts $key] "$group $cell: $key" $shown]
+            }
         }
     }
     keys [dict get $sizes mirror] {f s} "mirror" $shown
