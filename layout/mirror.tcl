@@ -11,7 +11,18 @@ namespace eval mirror {
 # Rows of a mirror from its devices: kind, class, bulk, segments
 proc mirror::rows {name sizes} {
     variable classes
-    lay::class_rows $name [netlist::mirror_devices $sizes $name] $classes $sizes
+    set devices [netlist::mirror_devices $sizes $name]
+
+    # check that every device has its bulk on its kind's rail
+    foreach device $devices {
+        lassign $device instance drain gate source bulk class
+        set kind [dict get $sizes class $class model]
+        set rail [expr {$kind eq "pfet" ? "VDD" : "VSS"}]
+        if {$bulk ne $rail} {
+            error "$name: device $instance has its bulk on $bulk, not on the $kind rail $rail"
+        }
+    }
+    lay::class_rows $name $devices $classes $sizes
 }
 
 # Draw mirror cell NAME and return its top edge and tracks
