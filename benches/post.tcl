@@ -4,6 +4,26 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] t
 
 namespace eval ::post {}
 
+# The lines of a data file of a run that are not blank, as a flat list of
+# line number and text; a missing file raises an error
+proc ::post::lines {path} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] ne ""} {
+            lappend lines $number $line
+        }
+    }
+    return $lines
+}
+
 # The columns of one file that ngspice's wrdata wrote
 #
 # wrdata writes each vector as a pair of columns, the scale (frequency,
@@ -13,20 +33,9 @@ namespace eval ::post {}
 # disagree on the scale, a change in the count of vectors and a scale that
 # does not increase all raise an error, so that no figure comes of them.
 proc ::post::columns {path} {
-    if {![file readable $path]} {
-        error "no data file $path"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
     set scale {}
     set columns {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
+    foreach {number line} [lines $path] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] < 2 || [llength $fields] % 2} {
             error "$path line $number: expected pairs of scale and value, got '$line'"

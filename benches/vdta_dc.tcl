@@ -315,26 +315,13 @@ proc vdta_dc::figures {dir end stimulus} {
     }
     set rz0 [at $xs_rest $rz_rest 0.0]
 
-    # tracking of z against zc/m over the input swing, at both V_BF values;
-    # copy A against x+/m is the residue share. The reach of the first cell's
-    # pair is taken at both V_BF values too, as a share of the peak each
-    # output carries in the loop: zc the input current and x+ together, z
-    # that over m.
-    set track_pct $residue_pct
+    # reach and span of every output: these need no input swing, so they are
+    # kept for the message of a run whose swing lies past the sweep
     set zc_reach ""
     set reach_f ""
     set span_f ""
     foreach sweep $sweeps {
         lassign $sweep xs zc z
-        set rz {}
-        foreach c $zc zz $z {
-            lappend rz [expr {$c / $m + $zz}]
-        }
-        set scaled [expr {[peak $xs $zc $vin_peak] / $m}]
-        if {$scaled == 0} {
-            error "zc carries no current over the input swing"
-        }
-        set track_pct [expr {max($track_pct, 100 * [deviation $xs $rz $vin_peak] / $scaled)}]
         set zc_reach [least $zc_reach [reach $zc]]
         set reach_f [least $reach_f [expr {[reach $zc] / $in_peak}] \
             [expr {[reach $z] / ($in_peak / $m)}]]
@@ -342,6 +329,36 @@ proc vdta_dc::figures {dir end stimulus} {
     }
     set reach_s [expr {min([reach $xp] / $xp_peak, [reach $xa] / ($xp_peak / $m))}]
     set span_s [least "" [span $xs_z $xp] [span $xs_z $xa] [span $xs_z $xb]]
+    set measured [list \
+        zc_reach_ua [expr {1e6 * $zc_reach}] \
+        xp_reach_ua [expr {1e6 * [reach $xp]}] \
+        reach_margin_f $reach_f \
+        reach_margin_s $reach_s \
+        lin_span_f_v $span_f \
+        lin_span_s_v $span_s \
+        in_peak_ua [expr {1e6 * $in_peak}] \
+        vin_peak_v $vin_peak]
+
+    # tracking of z against zc/m over the input swing, at both V_BF values;
+    # copy A against x+/m is the residue share. A swing past the sweep fails
+    # here, with the figures measured so far in the error code.
+    set track_pct $residue_pct
+    if {[catch {
+        foreach sweep $sweeps {
+            lassign $sweep xs zc z
+            set rz {}
+            foreach c $zc zz $z {
+                lappend rz [expr {$c / $m + $zz}]
+            }
+            set scaled [expr {[peak $xs $zc $vin_peak] / $m}]
+            if {$scaled == 0} {
+                error "zc carries no current over the input swing"
+            }
+            set track_pct [expr {max($track_pct, 100 * [deviation $xs $rz $vin_peak] / $scaled)}]
+        }
+    } message]} {
+        return -code error -errorcode [list VDTA_DC MEASURED $measured] $message
+    }
 
     # Z admittance at the stimulus frequency
     if {[llength $freqs] != 1} {
@@ -386,7 +403,10 @@ proc vdta_dc::least {current args} {
     return $current
 }
 
-# Read every file before printing, so that a defect anywhere prints nothing
+# Read every file before printing, so that a defect anywhere prints nothing.
+# An end whose input swing lies past the sweep fails the run; the figures it
+# could measure go into the message, one line for each such end, so that an
+# open row can quote them.
 proc vdta_dc::main {dir {spec_path ""}} {
     variable here
     if {$spec_path eq ""} {
@@ -394,10 +414,27 @@ proc vdta_dc::main {dir {spec_path ""}} {
     }
     set stimulus [stimulus $spec_path]
     set lines {}
+    set misses {}
     foreach end {low high} {
-        foreach {name value} [figures $dir $end $stimulus] {
+        if {[catch {figures $dir $end $stimulus} result options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "VDTA_DC" || [lindex $code 1] ne "MEASURED"} {
+                return -options $options $result
+            }
+            set parts {}
+            foreach {name value} [lindex $code 2] {
+                lappend parts [format "%s %.5g" $name $value]
+            }
+            lappend misses "$end V_BS end: $result" \
+                "measured at the $end V_BS end before the miss: [join $parts {, }]"
+            continue
+        }
+        foreach {name value} $result {
             lappend lines [format "%s = %.5g" $name $value]
         }
+    }
+    if {[llength $misses]} {
+        error [join $misses \n]
     }
     puts [join $lines \n]
 }

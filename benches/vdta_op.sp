@@ -43,53 +43,10 @@ ilvt vdd slvt {ibs_low}
 * The probes run from supplies of their own, so that idd counts the VDTA.
 vdd_probe vdp 0 {vdd/2}
 vss_probe vsp 0 {-vdd/2}
-* Output copies, their drains at 0 V like the outputs, by gate node
-epdpf gdpf 0 xdut.dpf 0 1
-xpdpf ddpf gdpf vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
-vpdpf ddpf 0 0
-epdnf gdnf 0 xdut.dnf 0 1
-xpdnf ddnf gdnf vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
-vpdnf ddnf 0 0
-epwfp gwfp 0 xdut.xmfp.w 0 1
-xpwfp dwfp gwfp vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
-vpwfp dwfp 0 0
-epwfn gwfn 0 xdut.xmfn.w 0 1
-xpwfn dwfn gwfn vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
-vpwfn dwfn 0 0
-epdps gdps 0 xdut.dps 0 1
-xpdps ddps gdps vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
-vpdps ddps 0 0
-epdns gdns 0 xdut.dns 0 1
-xpdns ddns gdns vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
-vpdns ddns 0 0
-epwsp gwsp 0 xdut.xmsp.w 0 1
-xpwsp dwsp gwsp vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
-vpwsp dwsp 0 0
-epwsn gwsn 0 xdut.xmsn.w 0 1
-xpwsn dwsn gwsn vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
-vpwsn dwsn 0 0
-
-* Inverted branches: the feed into U and the diode W of each mirror
-eufp_d ufp_d0 0 xdut.xmfp.u 0 1
-vufp ufp_d0 ufp_d 0
-xufp ufp_d gdpf vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
-eufn_d ufn_d0 0 xdut.xmfn.u 0 1
-vufn ufn_d0 ufn_d 0
-xufn ufn_d gdnf vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
-eusp_d usp_d0 0 xdut.xmsp.u 0 1
-vusp usp_d0 usp_d 0
-xusp usp_d gdps vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
-eusn_d usn_d0 0 xdut.xmsn.u 0 1
-vusn usn_d0 usn_d 0
-xusn usn_d gdns vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
-vwfp gwfp wfp_d 0
-xwfp wfp_d gwfp vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
-vwfn gwfn wfn_d 0
-xwfn wfn_d gwfn vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
-vwsp gwsp wsp_d 0
-xwsp wsp_d gwsp vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
-vwsn gwsn wsn_d 0
-xwsn wsn_d gwsn vdp vdp sky130_fd_pr__pfet_01v8_lvt w={mirror_p_w} l={mirror_p_l}
+* A probe finger for every diode and copy of the mirrors and replicas, on
+* the node voltages of the finger it copies (written from the sizes by
+* bin/mobcap-sizer write)
+.include benches/copy_probes.spice
 
 * AG cores, P side of each cell: NMOS from D to X, PMOS from X to E in the
 * well VW
@@ -143,16 +100,17 @@ let vsg_regular_mv = v(sreg) * 1e3
 print vsg_regular_mv
 
 * rest current of each branch from the probes, in uA: the sourcing legs of
-* the outputs, the inverted branches and the AG cores
-let zc_rest_ua = full_f * (i(vpdnf) + i(vpwfp)) * 1e6
-let z_rest_ua = scaled_f * (i(vpdpf) + i(vpwfn)) * 1e6
-let invert_f_ua = -invert_f * (i(vufp) + i(vufn) + i(vwfp) + i(vwfn)) * 1e6
+* the outputs (PMOS probes, whose ammeters read the current negative), the
+* inverted branches and the AG cores
+let zc_rest_ua = -full_f * (i(vcp_xmfn_dp_opzc) + i(vcp_xmfp_wdiode_pwzc)) * 1e6
+let z_rest_ua = -scaled_f * (i(vcp_xmfp_dp_opz) + i(vcp_xmfn_wdiode_pwz)) * 1e6
+let invert_f_ua = invert_f * (i(vcp_xmfp_dn_wfeed) + i(vcp_xmfn_dn_wfeed) - i(vcp_xmfp_dp_ufeed) - i(vcp_xmfn_dp_ufeed)) * 1e6
 let core_f_ua = 4 * core_n_f * i(vcnf) * 1e6
 let core_s_low_ua = 4 * core_n_s * i(vcns) * 1e6
-let xp_rest_low_ua = full_s * (i(vpdps) + i(vpwsn)) * 1e6
-let xa_rest_low_ua = scaled_s * (i(vpdns) + i(vpwsp)) * 1e6
-let xb_rest_low_ua = state_s * (i(vpdns) + i(vpwsp)) * 1e6
-let invert_s_low_ua = -invert_s * (i(vusp) + i(vusn) + i(vwsp) + i(vwsn)) * 1e6
+let xp_rest_low_ua = -full_s * (i(vcp_xmsp_dp_opxp) + i(vcp_xmsn_wdiode_pwxp)) * 1e6
+let xa_rest_low_ua = -scaled_s * (i(vcp_xmsn_dp_opxa) + i(vcp_xmsp_wdiode_pwxa)) * 1e6
+let xb_rest_low_ua = -state_s * (i(vcp_xmsn_dp_opxb) + i(vcp_xmsp_wdiode_pwxb)) * 1e6
+let invert_s_low_ua = invert_s * (i(vcp_xmsp_dn_wfeed) + i(vcp_xmsn_dn_wfeed) - i(vcp_xmsp_dp_ufeed) - i(vcp_xmsn_dp_ufeed)) * 1e6
 
 * core headroom: V_DS over V_DSAT + 50 mV of the probe fingers, in mV
 let headroom_nf_mv = (@m.xcnf.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcnf.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1e3 - 50
@@ -160,6 +118,9 @@ let headroom_pf_mv = (@m.xcpf.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcpf.msky13
 let headroom_ns_low_mv = (@m.xcns.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcns.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1e3 - 50
 let headroom_ps_low_mv = (@m.xcps.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcps.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1e3 - 50
 print idd_low_ua zc_rest_ua z_rest_ua invert_f_ua core_f_ua core_s_low_ua xp_rest_low_ua xa_rest_low_ua xb_rest_low_ua invert_s_low_ua headroom_nf_mv headroom_pf_mv headroom_ns_low_mv headroom_ps_low_mv > rest_low.txt
+* every probe current, for the copy errors that benches/vdta_op.tcl reads
+* from the ammeters vcp_*
+print all > copies_low.txt
 print zc_rest_ua z_rest_ua invert_f_ua core_f_ua core_s_low_ua xp_rest_low_ua xa_rest_low_ua xb_rest_low_ua invert_s_low_ua headroom_nf_mv headroom_pf_mv headroom_ns_low_mv headroom_ps_low_mv
 
 alter ireps dc = $&ibs_high
@@ -171,13 +132,14 @@ print offset_xp_high_ua
 let offset_xa_high_ua = i(vxa) * 1e6
 print offset_xa_high_ua
 let core_s_high_ua = 4 * core_n_s * i(vcns) * 1e6
-let xp_rest_high_ua = full_s * (i(vpdps) + i(vpwsn)) * 1e6
-let xa_rest_high_ua = scaled_s * (i(vpdns) + i(vpwsp)) * 1e6
-let xb_rest_high_ua = state_s * (i(vpdns) + i(vpwsp)) * 1e6
-let invert_s_high_ua = -invert_s * (i(vusp) + i(vusn) + i(vwsp) + i(vwsn)) * 1e6
+let xp_rest_high_ua = -full_s * (i(vcp_xmsp_dp_opxp) + i(vcp_xmsn_wdiode_pwxp)) * 1e6
+let xa_rest_high_ua = -scaled_s * (i(vcp_xmsn_dp_opxa) + i(vcp_xmsp_wdiode_pwxa)) * 1e6
+let xb_rest_high_ua = -state_s * (i(vcp_xmsn_dp_opxb) + i(vcp_xmsp_wdiode_pwxb)) * 1e6
+let invert_s_high_ua = invert_s * (i(vcp_xmsp_dn_wfeed) + i(vcp_xmsn_dn_wfeed) - i(vcp_xmsp_dp_ufeed) - i(vcp_xmsn_dp_ufeed)) * 1e6
 let headroom_ns_high_mv = (@m.xcns.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcns.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1e3 - 50
 let headroom_ps_high_mv = (@m.xcps.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcps.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1e3 - 50
 print idd_high_ua core_s_high_ua xp_rest_high_ua xa_rest_high_ua xb_rest_high_ua invert_s_high_ua headroom_ns_high_mv headroom_ps_high_mv > rest_high.txt
+print all > copies_high.txt
 print core_s_high_ua xp_rest_high_ua xa_rest_high_ua xb_rest_high_ua invert_s_high_ua headroom_ns_high_mv headroom_ps_high_mv
 .endc
 .end

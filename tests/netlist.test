@@ -5,7 +5,7 @@ source [file join $root tool netlist.tcl]
 source [file join $root tool spec.tcl]
 
 set writer [file join $root bin mobcap-sizer]
-set outputs {netlist/ag_half.spice netlist/mirror.spice netlist/replica.spice netlist/vdta.spice design/memcap/bias.spice}
+set outputs {netlist/ag_half.spice netlist/mirror.spice netlist/replica.spice netlist/vdta.spice design/memcap/bias.spice benches/copy_probes.spice}
 
 # Run the write step into a new folder
 proc write_step {args} {
@@ -64,6 +64,56 @@ test netlist-committed-current {the committed netlist and bias file match a fres
     }
     set result
 } -result 0
+
+# Copy probes of the vdta_op bench
+
+test netlist-copy-probes {every diode and copy of the mirrors and replicas has one probe, on its own gate and drain nets} -body {
+    set sizes [netlist::sizes [file join $root design memcap sizes.tcl]]
+    set text [read_text [file join $root benches copy_probes.spice]]
+    set sources [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(e\S+) \S+ 0 (\S+) 0 1$} $line -> name node]} {
+            dict set sources $name $node
+        }
+    }
+    set problems {}
+    set count 0
+    foreach entry [netlist::copy_cells] {
+        lassign $entry instance cell ports nets
+        set inst [string tolower $instance]
+        if {[string match mirror_* $cell]} {
+            set devices [netlist::mirror_devices $sizes $cell]
+        } else {
+            set devices [netlist::replica_devices $sizes [string index $cell end]]
+        }
+        foreach device $devices {
+            lassign $device name drain gate source bulk class
+            if {$class ni {mirror_p mirror_n} || $gate ni {D Y U W}} {
+                continue
+            }
+            incr count
+            set tag ${inst}_[string tolower [dict get [netlist::references] $gate]]_[string tolower $name]
+            if {![regexp -line "^xcp_$tag cp_$tag g_${inst}_[string tolower $gate] " $text]} {
+                lappend problems "no probe finger for $name of $instance"
+                continue
+            }
+            set want [netlist::probe_node $ports $nets $inst $drain]
+            if {![dict exists $sources ecp_$tag] || [dict get $sources ecp_$tag] ne $want} {
+                lappend problems "the drain of $name of $instance is not copied from $want"
+            }
+        }
+    }
+    puts "  $count diodes and copies, [regexp -all -line {^xcp_} $text] probe fingers"
+    list $problems [expr {$count == [regexp -all -line {^xcp_} $text]}]
+} -result {{} 1}
+
+test netlist-copy-probe-nodes {a probe reads a VDTA port as the bench net, a VDTA net inside xdut and a leaf net inside its instance} -body {
+    set ports [netlist::mirror_ports mirror_fn]
+    set nets {DNF ENF VBM VBNMF VCF ZC Z VDD VSS}
+    list [netlist::probe_node $ports $nets xmfn ZC] [netlist::probe_node $ports $nets xmfn D] \
+        [netlist::probe_node $ports $nets xmfn U] \
+        [netlist::probe_node [netlist::replica_ports] {GND VBF VBNF VBM VBNMF VCF VWF VDD VSS} xrf GND]
+} -result {zc xdut.dnf xdut.xmfn.u 0}
 
 test netlist-bias-stimulus {the bias file carries a changed stimulus and servo clamp of the design inputs} -body {
     # amplitude 150 uA, 20 MHz, C1 4 pF, C2 6 pF and a 30 uA clamp

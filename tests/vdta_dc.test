@@ -385,6 +385,32 @@ foreach {name damage message} $garbled_cases {
     } -result {1 0 1}
 }
 
+test vdta-dc-swing-past-rail {an input swing past the sweep fails, and the message gives the reach and span measured at each end} -body {
+    # g_mF of 0.1 mS puts v_in,peak past the 0.9 V sweep at both ends; zc
+    # reaches 0.1 mS times 0.9 V, x+ 1 mS times 0.9 V
+    set model [linear_model]
+    dict set model rest_zc {-1e-4 * $v}
+    dict set model rest_z {1e-4 * $v / $::m}
+    set dir [write_run $model]
+    lassign [run [info nameofexecutable] $script $dir] code output
+    puts "  [string range $output 0 400]"
+    set in_peak [expr {hypot($i_m, $gms * $vzpeak)}]
+    set result [list $code [llength [figures $output]] [string match "*does not reach*" $output]]
+    foreach end {low high} {
+        set found [regexp "measured at the $end V_BS end before the miss: zc_reach_ua (\\S+), xp_reach_ua (\\S+), reach_margin_f (\\S+),.*vin_peak_v (\\S+)" \
+                       $output -> zc xp margin vin]
+        if {!$found} {
+            lappend result "no line for the $end end"
+            continue
+        }
+        set xp_hand [expr {$end eq "low" ? 900 : 450}]
+        lappend result [near $zc 90 0.001] [near $xp $xp_hand 0.001] \
+            [near $margin [expr {90e-6 / hypot($i_m, $gms * $vzpeak * ($end eq "low" ? 1 : 0.5))}] 0.001] \
+            [expr {[string trimright $vin ,] > 0.9}]
+    }
+    set result
+} -result {1 0 1 1 1 1 1 1 1 1 1}
+
 test vdta-dc-command-line {a call without a folder, or with too many words, exits 2} -body {
     set result {}
     set saved [array get ::env SIGNOFF_DIR]
