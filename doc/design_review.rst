@@ -524,9 +524,10 @@ Findings on the rest current and headroom
 
 The rows below are findings 23 to 29 of the Design review of the
 architecture, numbered as there. Part 1 of the VDTA rework (runs L to O)
-covers 23, 26, 27 and 29. Findings 24, 25 and 28 (drive at the cold slow
-corner, copy accuracy, cascoded copies) are part 2 of the rework and stay
-open.
+covers 23, 26, 27 and 29. Part 2 (runs P to S) covers 24, 25 and 28 (drive
+at the cold slow corner, copy accuracy, cascoded copies); it added the
+copy-error measurement, and none of its circuit arrangements landed, so the
+three stay open.
 
 .. list-table::
    :header-rows: 1
@@ -554,6 +555,41 @@ open.
        but the outputs still spread 1.9 to 2.7 through the copies' excess,
        and the VDTA draws 428.5 to 718.7 µA against 450 µA. All four rows
        unmet, listed in ``signoff/pending``.
+   * - 24
+     - The AG cell runs out of drive at the cold slow points: zc and x+
+       reach about 1.2 to 1.5 times their rest current at ss and sf,
+       -40 °C, 1.62 V, against the expansion of 4 that the budget needs.
+     - Blocks rows 1 and 3 at those points.
+     - Not fixed. The stack from VDD to the common node X holds the D
+       diode's and the PMOS follower's source-gate voltages against one
+       NMOS gate-source voltage, so the core NMOS is crushed (D - X falls
+       from 30 to 6 mV at sf as v_in rises to 0.3 V). Twenty-two
+       arrangements were tried and are recorded in the VDTA description,
+       section Copies at their ratio and the cold drive. The closest, the
+       D-side FVF of part 1 with a series-resistor compensation (F2),
+       gives zc an expansion of 2.6 to 3.5 at sf but 1.3 to 1.7 at ss,
+       draws about 0.8 mA at rest, and leaves g_mS short of its row.
+     - vdta_dc rows loop_in_reach_f and loop_in_reach_s at the 45 points;
+       the loop test case at the cold points.
+     - Runs P to S. Not met: at ss, -40 °C, 1.62 V zc reaches 73.9 to
+       83.4 µA on a rest of 54.14 µA (e 1.37 to 1.54) and x+ 92.3 µA on
+       65.07 µA at the low-V_BS end (e 1.42); at sf zc 73.8 to 78.0 µA on
+       53.84 µA (e 1.37 to 1.45) and x+ 73.3 µA on 63.90 µA (e 1.15). The
+       loop test case reaches v_in of 0.79 to 0.87 V at ss and 0.91 to
+       1.01 V at sf. Listed in ``signoff/pending``.
+   * - 25
+     - Copies carry 21 to 65 % above their finger ratio, and x+ never
+       leaves class A.
+     - Blocks row 1, and sets most of the Z conductance.
+     - vdta_op measures every copy of the mirrors and replicas against its
+       diode with probe fingers, and the project row copy_error holds the
+       largest at 5 %. Output-side cascodes were tried (row 28). The
+       outputs are not moved out of class A.
+     - vdta_op row copy_error at the 45 points, with
+       ``tests/vdta_op.test``.
+     - Run P. Not met: 41.0 to 169.6 % on the landed VDTA, the worst in
+       the second cell at the high-V_BS end; x+ rests at 124.1 µA at fs,
+       125 °C, 1.98 V. Listed in ``signoff/pending``.
    * - 26
      - The first budget rows did not close the supply row.
      - Blocks row 1.
@@ -573,6 +609,18 @@ open.
      - vdta_op and gm_ac at both V_BS ends.
      - Runs L and M. The second cell's cores spread 1.57 at the low-V_BS
        end and 1.81 at the high end.
+   * - 28
+     - Longer copies cannot meet the copy row and row 3 together.
+     - Blocks row 3.
+     - Cascodes were tried instead. With a cascode inside every diode as
+       well as on every copy (low-voltage cascodes) the copies came within
+       3.9 to 15.7 % but the extracted g_mS bandwidth fell to 34.3 MHz.
+       With plain diodes and cascodes on the copies only it stayed at
+       119.2 MHz and the copies came within 16.1 %, but the cold reach fell
+       by a fifth and the residue and tracking rows worsened.
+     - gm_ac at ss, 125 °C extracted; vdta_op copy errors; vdta_dc.
+     - Run R. Not landed; the patches of both arrangements are kept in
+       ``doc/arrangements/``.
    * - 29
      - Matched density and source-tied wells did not hold the AG core: X
        moved by about 0.45 V and a core device entered triode.
@@ -594,8 +642,8 @@ What was run
 Only the following runs stand behind this table:
 
 Runs A to D were made on the first VDTA, before the output rework of
-row 11, runs E to K on the reworked one, and runs L to O after the
-rest-current rework of row 23.
+row 11, runs E to K on the reworked one, runs L to O after the
+rest-current rework of row 23, and runs P to S in part 2 of that rework.
 
 - Run A: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the layout and
   netlist that ``make`` built from the sizes of the first VDTA. DRC, LVS and PEX of
@@ -657,6 +705,23 @@ rest-current rework of row 23.
 - Run O: ``tclsh tests/deck.tcl tests/cases/vdta_loop.sp`` at tt, 27 °C,
   1.8 V, at ff and fs, 125 °C, 1.98 V and at ss and sf, -40 °C, 1.62 V on
   the schematic, and ``tests/cases/vdta_in_impedance.sp`` at eight points.
+- Run P: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the build
+  of the commit that added the copy-error row (the VDTA of runs L to O):
+  copy error, rest, loop and bandwidth rows at every point of each row.
+- Run Q: ``tclsh tests/deck.tcl tests/cases/vdta_loop.sp`` at the five
+  points of run O and at ff, 125 °C, 1.62 V on the schematic of the same
+  build; the five points repeat run O's figures.
+- Run R: the arrangements C1 to C13c of the VDTA description on scratch
+  builds, by ``signoff sim signoff/memcap.toml vdta_op``, ``vdta_dc`` and
+  ``gm_ac`` with ``--schematic`` at the points the description names, and
+  for C9 and C13 also ``signoff run signoff/memcap.toml --only
+  drc,lvs,pex`` and gm_ac extracted. C9 and C13 are kept as patches in
+  ``doc/arrangements/``; the other builds and the scratch deck that read
+  the copy errors of C1 to C7 by device name are not kept.
+- Run S: the arrangements S1 to S4 of the VDTA description, edits of C9's
+  sizes and models on the schematic, which are not kept, and F1 and F2 on
+  the D-side FVF state of part 1, on the schematic; F2 is kept as a patch in
+  ``doc/arrangements/``.
 - The arrangements of row 23 that did not land were run on scratch
   netlists with a scratch deck that is not kept.
 - The sizing run behind row S2, a random search over 120 sizings of the

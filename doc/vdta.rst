@@ -453,6 +453,325 @@ the high-V_BS end. The landed VDTA gives 959 to 1260 Ω at tt, 27 °C,
 1.8 V, ss, -40 °C and ss, 125 °C, 1.62 V, sf, -40 °C, 1.62 V, fs and tt,
 125 °C, 1.62 V and ff at -40 and 125 °C, 1.98 V.
 
+Copies at their ratio and the cold drive
+----------------------------------------
+
+Part 2 of the rework was to hold every copy within 5 % of its finger ratio
+with output-side cascodes, and to give the outputs that drive IN an
+expansion of at least 4 at the cold slow points (mobcap-sizer
+architecture, section Rest current and headroom). Neither landed. This
+section gives the measurement that part 2 added, the figures of the landed
+VDTA, and the arrangements tried.
+
+Copy error
+~~~~~~~~~~
+
+vdta_op measures every copy against its diode at rest. The probes stand in
+``benches/copy_probes.spice``, which ``bin/mobcap-sizer write`` writes from
+the sizes. There is one probe finger for each diode and each copy of the
+four mirrors and two replicas, of the same class, with its gate and drain
+held by controlled sources at the voltages of the finger it stands for and
+its source on the probe rails. Its current is that finger's current, and
+the name of its ammeter names the copy and its diode. ``copy_error_pct`` is
+the largest |I_copy/I_diode - 1| over every copy and both V_BS ends, and
+the project row copy_error holds it at 5 % at the 45 points. The test
+``vdta-op-probes-hand`` compares one figure with the schematic's own device
+currents at tt, 27 °C, 1.8 V: UFEED of mirror_fp is 30.91 % high by the
+probes and by the devices.
+
+On the landed VDTA (run P of the design review table, extracted, 45 points)
+the figure runs from 41.0 % at sf, -40 °C, 1.62 V to 169.6 % at fs, 125 °C,
+1.98 V. The worst copy at every point is in the second cell at the high-V_BS
+end: UFEED (the PMOS copy of D into the NMOS diode U) or WFEED (the NMOS
+copy into the PMOS diode W). At tt, 27 °C, 1.8 V the copies read, in %:
+
+.. list-table:: Copy errors at tt, 27 °C, 1.8 V, low-V_BS end, run P
+   :header-rows: 1
+
+   * - Copy
+     - First cell
+     - Second cell
+   * - direct PMOS (OP, on D)
+     - 18.8
+     - 15.5
+   * - direct NMOS (ON, on Y)
+     - 25.1
+     - 24.8
+   * - inverted PMOS (PW, on W)
+     - 14.9
+     - 12.0
+   * - inverted NMOS (NU, on U)
+     - 5.1
+     - 4.6
+   * - UFEED
+     - 30.9
+     - 25.8
+   * - WFEED
+     - 32.5
+     - 31.0
+   * - replica SENSE
+     - 26.3
+     - 14.0
+
+At the high-V_BS end the second cell's copies read 8.9 to 74.8 %. Every
+copy drains on an output at 0 V (0.81 V from its rail at 1.62 V) or on the
+other rail's diode, against its own diode's gate voltage of 0.4 to 0.8 V.
+At the high-V_BS end a finger carries about 1 µA, where the lvt devices are
+in weak inversion and the drain voltage moves the current through DIBL as
+well as through channel-length modulation.
+
+Cold drive before part 2
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run P gives, on the landed VDTA at the two cold slow points (reach from
+vdta_dc, rest current of the sourcing leg from vdta_op, expansion e the
+reach over the rest current; the zc figures are taken at the V_C2 swing of
+each V_BS end):
+
+.. list-table:: Reach and expansion at -40 °C, 1.62 V, run P
+   :header-rows: 1
+
+   * - Point
+     - zc reach (µA), low and high end
+     - zc rest (µA)
+     - zc expansion
+     - x+ reach (µA), low and high end
+     - x+ rest (µA), low and high end
+     - x+ expansion
+   * - ss
+     - 73.9, 83.4
+     - 54.14
+     - 1.37, 1.54
+     - 92.3, 40.9
+     - 65.07, 14.24
+     - 1.42, 2.87
+   * - sf
+     - 73.8, 78.0
+     - 53.84
+     - 1.37, 1.45
+     - 73.3, 50.6
+     - 63.90, 14.46
+     - 1.15, 3.50
+
+A sweep of P by operating points at sf, -40 °C, 1.62 V on the schematic
+shows why zc stops. As v_in rises from 0 to 0.3 V, D - X of the P side's
+core NMOS falls from 30 to 6 mV and the P side's diode current stays at
+3.2 to 3.3 µA a finger, while the core PMOS on the other side keeps 0.6 V
+of V_SD. X sits at v_in + V_SG of the PMOS follower - V_GS of the core
+NMOS, and D one PMOS diode drop (0.78 to 0.84 V at the slow PMOS corner)
+below VDD: the stack from VDD to X holds two PMOS source-gate voltages
+against one NMOS gate-source voltage, and at sf the PMOS ones are the
+large ones. The tail of the P side has 13 mV left at v_in = +0.3 V and the
+sink 10 mV at -0.3 V.
+
+Arrangements tried for the copies and the cold drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Part 2 of the rework tried the arrangements below on scratch builds (runs R
+and S). None landed. Copy errors are the largest over the points named,
+from vdta_op; "7 points" are tt, 27 °C, 1.8 V, sf and ss, -40 °C, 1.62 V,
+fs, 125 °C, 1.62 and 1.98 V, ff, 125 °C, 1.98 V and ff, -40 °C, 1.98 V, read
+by a scratch deck from the schematic's devices; "30 points" are the five
+corners at -40, 27 and 125 °C and 1.62 and 1.98 V by ``signoff sim
+signoff/memcap.toml vdta_op --schematic``. Bandwidths are from ``signoff sim
+signoff/memcap.toml gm_ac --corner ss --at temp=125 --at vdd=1.62`` on the
+schematic (``--schematic``) unless marked extracted; the landed VDTA reads
+411.1 MHz (g_mF) and 233.3 MHz (g_mS at the high-V_BS end) on the schematic
+and 237.7 and 122.1 MHz extracted. C9, C13 and F2 are kept as patches
+in ``doc/arrangements/``; the others were edits of the writer at the time
+and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Arrangement
+     - Figures
+     - Outcome
+   * - C1
+     - Low-voltage cascodes on every diode and copy: each diode closed
+       through its cascode, PMOS cascodes on VCP from a diode on a triode
+       finger fed from VBNM, NMOS cascodes on VC like the FVF follower FF,
+       cascodes 1/0.35 (PMOS) and 1/0.15 µm (NMOS), FVF bias of 3 fingers
+     - Copy error up to 24.8 % (fs, 125 °C, 1.98 V), 7 points
+     - The PMOS cascodes' drain voltage moves their source through DIBL
+   * - C2
+     - C1 with cascodes 1/1 and 1/0.5 µm
+     - Copy error at most 5.2 %, 7 points; the PMOS diode's V_SD is 32 to
+       87 mV and the core NMOS keeps 12 to 160 mV of V_DS
+     - The diode sits in triode and pulls D down onto X
+   * - C3
+     - C1 with the bias diode at a copy finger's current and cascodes
+       2/0.5 µm
+     - Copy error up to 26.9 % at fs, 125 °C, 1.62 V, 7 points
+     - The diode's cascode is in triode: the diode's V_SG is only 0.37 V
+       at the fast PMOS corner, 125 °C
+   * - C4
+     - C3 with the triode finger of the mirror class
+     - Copy error up to 11.9 %, 7 points
+     -
+   * - C5
+     - C4 with PMOS cascodes 4/1 µm
+     - Copy error at most 4.2 %, 7 points; Z conductance 1.8 to 3.9 µS at
+       ss and sf, -40 °C, 1.62 V (vdta_dc, schematic); zc reach 57.1 µA
+       (ss) and 35.9 µA (sf, high end) at -40 °C, 1.62 V
+     - Reach at the cold points falls
+   * - C6
+     - C5 with the bias class (tails) at 1/0.5 µm for a small V_DSAT
+     - Rest current 875 µA at fs, 125 °C, 1.98 V against 666 µA; zc reach
+       at sf, -40 °C, 1.62 V 37.3 µA against 35.9 µA
+     - The tails were not what limits the reach
+   * - C7
+     - C5 with six PMOS follower fingers a half instead of two
+     - zc reach 38.4 µA at sf, -40 °C, 1.62 V; rest current 619 µA at fs,
+       125 °C, 1.98 V (7 points); core headroom -250 mV at fs, 125 °C,
+       1.62 V and copy error up to 114 %, 30 points
+     - Lower X helps the cold NMOS and hurts the hot PMOS; the half cell's
+       layout holds two follower fingers
+   * - C8
+     - C7 with self-cascodes: each diode and copy a stack of two fingers
+       on one gate, the upper one 4/0.5 (PMOS) or 4/0.3 µm (NMOS)
+     - Copy error 11.6 to 35.4 %, 30 points
+     - The lower fingers sit in triode, where the upper finger's drain
+       moves them most
+   * - C9
+     - C5 with the FVF bias, its sink and the VCP bias on each cell's tail
+       and sink gates, so that they follow the core current; NMOS cascodes
+       2/0.5 µm (``doc/arrangements/lv_cascodes.diff``)
+     - Extracted, 45 points: copy error 3.9 to 15.7 %; g_mF 85.5 MHz and
+       g_mS 34.3 MHz at ss, 125 °C, 1.62 V; drc, lvs and pex pass, area
+       14332 µm²; rest current up to 674.5 µA and core headroom down to
+       -177 mV on the schematic, 30 points
+     - Both bandwidth rows fail: the cascode inside every diode adds a pole
+       inside the diode's loop, and the inverted path holds two diodes in
+       a row
+   * - C10
+     - C9 with cascodes 2/0.5 and 1/0.3 µm
+     - 195.4 and 105.7 MHz; copy error up to 36.9 %, 20 points (the five
+       corners at -40 and 125 °C, 1.62 and 1.98 V)
+     -
+   * - C11
+     - C9 with cascodes 1/0.35 and 1/0.15 µm
+     - 201.3 and 124.4 MHz; copy error up to 59 %, 20 points
+     - Small cascodes do not restore the bandwidth
+   * - C12
+     - Plain diodes, cascodes on the copies only, the copies' V_SD set by a
+       weak triode finger
+     - 368.4 and 207.9 MHz; copy error 12 to 22 % at the low-V_BS end and
+       65 to 87 % at the high end at fs, 125 °C, 20 points
+     - The bandwidth returns once the diodes have no cascode
+   * - C13
+     - Plain diodes; PMOS copies cascoded on VCP from a mirror-class diode
+       under a cascode-class diode at a copy finger's current, fed from the
+       cell's sink gate; NMOS copies on VC with FF of the cascode class at
+       three (first cell) and two (second cell) tail fingers' current; the
+       NMOS copies of U without cascode; cascodes 1/0.7 and 1/0.15 µm
+       (``doc/arrangements/copy_cascodes.diff``)
+     - Schematic, 30 points: copy error at most 16.1 % (fs, -40 °C,
+       1.98 V), the NMOS copies of U the worst at 19 of 30 points; rest current
+       at most 698.8 µA; core headroom down to -74.9 mV. Extracted at ss,
+       125 °C: g_mF 184.4 to 198.3 MHz and g_mS 119.2 to 134.6 MHz at the
+       high-V_BS end, so both rows met. drc, lvs and pex pass, area
+       10142 µm². vdta_dc on the schematic at ss, sf and tt, -40 and
+       27 °C, 1.62 and 1.8 V: Z conductance 5.4 to 29.0 µS, zc reach 67.0
+       to 71.1 µA (ss) and 59.5 to 60.7 µA (sf) at -40 °C, 1.62 V, and the
+       residue at Z up to 11.4 % and the tracking up to 13.8 % at tt
+     - Closest on the copy row, and the cascodes cost 2.4 % of the g_mS
+       bandwidth extracted. Not landed: the reach at the cold points falls
+       by a fifth, and the residue and tracking rows, already unmet, worsen
+       three to five times; the cause of the tracking loss was not
+       separated by a run
+   * - C13a
+     - C13 with FF of the mirror class at one tail finger's current and
+       PMOS cascodes 1/0.35 µm
+     - Copy error 7 to 44 %, 30 points; the NMOS copies run 13 to 15 %
+       low at ss, -40 °C, 1.62 V; 384.8 and 209.3 MHz
+     - FF must run at about a copy finger's density
+   * - C13b
+     - C13 with PMOS cascodes 1/0.35 µm
+     - 393.3 and 226.0 MHz; copy error up to 35.1 % at fs, 125 °C,
+       1.62 V (the second cell's PMOS copies at the high-V_BS end), 30
+       points; rest current at most 697.9 µA
+     - The short PMOS cascodes leave the hot PMOS copies off their ratio
+   * - C13c
+     - C13b with the NMOS copies of U cascoded on a bias VCU from a
+       diode pair fed from the tail gate
+     - Rest current 732.4 µA (724.4 µA with a one-finger bias and copy
+       errors up to 53 %)
+     - The bias costs more than the copies save
+   * - S1
+     - Regular-V_T core NMOS (nfet_01v8), which lowers X
+     - zc reach 47.6 to 51.1 µA (ss) and 38.0 µA (sf), rest 32.74 and
+       21.96 µA, so e of 1.5 and 1.7; core headroom -273.6 mV; g_mF
+       218.0 MHz
+     - The expansion rises only because the rest current falls; the core
+       PMOS starves at fs, 125 °C
+   * - S2
+     - Mirror PMOS fingers 3 µm wide (a wider D diode and its copies)
+     - zc reach 50.5 to 56.7 µA (ss) and 43.9 to 48.4 µA (sf), e 1.0;
+       g_mF 61.4 MHz
+     - About 40 % more reach at sf for a third of the bandwidth
+   * - S3
+     - Core NMOS 1/0.3 µm
+     - zc reach 33.5 to 35.4 µA (sf), e 1.0; core headroom -271.5 mV
+     -
+   * - S4
+     - Regular-V_T core NMOS and NMOS followers
+     - zc reach 40.2 to 43.3 µA (ss) and 44.6 to 47.7 µA (sf), e 0.9 and
+       1.1; core headroom -332.3 mV
+     - Reach moves from ss to sf
+
+   * - F1
+     - The D-side FVF of part 1 (section Rest current): the mirror PMOS
+       fingers on a gate node G that a PMOS follower from D drives, with
+       three MOS capacitors from G to VDD
+     - zc reach 77.2 and 102.4 µA at ss and 157.3 and 207.3 µA at sf,
+       -40 °C, 1.62 V on 61.5 and 60.1 µA of rest current, so e of 1.26
+       to 1.66 (ss) and 2.62 to 3.45 (sf); x+ e 1.59 to 2.91 (ss) and 2.95
+       to 6.62 (sf); core headroom at least 17.1 mV; rest current up to
+       798.2 µA; the real part of the input node's impedance negative at
+       3 of 6 points (-80.3 kΩ at ss, -40 °C, near 745 MHz); 228.6 and
+       166.4 MHz
+     - Closest on reach: the D side no longer limits at sf. At ss the
+       sourcing limit is the NMOS follower's sink, whose node BP reaches
+       VSS; without the capacitors the input node's real part is negative
+       at all six points
+   * - F2
+     - F1 with the capacitors behind a series resistor, four PMOS fingers
+       1/0.35 µm on VSS, from G (``doc/arrangements/dside_fvf.diff``)
+     - The DC figures of F1; the real part of the input node's impedance
+       positive at all six points (least +752 Ω at ff, -40 °C, 1.98 V,
+       near 591 MHz); 194.9 and 139.6 MHz
+     - Stable, but g_mS at the high-V_BS end would read about 73 MHz
+       extracted (the landed VDTA reads 0.52 of its schematic figure),
+       against 100 MHz; not laid out
+
+S1 to S4 were run on C9 on the schematic, by
+``signoff sim signoff/memcap.toml vdta_dc --schematic --corner ss,sf --at
+temp=-40 --at vdd=1.62``, ``vdta_op --schematic --corner ss,sf,fs,ff --at
+temp=-40,125 --at vdd=1.62,1.98`` and ``gm_ac --schematic --corner ss --at
+temp=125 --at vdd=1.62``; their baseline read zc reach 52.2 to 56.3 µA (ss)
+and 33.7 µA (sf), e 1.0 and 0.83.
+
+What part 2 leaves: no arrangement reached an expansion of 4 at both cold
+slow points. Every change that lowers X to give the core NMOS room takes it
+from the core PMOS at fs, 125 °C (S1 to S4), and a wider D diode costs the
+mirror bandwidth (S2). The low-voltage load on D of part 1 (F1, F2) came
+closest: it lifts zc's expansion at sf to 2.6 to 3.5, but at ss the NMOS
+follower's sink limits zc at 1.3 to 1.7, the rest current rises to about
+0.8 mA, and the compensation that keeps the input node's real part positive
+leaves g_mS short of its row. The copies reach their ratio within 5 % only
+with a cascode in every diode (C5, C9), which halves the mirror bandwidth;
+cascodes on the copies alone (C13) keep the bandwidth and bring the copy
+error from 169.6 % to 16.1 %, but cost reach and tracking.
+
+F1 and F2 were run on the state of part 1 that the patch records, on the
+schematic, by the same three ``signoff sim`` commands as S1 to S4 and by
+``tclsh tests/deck.tcl tests/cases/vdta_in_impedance.sp`` at tt, 27 °C,
+1.8 V, ss and sf, -40 °C, 1.62 V, fs and ff, 125 °C, 1.98 V and ff, -40 °C,
+1.98 V; neither was extracted.
+
 Arrangements tried for the outputs
 ----------------------------------
 
@@ -741,7 +1060,9 @@ of 23.2 to 79.5 µS over the 45 points (27.6 to 66.0 µS at tt, g_z_us of
 the vdta_dc testbench, run N), that is 7 to 25 % of ωC1 (314 µS), against
 the 5 % (16 µS) of the budget in mobcap-sizer architecture (section
 Budgets). The admittance is positive, so it damps the loop, but it takes
-C_M^-1 off phase. The copy cascodes of part 2 are to lower it. At fs,
+C_M^-1 off phase. Cascodes on the copies lowered it to 5.4 to 29.0 µS on
+the schematic (arrangement C13 of section Copies at their ratio and the
+cold drive), but did not land. At fs,
 125 °C, 1.98 V the rest current at Z is 16.1 µA, which the servo carries.
 
 vdta_dc testbench
@@ -790,6 +1111,16 @@ I_x,peak is the larger |x+| at ±v_z,peak. The peak current of zc is
 sqrt(I_m² + I_x,peak²), because i_in and the x+ current are in quadrature
 (mobcap-sizer architecture, section Physical bounds). v_in,peak is that
 current over the lowest g_mF of the two P sweeps.
+
+When v_in,peak lies past the sweep, that is past the half rail, the
+tracking over ±v_in,peak cannot be taken, and the run fails with "the sweep
+from -0.81 to 0.81 V does not reach ...": a swing past the rail is a miss,
+not a figure. The message then adds a line for each V_BS end that failed,
+with the figures that need no input swing: ``zc_reach_ua``,
+``xp_reach_ua``, ``reach_margin_f``, ``reach_margin_s``, ``lin_span_f_v``,
+``lin_span_s_v``, ``in_peak_ua`` and ``vin_peak_v``, so that an open row can
+quote them. The test ``vdta-dc-swing-past-rail`` checks that line against
+hand figures of a linear transfer.
 
 .. list-table:: Figures of vdta_dc (each printed once for each V_BS end, low end first)
    :header-rows: 1

@@ -15,7 +15,7 @@ make         # builds every layout and netlist into build/
 make test    # runs the tests, then signoff run signoff/memcap.toml
 ```
 
-`make test` takes 5 to 8 minutes on 8 cores (4 to 6 minutes of tests, then 1 to 1.5 minutes of sign-off) and about 10 minutes on 2 cores (5 minutes of tests and 4.5 of sign-off). These times come from four runs of `.ci/run` on fresh clones on 2026-12-24, and from `taskset -c 0,1 make test` in one of those clones. `signoff run` spreads its ngspice runs over every core that the process may use, unless you give it `-j N`. Each ngspice run of the tests prints a line as it starts, while the sign-off prints its spec group only when the group ends.
+`make test` takes 5 to 9 minutes on 8 cores (4 to 7 minutes of tests, then 1 to 2.5 minutes of sign-off) and about 10 minutes on 2 cores (5 minutes of tests and 4.5 of sign-off). The 8-core times come from six runs of `.ci/run` on fresh clones on 2026-12-24; the two slowest took 494 and 533 s. The 2-core time comes from `taskset -c 0,1 make test` in one of the first four clones, before the copy probes of the vdta_op bench were added, and was not measured again. `signoff run` spreads its ngspice runs over every core that the process may use, unless you give it `-j N`. Each ngspice run of the tests prints a line as it starts, while the sign-off prints its spec group only when the group ends.
 
 Only a sign-off whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is not a sign-off. `.ci/run` installs the Debian packages it uses, runs both commands and prints the pending list.
 
@@ -39,7 +39,7 @@ make                               # rebuild the netlist and layout in build/
 signoff run signoff/memcap.toml    # judge them
 ```
 
-`make write` rewrites the schematics in `netlist/` and `design/memcap/bias.spice`. They are generated files, and the sign-off fails when a committed copy differs from the one `make` builds. The schematics carry one device line for each drawn finger, at the finger's width, because the kit's models shift the threshold with each device's width. Design inputs that are not limits, such as the stimulus and the V_BS range, are in `spec/memcap.toml`. The limits themselves are in `signoff/memcap.limits.toml` and `signoff/register.limits.toml`, which are locked copies that you must never edit. `make lock` copies them again from the locked specification in `../shared/lock/`, the shared folder beside the project, and it fails where there is no such folder. CI never runs it, because `signoff run` compares the copies with the lock itself.
+`make write` rewrites the schematics in `netlist/`, `design/memcap/bias.spice` and the copy probes of the vdta_op bench, `benches/copy_probes.spice`. They are generated files, and the sign-off fails when a committed copy differs from the one `make` builds. The schematics carry one device line for each drawn finger, at the finger's width, because the kit's models shift the threshold with each device's width. Design inputs that are not limits, such as the stimulus and the V_BS range, are in `spec/memcap.toml`. The limits themselves are in `signoff/memcap.limits.toml` and `signoff/register.limits.toml`, which are locked copies that you must never edit. `make lock` copies them again from the locked specification in `../shared/lock/`, the shared folder beside the project, and it fails where there is no such folder. CI never runs it, because `signoff run` compares the copies with the lock itself.
 
 The decks in `tests/cases/` run on the schematic VDTA outside the sign-off, one corner at a time, through `tests/deck.tcl`. For example, the direct-mode loop with ideal C1, C2, RESET switch and Z servo, and the DC sweep of the outputs:
 
