@@ -11,15 +11,26 @@ need = @test -r $(1) || { echo "make: $(2) $(1) is missing; set PDK_ROOT to the 
 LEAVES := layout/lib.tcl layout/ag_half.tcl layout/mirror.tcl layout/replica.tcl
 SIZES := design/memcap/sizes.tcl
 
-.PHONY: all netlist layout test write picture lock clean
+.PHONY: all netlist fit layout test write picture lock clean
 
-all: netlist layout
+all: netlist layout fit
 
 # netlists written from the sizes, beside the committed copies
 netlist: build/written/netlist/vdta.spice
 
 build/written/netlist/vdta.spice: $(SIZES) spec/memcap.toml tool/netlist.tcl tool/spec.tcl bin/mobcap-sizer
 	tclsh bin/mobcap-sizer write --out build/written
+
+# Eq. 4 fit at every corner and the Eq. 11 prediction, from the netlist
+# just written
+fit: build/written/design/memcap/predict.csv
+
+build/written/design/memcap/fit.csv: build/written/netlist/vdta.spice signoff/memcap.limits.toml tool/fit.tcl
+	$(call need,$(CORNERS),the kit's corner library)
+	tclsh bin/mobcap-sizer fit --out build/written
+
+build/written/design/memcap/predict.csv: build/written/design/memcap/fit.csv tool/predict.tcl
+	tclsh bin/mobcap-sizer predict --out build/written
 
 # layout of the VDTA and its leaf cells
 layout: build/gds/vdta.gds
@@ -39,10 +50,13 @@ test: all
 # rewrite the committed generated files from the sizes and the specification
 write:
 	tclsh bin/mobcap-sizer write
+	tclsh bin/mobcap-sizer fit
+	tclsh bin/mobcap-sizer predict
 
-# redraw the layout picture of the README
+# redraw the layout picture of the README and the fit picture of the tool guide
 picture: build/gds/vdta.gds doc/vdta_layout.py
 	$${PYTHON_EXE:-python3} doc/vdta_layout.py build/gds/vdta.gds doc/vdta_layout.png
+	tclsh doc/fit_plot.tcl design/memcap/fit.csv design/memcap/fit_points.csv doc/fit.svg
 
 # copy the locked specification; CI never runs this
 lock:

@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 proc build_copy {} {
     global root
     set copy [scratch]
-    foreach name {Makefile bin tool design spec layout} {
+    foreach name {Makefile bin tool design spec signoff layout} {
         file copy [file join $root $name] [file join $copy $name]
     }
     return $copy

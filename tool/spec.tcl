@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] number.tcl]
 namespace eval spec {
     # design inputs of spec/memcap.toml: table, then key, rule and a bound
     # above 0 that no design of this block reaches. A falling pair lists two
-    # numbers, the larger first.
+    # numbers, the larger first, and a count is a whole number.
     variable design_schema {
         stimulus {
             c1_pf {positive 1000} c2_pf {positive 1000}
@@ -18,6 +18,11 @@ namespace eval spec {
         }
         mirror {m {positive 100} k {positive 10}}
         servo {clamp_ua {positive 10000}}
+        fit {
+            vbf_swing_v {positive 1} vbf_points {count 101} vbs_points {count 101}
+            frequency_khz {positive 10000} vz_step_v {positive 1} vz_steps {count 100}
+        }
+        predict {steps_per_period {count 100000} periods {count 100}}
     }
 }
 
@@ -106,6 +111,9 @@ proc spec::design {path} {
                 }
             } else {
                 positive $path [dict get $entries $where] $table.$key $bound
+            }
+            if {$kind eq "count" && ![regexp {^[0-9]+$} [dict get $value $table $key]]} {
+                error "$path: $table.$key must be a whole number, not [dict get $value $table $key]"
             }
         }
         foreach key [dict keys [dict get $value $table]] {
