@@ -43,8 +43,9 @@ The parts are numbered as in mobcap-sizer architecture, section Order of work.
      - Output pairs and the loop test case built (runs E to G); the vdta_dc
        testbench and its eight project rows built (run I), seven rows unmet;
        rest current held by bias replicas, with five vdta_op rows, all
-       unmet (runs L to O); drive at the cold corner and copy accuracy not
-       built; fit and prediction not built
+       unmet (runs L to O); drive at the cold corner and copy accuracy
+       tried, not met (runs P to S); fit and prediction built, and the
+       Eq. 12 fault is caught (runs T and U)
    * - 3
      - Emulator study: ideal model against the tool, mode switch, RESET and
        HOLD, Z servo, C2 conductance budget, pinch bound attempts
@@ -175,7 +176,12 @@ from that document and were not repeated for this table.
        figure.
      - Timed memcap ``signoff run`` on 2 cores with 40 samples. Tool test of
        the prediction against the ideal deck within 1 %.
-     - Parts 2 and 4, not yet run.
+     - The tool's part is run. ``predict`` integrates q from the start of
+       the cosine and sigma from the release at a peak of q, and
+       ``predict-ideal-deck`` in ``tests/predict.test`` finds C_M^-1 at
+       the origin 0.16 and 0.23 % from the ideal Eq. 3 deck at tt (run T).
+       The test holds 2 %, the tolerance of the issue that built it, not
+       the 1 % of this row. The timed sign-off is part 4, not yet run.
    * - 8
      - The drift cannot exceed the share written, so a 1.5 % write passes
        the memory row even with full decay. With C2 shorted, C_M never
@@ -500,7 +506,9 @@ does not exist yet.
      - Blocks inverting mode, eats the agreement row.
      - Rows by node role: loop_z_track holds z against zc/m over
        ±v_in,peak and copy A against x+/m over ±v_z,peak within 2 %. The
-       fit's effective m and k per corner and mode are not built yet.
+       fit records the effective m and k per corner in direct mode
+       (beta_f, beta_s and beta_b of ``design/memcap/fit.csv``) and the
+       prediction uses them; inverting mode is not built.
      - vdta_dc ``z_track_pct`` in direct mode; fit.csv columns and the
        agreement testbench in both modes later.
      - Run I. Not met: 1.21 to 8.45 % (81 of 90 values above 2 %), 4.82 %
@@ -643,7 +651,8 @@ Only the following runs stand behind this table:
 
 Runs A to D were made on the first VDTA, before the output rework of
 row 11, runs E to K on the reworked one, runs L to O after the
-rest-current rework of row 23, and runs P to S in part 2 of that rework.
+rest-current rework of row 23, runs P to S in part 2 of that rework, and
+runs T and U with the tool's fit and prediction on the VDTA of run P.
 
 - Run A: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the layout and
   netlist that ``make`` built from the sizes of the first VDTA. DRC, LVS and PEX of
@@ -722,6 +731,12 @@ rest-current rework of row 23, and runs P to S in part 2 of that rework.
   sizes and models on the schematic, which are not kept, and F1 and F2 on
   the D-side FVF state of part 1, on the schematic; F2 is kept as a patch in
   ``doc/arrangements/``.
+- Run T: ``make write`` on 2026-12-24, which ran ``bin/mobcap-sizer fit``
+  and ``predict`` on the committed schematic at the five corners of the
+  locked limits, and ``tclsh tests/fit.test`` and ``tests/predict.test``
+  with their two cross-checks. The figures are in the tool guide.
+- Run U: ``signoff extract signoff/memcap.toml vdta`` and ``bin/mobcap-sizer
+  fit --netlist build/extracted/vdta.spice --out build/fit_extracted``.
 - The arrangements of row 23 that did not land were run on scratch
   netlists with a scratch deck that is not kept.
 - The sizing run behind row S2, a random search over 120 sizings of the
@@ -730,6 +745,12 @@ rest-current rework of row 23, and runs P to S in part 2 of that rework.
   and run D replaces them.
 
 Nothing else was run. None of the tests of parts 3 to 7 exist yet, and every
-row marked "not yet run" has no result. Findings 15, 17 to 20 and 22 of the
-Design review of the architecture concern the fit, the emulator study and
-the sign-off budget, and are not entered here yet.
+row marked "not yet run" has no result. Findings 15, 18, 20 and 22 of the
+Design review of the architecture concern the emulator study and the
+sign-off budget, and are not entered here yet. Findings 17 and 19 concern the
+fit and the prediction: copy B's tracking is recorded at each corner and V_BS
+end (beta_b, 0.998 to 1.000 in small signal at rest on the current VDTA,
+against 0.79 to 0.84 on the first), and the predicted mean V_C2 equals V_BF0
+to the printed digits at every corner (``predict-vc2-mean``, run T). The
+loop bench's V_C2 range, which covers finding 19 in the circuit, is not
+built.

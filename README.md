@@ -1,6 +1,6 @@
 # mobcap-sizer
 
-mobcap-sizer sizes and signs off two sky130A blocks: a charge-controlled grounded memcapacitor emulator built on one VDTA of two Arbel–Goldminz cells, and the 8x8 register of 8T cells that holds the emulator's V_BS trim word. The emulator follows "Electronically Adjustable Grounded Memcapacitor Emulator Based on Single Active Component with Variable Switching Mechanism" (P. B. Petrović, Electronics, 2022), called the reference paper below. mobcap-sizer is a Tcl tool that drives ngspice, Magic and netgen. Today the VDTA core is built through layout and sign-off. The emulator top, the register and the hand-over views are still open, and each open item is a row in `signoff/pending`.
+mobcap-sizer sizes and signs off two sky130A blocks: a charge-controlled grounded memcapacitor emulator built on one VDTA of two Arbel–Goldminz cells, and the 8x8 register of 8T cells that holds the emulator's V_BS trim word. The emulator follows "Electronically Adjustable Grounded Memcapacitor Emulator Based on Single Active Component with Variable Switching Mechanism" (P. B. Petrović, Electronics, 2022), called the reference paper below. mobcap-sizer is a Tcl tool that drives ngspice, Magic and netgen. Today the VDTA core is built through layout and sign-off, and the tool fits the design equations to it and predicts the emulator's memcapacitance (`doc/tool.rst`). The emulator top, the register and the hand-over views are still open, and each open item is a row in `signoff/pending`.
 
 ![Layout of the VDTA](doc/vdta_layout.png)
 
@@ -8,10 +8,10 @@ The picture shows the VDTA as `make` builds it: the two AG cells, each a half ce
 
 ## Setting up
 
-You need a machine with the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) and these tools on `PATH`: Magic, Netgen, ngspice, KLayout, `tclsh` with tcllib, Python 3.11 or newer, and `signoff`, the sign-off command that judges the design. On a fresh machine, two commands do everything:
+You need a machine with the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) and these tools on `PATH`: Magic, Netgen, ngspice, KLayout, `tclsh` with tcllib, Python 3.11 or newer, gnuplot (for the fit picture of the tool guide), and `signoff`, the sign-off command that judges the design. On a fresh machine, two commands do everything:
 
 ```sh
-make         # builds every layout and netlist into build/
+make         # builds every layout, netlist, fit and prediction into build/
 make test    # runs the tests, then signoff run signoff/memcap.toml
 ```
 
@@ -34,12 +34,12 @@ signoff sim signoff/memcap.toml vdta_op --corner ss,sf,tt,fs,ff --at temp=-40,27
 The device sizes live in `design/memcap/sizes.tcl`, which both the netlist writer and the layout scripts read. After you change it:
 
 ```sh
-make write                         # rewrite the committed netlist and bias file
+make write                         # rewrite the committed netlists, bias file, fit and prediction
 make                               # rebuild the netlist and layout in build/
 signoff run signoff/memcap.toml    # judge them
 ```
 
-`make write` rewrites the schematics in `netlist/`, `design/memcap/bias.spice` and the copy probes of the vdta_op bench, `benches/copy_probes.spice`. They are generated files, and the sign-off fails when a committed copy differs from the one `make` builds. The schematics carry one device line for each drawn finger, at the finger's width, because the kit's models shift the threshold with each device's width. Design inputs that are not limits, such as the stimulus and the V_BS range, are in `spec/memcap.toml`. The limits themselves are in `signoff/memcap.limits.toml` and `signoff/register.limits.toml`, which are locked copies that you must never edit. `make lock` copies them again from the locked specification in `../shared/lock/`, the shared folder beside the project, and it fails where there is no such folder. CI never runs it, because `signoff run` compares the copies with the lock itself.
+`make write` rewrites the schematics in `netlist/`, `design/memcap/bias.spice`, the copy probes of the vdta_op bench (`benches/copy_probes.spice`), and the tool's fit and prediction (`design/memcap/fit.csv`, `fit_points.csv` and `predict.csv`). They are generated files, and the sign-off fails when a committed copy differs from the one `make` builds. The schematics carry one device line for each drawn finger, at the finger's width, because the kit's models shift the threshold with each device's width. Design inputs that are not limits, such as the stimulus and the V_BS range, are in `spec/memcap.toml`. The limits themselves are in `signoff/memcap.limits.toml` and `signoff/register.limits.toml`, which are locked copies that you must never edit. `make lock` copies them again from the locked specification in `../shared/lock/`, the shared folder beside the project, and it fails where there is no such folder. CI never runs it, because `signoff run` compares the copies with the lock itself.
 
 The decks in `tests/cases/` run on the schematic VDTA outside the sign-off, one corner at a time, through `tests/deck.tcl`. For example, the direct-mode loop with ideal C1, C2, RESET switch and Z servo, and the DC sweep of the outputs:
 
@@ -67,6 +67,20 @@ signoff sim signoff/memcap.toml vdta_dc --corner sf --at temp=-40 --at vdd=1.62
 | write | `--sizes FILE` | `design/memcap/sizes.tcl` | device sizes |
 | | `--spec FILE` | `spec/memcap.toml` | design inputs |
 | | `--out DIR` | `.` | folder that receives `netlist/` and `design/memcap/` |
+| fit | `--netlist FILE` | `netlist/vdta.spice` in the `--out` folder | VDTA netlist; give `--out` with it |
+| | `--bias FILE` | `design/memcap/bias.spice` | bias references, in the `--out` folder unless `--netlist` is given |
+| | `--spec FILE` | `spec/memcap.toml` | design inputs, with the sweeps of `[fit]` |
+| | `--limits FILE` | `signoff/memcap.limits.toml` | corners |
+| | `--jobs N` | one for each core | ngspice runs at once, at most one for each corner |
+| | `--out DIR` | `.` | folder that receives `design/memcap/fit.csv` and `fit_points.csv` |
+| predict | `--fit FILE` | `design/memcap/fit.csv` in the `--out` folder | the fit |
+| | `--spec FILE` | `spec/memcap.toml` | stimulus, m, k and the steps of `[predict]` |
+| | `--limits FILE` | `signoff/memcap.limits.toml` | the switching row's limit |
+| | `--frequency F` | the stimulus | another input frequency in MHz; prints and writes nothing |
+| | `--c1 C` | the stimulus | another C1 in pF; prints and writes nothing |
+| | `--out DIR` | `.` | folder that receives `design/memcap/predict.csv` |
+
+`doc/tool.rst` explains what `fit` and `predict` measure and write, with their figures at the five corners.
 
 `write` checks its inputs before it writes anything:
 
@@ -86,15 +100,15 @@ Every table and key of the design inputs must be present. An error names the fil
 | folder | contents |
 |---|---|
 | `bin/` | `mobcap-sizer`, the command-line entry |
-| `tool/` | the Tcl package: specification reading and the netlist writer |
+| `tool/` | the Tcl package: specification reading, the netlist writer, the Eq. 4 fit and the Eq. 11 prediction |
 | `spec/` | design inputs of each block |
-| `design/` | sizes and generated bias references |
+| `design/` | sizes, and the generated bias references, fit and prediction |
 | `netlist/` | the committed SPICE schematics of the leaf cells and the VDTA, written by the tool |
 | `layout/` | Magic Tcl scripts of the leaf cells and the VDTA tiling |
 | `benches/` | ngspice decks and their measurement scripts |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | tcltest suites and the case deck runner; `tests/cases/` holds their inputs and the case decks |
-| `doc/` | the VDTA description, the design review table and the layout picture |
+| `tests/` | tcltest suites and the case deck runner; `tests/cases/` holds their inputs and the case decks, and `tests/faults/` the planted faults |
+| `doc/` | the VDTA description, the tool guide, the design review table and the pictures with their generators |
 
 ## Tests
 
