@@ -38,8 +38,9 @@ with ``make write``, or run the steps alone::
 corner's process, supply and temperature are read from
 ``signoff/memcap.limits.toml``), each with one thread and its own run folder
 under ``build/fit/``, as many at once as ``--jobs`` allows. It prints a line
-as each corner finishes. The five corners take 13.2 s with five runs at once
-and 70.3 s one after another, a ratio of 5.3 (run T below).
+as each corner finishes. The five corners take 15.4 to 18.7 s with five runs
+at once and 55.2 to 61.4 s one after another, ratios of 3.1 to 4.0 over
+three pairs of runs on an idle machine with 8 cores (run T below).
 
 To fit the extracted VDTA instead, extract it and give the netlist with a
 folder of its own, so that the committed fit stays the schematic's::
@@ -369,8 +370,8 @@ The runs
 
 - Run T: ``make write`` on 2026-12-24, which ran ``fit`` and ``predict`` on
   the committed schematic netlist at the five corners. The wall times above
-  come from ``fit --jobs 5`` and ``fit --jobs 1`` on the same netlist, one
-  after the other in one shell command, while other tests ran on the
-  machine; the two wrote identical files.
+  come from three pairs of ``fit --jobs 5`` and ``fit --jobs 1`` on the same
+  netlist, each pair one after the other in one shell command with nothing
+  else running; every pair wrote identical files.
 - Run U: ``signoff extract signoff/memcap.toml vdta`` and ``fit --netlist
   build/extracted/vdta.spice --out build/fit_extracted`` on the same day.

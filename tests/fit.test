@@ -212,6 +212,12 @@ test fit-cli-spec-missing {a missing design-input file fails and writes nothing}
     list $code [string match "*is missing*" $output] [file exists [file join $out design memcap fit.csv]]
 } -result {1 1 0}
 
+test fit-spec-empty {an empty design-input file fails} -body {
+    set path [file join [scratch] memcap.toml]
+    write_text $path ""
+    spec::design $path
+} -returnCodes error -match glob -result {*has no table \[stimulus\]}
+
 # The command
 
 test fit-cli-netlist-needs-out {a netlist of its own without --out fails before any run} -body {
@@ -238,6 +244,20 @@ test fit-cli-failed-run {a netlist that ngspice cannot read fails every corner a
     lassign [run tclsh $tool fit --netlist $netlist --bias [file join $root design memcap bias.spice] --out $out --jobs 2] code output
     list $code [string match "*ngspice*at corner*" $output] [read_text [file join $out design memcap fit.csv]]
 } -result [list 1 1 "marker\n"]
+
+test fit-cli-no-ngspice {without ngspice on PATH the fit fails and leaves the fit as it was} -body {
+    set out [scratch]
+    file mkdir [file join $out design memcap] [file join $out path]
+    write_text [file join $out design memcap fit.csv] "marker\n"
+    # python3 may be a shim, so the interpreter it runs is linked
+    file link -symbolic [file join $out path python3] [exec python3 -c {import sys; print(sys.executable)}]
+    foreach program {which nproc} {
+        file link -symbolic [file join $out path $program] [lindex [auto_execok $program] 0]
+    }
+    lassign [run env PATH=[file join $out path] [info nameofexecutable] $tool fit \
+        --netlist [file join $root netlist vdta.spice] --out $out --jobs 2] code output
+    list $code [lindex [split $output \n] end] [read_text [file join $out design memcap fit.csv]]
+} -result [list 1 "mobcap-sizer: ngspice is not on PATH" "marker\n"]
 
 # Cross-check: the fitted g_mF at V_BF0 at tt against gm_ac's g_mF
 
