@@ -13,14 +13,10 @@ namespace eval deck {
   when BASE is given.}
 }
 
-source [file join $deck::root tool number.tcl]
+source [file join $deck::root tool fit.tcl]
 
-proc deck::kit {} {
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        return $::env(PDK_ROOT)
-    }
-    return /opt/pdk
-}
+# the kit's root, as the tool finds it
+interp alias {} deck::kit {} fit::kit
 
 # Stop on a corner that is not the kit's, or a temperature or supply that is
 # not a finite number inside its range
