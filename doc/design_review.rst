@@ -45,7 +45,8 @@ The parts are numbered as in mobcap-sizer architecture, section Order of work.
        rest current held by bias replicas, with five vdta_op rows, all
        unmet (runs L to O); drive at the cold corner and copy accuracy
        tried, not met (runs P to S); fit and prediction built, and the
-       Eq. 12 fault is caught (runs T and U)
+       Eq. 12 fault is caught (runs T and U); the prediction refuses a fit
+       whose corners differ from the limits' (run V)
    * - 3
      - Emulator study: ideal model against the tool, mode switch, RESET and
        HOLD, Z servo, C2 conductance budget, pinch bound attempts
@@ -644,6 +645,192 @@ three stay open.
        diode) and -23.2 mV at fs, 125 °C, 1.8 V. Listed in
        ``signoff/pending``.
 
+Findings on the loop swing
+--------------------------
+
+The rows below are findings 30 to 38 of the Design review of the
+architecture, section Review of the loop swing, numbered as there. That
+review measured the landed VDTA, a loop with ideal surroundings and six
+scratch resizings of the first cell's core outside the project, and one
+reviewer worked the changed plan by hand. Where a figure below names a run
+of this table it was measured here; every other figure in the failing cases
+is quoted from that review and was not repeated for this table. Only row 33
+is fixed and covered now. The others name the issue of the emulator study
+that covers them: part 1 (the size step), part 2 (the memcap schematic in
+direct mode and the loop bench), part 3 (the tuning and agreement benches)
+and part 4 (the loop swing balanced by the size step, and three attempts at
+the pinch bound).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 26 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 30
+     - The loop's swing runs past both cells' linear spans. At the low-V_BS
+       end g_mF times span_F is 57 µA at ss, 125 °C, 1.62 V against the
+       224 µA peak of zc, and the loop with ideal surroundings peaks at
+       v_in = 0.57 V there and clips at sf, 27 °C. Here the prediction
+       gives v_in peaks of 0.498 to 0.524 V at the low-V_BS end over the
+       five corners (run T), and vdta_dc puts v_in,peak at 1.6 to 18 times
+       span_F (row loop_span_f, run P).
+     - Blocks rows 5 and 2 at every corner, and the loop's figures where it
+       clips.
+     - The swing is set by I_m/g_mF at the lowest point of the V_C2 swing.
+       The size step gets four levers: k, g_mF at its lowest point, the
+       input range, and the core's inversion level with X and the replica
+       held. The capacity and input-range budget rows hold it at the five
+       specification corners, and the agreement bench prices what remains.
+       Not built.
+     - Not covered yet. The size step's evaluate mode against vdta_dc
+       (emulator study, part 1); the loop and agreement benches at the five
+       corners and both V_BS ends (parts 2 and 3); the balance (part 4).
+     - Open. Row loop_span_f unmet at every point (run P), listed in
+       ``signoff/pending``.
+   * - 31
+     - The VDTA rework did not reach the rest-current rows: the copies carry
+       41.0 to 169.6 % above their finger ratio, zc expands only 1.37 to
+       1.54 at ss and sf, -40 °C, 1.62 V, and the VDTA rests at up to
+       718.7 µA at ff, 125 °C, 1.98 V (run P). In the review, tripling the
+       first cell's core fingers lowered span_F to 0.08 V and raised the
+       rest current to 851 µA.
+     - Blocks row 1.
+     - Neither width nor inversion level alone helps (five scratch core
+       variants in the review). The size step sizes the core, followers and
+       sinks of a cell together with X and the replica held. The
+       rest-current rows stay as they are. Not built.
+     - vdta_op rows rest_current, rest_zc, rest_xp_low, rest_xp_high and
+       copy_error at the 45 points (run P); the loop test case's supply at
+       six points (runs O and Q). The size step is emulator study, part 1,
+       and the resizing part 4.
+     - Open. The rows are unmet and listed in ``signoff/pending``.
+   * - 32
+     - The loop with ideal surroundings exceeds the supply row at the hot
+       points before the RESET buffer, servo and V_BS replica are added:
+       the loop test case draws 0.802 mA at ff and 0.794 mA at fs, 125 °C,
+       1.98 V at the low-V_BS end (run O). The review found the worst point
+       at fs, -40 °C, 1.62 V (0.837 mA), which this project has not run.
+     - Blocks row 1.
+     - A loop supply budget of 0.69 mA for the VDTA in the loop test case
+       at all 45 points (mobcap-sizer architecture, section Budgets). Not
+       built.
+     - Not covered yet at the 45 points: the loop test case ran at six
+       points (runs O and Q). The loop bench's supply row at the 45 points
+       at both V_BS ends is emulator study, part 2; the resizing part 4.
+     - Open. The supply row stays listed in ``signoff/pending``.
+   * - 33
+     - The predict step took a fit that lacks a corner of the limits: with
+       the ss rows removed from fit.csv it wrote predict.csv with four
+       corners and exited 0, and ``fit --jobs 0`` ran with the default job
+       count.
+     - A silent gap in the tool's output: the agreement bench would find no
+       prediction for ss.
+     - ``predict`` checks the fit against the corners of the limits: each
+       corner once, at the process, supply and temperature that the limits
+       give it, and no other corner. Otherwise it names the corner and the
+       fit file, exits 1 and leaves predict.csv as it was. ``fit`` takes a
+       job count of 1 or more only, and every step refuses an option given
+       an empty value.
+     - ``tests/predict.test``: a fit without ss, a fit with tt twice, a fit
+       with a corner the limits lack, a fit whose tt row is at another
+       supply, limits without the fit's ss, and the check with rows and
+       corners in both orders. ``tests/fit.test``: ``--jobs 0`` and an
+       empty ``--jobs`` fail, and ``--jobs 1`` runs and gives the committed
+       fit's tt row.
+     - Run V. Fixed; every case above fails as it should.
+   * - 34
+     - The agreement figure removed only the resistive part of the series
+       term. The first cell's pole adds -ω²qL with L = 1/(2π f_p g_mF),
+       which reads as a C_M^-1 error of (f/f_p)(I_m/I_x,peak): in the
+       review's ideal loop with one pole at 100 MHz, 29 % at g_mS =
+       0.47 mS and 180 % at 0.138 mS. The tuning probe at 10 MHz sees the
+       same term, which inflates the C_M ratio.
+     - Blocks row 5 at the high-V_BS end and inflates row 4.
+     - The fit step fits f_p per corner from gm_ac with the extracted input
+       capacitance, the prediction carries -ω²L as the reference paper's
+       Eq. 14 carries the poles (Section 2), and the tuning bench removes L
+       before it reads C_M. Budget (f/f_p)(I_m/I_x,peak) at most 0.2. Not
+       built.
+     - Not covered yet. The tool test on the ideal one-pole loop (above
+       25 % with Eq. 11 alone, under 5 % with the pole carried), and the
+       agreement and tuning benches at both V_BS ends: emulator study,
+       part 3.
+     - Open. The prediction of run T leaves the pole out.
+   * - 35
+     - m = 3 cannot keep span_S above v_z,peak at both V_BS ends: at a fixed
+       size g_mS and span_S both scale with the overdrive, so a g_mS ratio
+       of 3.4 shrinks span_S by about that much. Here span_S is 0.077 to
+       0.220 V at the low-V_BS end and 0.080 to 0.091 V at the high end
+       over the five corners against v_z,peak = 0.212 V, so 9 of the 10
+       predicted points have v_z outside the input range (run T), and
+       vdta_dc finds 80 of 90 values below v_z,peak (row loop_span_s,
+       run P).
+     - Blocks row 5, and row 1 if g_mS is raised to hold I_x,peak.
+     - m, k and the V_BS range chosen together from span_S at the high-V_BS
+       end at the worst specification corner, with the g_mS ratio near the
+       least that meets row 4 with margin, and the budgets recomputed at
+       that m. Not built.
+     - vdta_dc row loop_span_s at both ends (run P) and the prediction's
+       vz_in_span column (run T) measure it now. The size-step test that
+       fails when span_S at either end is below v_z,peak at the chosen m is
+       emulator study, part 1; the choice of m part 4.
+     - Open. Row loop_span_s unmet, listed in ``signoff/pending``.
+   * - 36
+     - The capacity of a real core pair is far below the square law
+       (2.5 I_0 at ss, 125 °C, and 1.75 to 2.6 I_0 at -40 °C in the review's
+       single-device pair), and the cold crossing left out fs, -40 °C,
+       1.62 V, where the NMOS follower needs the same V_GS as at ss. Here
+       vdta_dc finds its worst reach at that point: loop_in_reach_f 0.236
+       and loop_in_reach_s 0.501 against 1.2 (run P).
+     - Blocks row 1 through the supply figure at -40 °C, 1.62 V, and row 5
+       where capacity falls short.
+     - The size step takes capacity and span from a DC transfer of one core
+       pair per corner and current density; settling is required at all 45
+       supply points; core bodies on X in an isolated p-well. Not built.
+     - vdta_dc reach rows at the 45 points (run P). Not covered yet: the
+       size step's evaluate mode against vdta_dc (emulator study, part 1)
+       and the loop at ss, sf and fs, -40 °C, 1.62 V (part 2; the loop test
+       case ran at ss and sf only, runs O and Q).
+     - Open. Both reach rows unmet, listed in ``signoff/pending``.
+   * - 37
+     - The loop bench does not fit the 25-minute memcap budget: in the
+       review, 90 deck starts at 5 to 6.4 s of library load and 360
+       transients cost 18.5 to 20.6 minutes on 2 cores at schematic speed,
+       before DRC, LVS, extraction and the other benches. Here one run of
+       the loop test case on the schematic at tt, 27 °C, 1.8 V, two
+       transients of 55.25 periods each (50.25 periods of acquisition and
+       five after release, one for each V_BS end), took 51.2 s of wall
+       time with one thread, about 0.46 s a period with the library load
+       (run V).
+     - Breaks the 60-minute CI, which gates every row.
+     - One extracted loop run timed as soon as the loop bench exists, and
+       the bench shaped from that time: both modes and V_BS ends in one
+       deck, short acquisition, pinch figures from supply runs at the same
+       points where signoff allows it. Not built.
+     - Not covered yet. The timed extracted loop run and the per-bench
+       times of ``signoff run`` in CI: emulator study, part 2.
+     - Open. No loop bench exists.
+   * - 38
+     - A matched replica of copy B cannot hold the mean copy B current to
+       25 nA: in the review, 24 tt_mm samples of two nfet_01v8_lvt legs of
+       2/0.5 µm at 6.5 µA gave σ(ΔI) = 1.04 µA, so V_C2 would move about
+       20 mV a period. The loop test case's ideal servo already leaves a
+       mean copy B current of -1071 to 417 nA without mismatch (run O).
+     - Blocks row 2's Monte Carlo, which then fails CI.
+     - The servo's error signal is copy B's own output current, or a
+       replica auto-zeroed against copy B while RESET is asserted. Not
+       built.
+     - Not covered yet. The servo and the 40-sample loop Monte Carlo at tt
+       printing each sample's mean copy B current and V_C2 change:
+       emulator study, part 2.
+     - Open. The budget stays listed in ``signoff/pending`` as
+       plan:budget:loop_settling.
+
 What was run
 ------------
 
@@ -652,7 +839,8 @@ Only the following runs stand behind this table:
 Runs A to D were made on the first VDTA, before the output rework of
 row 11, runs E to K on the reworked one, runs L to O after the
 rest-current rework of row 23, runs P to S in part 2 of that rework, and
-runs T and U with the tool's fit and prediction on the VDTA of run P.
+runs T and U with the tool's fit and prediction on the VDTA of run P, and
+run V with the repairs of the fourth review.
 
 - Run A: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the layout and
   netlist that ``make`` built from the sizes of the first VDTA. DRC, LVS and PEX of
@@ -737,6 +925,12 @@ runs T and U with the tool's fit and prediction on the VDTA of run P.
   with their two cross-checks. The figures are in the tool guide.
 - Run U: ``signoff extract signoff/memcap.toml vdta`` and ``bin/mobcap-sizer
   fit --netlist build/extracted/vdta.spice --out build/fit_extracted``.
+- Run V: ``tclsh tests/fit.test`` and ``tclsh tests/predict.test`` on
+  2026-12-25 after the corner and job-count checks of row 33, and the
+  bad inputs of the fourth review given to ``bin/mobcap-sizer`` by a
+  scratch shell script that is not kept. On the same day ``tclsh
+  tests/deck.tcl tests/cases/vdta_loop.sp tt 27 1.8`` was timed with
+  ``time`` on an otherwise idle machine with 8 cores (row 37).
 - The arrangements of row 23 that did not land were run on scratch
   netlists with a scratch deck that is not kept.
 - The sizing run behind row S2, a random search over 120 sizings of the

@@ -194,6 +194,13 @@ period over five periods after release. g_mF follows V_C2 by the fitted
 Eq. 4 line, and g_mS is the measured value at the V_BS end. The figures are
 taken over the fifth period.
 
+Before it predicts, ``predict`` checks the fit against the corners of the
+limits file: each corner must have exactly one row, at the process, supply
+and temperature that the limits give it, and the fit may hold no other
+corner. Otherwise it names the corner and the fit file, exits 1 and leaves
+``predict.csv`` as it was, so that no bench finds a corner without a
+prediction. ``fit`` likewise takes a ``--jobs`` count of 1 or more only.
+
 .. list-table:: Columns of ``design/memcap/predict.csv``
    :header-rows: 1
 

@@ -229,6 +229,29 @@ test fit-cli-jobs {a count of jobs that is not a whole number fails} -body {
     list $code $output
 } -result {1 {mobcap-sizer: --jobs must be a whole number, not 'two'}}
 
+test fit-cli-jobs-zero {a job count of 0 fails before any run and writes nothing} -body {
+    set out [scratch]
+    lassign [run tclsh $tool fit --jobs 0 --out $out] code output
+    list $code $output [glob -nocomplain -directory $out *]
+} -result {1 {mobcap-sizer: --jobs must be 1 or more, not 0} {}}
+
+test fit-cli-jobs-empty {an empty job count fails as a missing value} -body {
+    lassign [run tclsh $tool fit --jobs "" --out [scratch]] code output
+    list $code [lindex [split $output \n] 0]
+} -result {2 {mobcap-sizer: option --jobs needs a value, not an empty word}}
+
+test fit-cli-jobs-one {a job count of 1 runs, and its tt row equals the committed fit's} -body {
+    set out [scratch]
+    set limits [limits_with "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 27\n"]
+    puts "  bin/mobcap-sizer fit --jobs 1 at the tt corner alone"
+    lassign [run tclsh $tool fit --netlist [file join $root netlist vdta.spice] \
+        --bias [file join $root design memcap bias.spice] --limits $limits --jobs 1 --out $out] code output
+    set written [split [read_text [file join $out design memcap fit.csv]] \n]
+    set committed [split [read_text $fit_path] \n]
+    list $code [string match "*at 1 corner, 1 at a time*" $output] [lindex $written 2] \
+        [expr {[lindex $written 2] eq [lsearch -inline -glob $committed "tt,*"]}]
+} -match glob -result {0 1 tt,* 1}
+
 test fit-cli-bad-spec {a garbled design-input file fails and writes nothing} -body {
     set out [scratch]
     lassign [run tclsh $tool fit --spec [file join $cases garbled.toml] --out $out] code output

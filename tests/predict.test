@@ -239,6 +239,67 @@ test predict-fit-short-row {a row with a field missing fails} -body {
     list $code [string match "*line 3 holds * fields, not *" $output] $text
 } -result [list 1 1 "marker\n"]
 
+# The fit's corners against the limits' corners
+
+# The committed fit with the row of one corner removed, or with a line added
+proc fit_without {name} {
+    set lines [split [string trimright [read_text $::fit_path] \n] \n]
+    set path [file join [scratch] fit.csv]
+    write_text $path [join [lsearch -all -inline -not -glob $lines "$name,*"] \n]\n
+    return $path
+}
+proc fit_with_line {line} {
+    set path [file join [scratch] fit.csv]
+    write_text $path "[read_text $::fit_path]$line\n"
+    return $path
+}
+proc fit_line {name} {
+    lsearch -inline -glob [split [read_text $::fit_path] \n] "$name,*"
+}
+
+test predict-fit-corner-missing {a fit without the ss rows fails, naming ss and the fit, and leaves predict.csv as it was} -body {
+    set path [fit_without ss]
+    lassign [predict_into $path] code output text
+    list $code [string match "*$path holds no row for corner ss, which signoff/memcap.limits.toml names*" $output] $text
+} -result [list 1 1 "marker\n"]
+
+test predict-fit-corner-twice {a fit with the tt row twice fails and leaves predict.csv as it was} -body {
+    set path [fit_with_line [fit_line tt]]
+    lassign [predict_into $path] code output text
+    list $code [string match "*corner tt is given twice*" $output] $text
+} -result [list 1 1 "marker\n"]
+
+test predict-fit-corner-unknown {a fit with a corner that the limits do not name fails and leaves predict.csv as it was} -body {
+    set path [fit_with_line [regsub {^tt,} [fit_line tt] {warm,}]]
+    lassign [predict_into $path] code output text
+    list $code [string match "*$path holds corner warm, which signoff/memcap.limits.toml does not name*" $output] $text
+} -result [list 1 1 "marker\n"]
+
+test predict-fit-corner-moved {a fit whose tt row is at another supply than the limits' tt fails} -body {
+    lassign [predict_into [bad_fit "\ntt,tt,1.8,27," "\ntt,tt,1.62,27,"]] code output text
+    list $code [string match "*corner tt was fitted at tt, 1.62 V, 27 C, but * puts it at tt, 1.8 V, 27 C*" $output] $text
+} -result [list 1 1 "marker\n"]
+
+test predict-fit-corner-limits-short {limits without the fit's ss corner fail the full fit} -body {
+    set limits [edited_copy signoff/memcap.limits.toml {name = "ss"} {name = "sss"}]
+    lassign [predict_into $fit_path --limits $limits] code output text
+    list $code [string match "*holds no row for corner sss*" $output] $text
+} -result [list 1 1 "marker\n"]
+
+test predict-check-corners-orders {the check finds a missing corner whichever order the rows and corners come in} -body {
+    set corners [list [dict create name tt process tt vdd 1.8 temp 27.0] [dict create name ss process ss vdd 1.62 temp 125.0]]
+    set rows [list [row] [row corner ss process ss vdd 1.62 temp 125]]
+    list [predict::check_corners $rows $corners F L] \
+        [predict::check_corners [lreverse $rows] [lreverse $corners] F L] \
+        [catch {predict::check_corners [lrange $rows 0 0] $corners F L} m1] $m1 \
+        [catch {predict::check_corners [lrange $rows 1 1] [lreverse $corners] F L} m2] $m2 \
+        [catch {predict::check_corners [list [row] [row]] [lrange $corners 0 0] F L} m3] $m3
+} -result {2 2 1 {F holds no row for corner ss, which L names; run the fit step again} 1 {F holds no row for corner tt, which L names; run the fit step again} 1 {F holds corner tt twice}}
+
+test predict-check-corners-temp {a row one degree off the limits' temperature fails} -body {
+    predict::check_corners [list [row temp 28]] [list [dict create name tt process tt vdd 1.8 temp 27.0]] F L
+} -returnCodes error -result {F: corner tt was fitted at tt, 1.8 V, 28 C, but L puts it at tt, 1.8 V, 27 C; run the fit step again}
+
 test predict-spec-missing {a missing design-input file fails} -body {
     lassign [predict_into $fit_path --spec [file join [scratch] memcap.toml]] code output text
     list $code [string match "*is missing*" $output] $text

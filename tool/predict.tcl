@@ -51,6 +51,44 @@ proc predict::switching {turn_pct limit} {
     return soft
 }
 
+# Check that the fit holds each corner of the limits once, at the process,
+# supply and temperature that the limits give it, and no other corner.
+# rows are the fit's rows, corners those of fit::corners; the paths only
+# name the files in the messages. Returns the number of corners.
+proc predict::check_corners {rows corners fit_path limits_path} {
+    set names {}
+    foreach row $rows {
+        set name [dict get $row corner]
+        if {$name in $names} {
+            error "$fit_path holds corner $name twice"
+        }
+        lappend names $name
+    }
+    set wanted {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        lappend wanted $name
+        set index [lsearch -exact $names $name]
+        if {$index < 0} {
+            error "$fit_path holds no row for corner $name, which $limits_path names; run the fit step again"
+        }
+        set row [lindex $rows $index]
+        if {[dict get $row process] ne [dict get $corner process]
+                || [dict get $row vdd] != [dict get $corner vdd]
+                || [dict get $row temp] != [dict get $corner temp]} {
+            error [format "%s: corner %s was fitted at %s, %g V, %g C, but %s puts it at %s, %g V, %g C; run the fit step again" \
+                $fit_path $name [dict get $row process] [dict get $row vdd] [dict get $row temp] \
+                $limits_path [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
+        }
+    }
+    foreach name $names {
+        if {$name ni $wanted} {
+            error "$fit_path holds corner $name, which $limits_path does not name"
+        }
+    }
+    llength $names
+}
+
 # The waveforms of one corner, mode and V_BS end over the periods after
 # release, reduced to the figures of the last period
 #

@@ -71,11 +71,11 @@ signoff sim signoff/memcap.toml vdta_dc --corner sf --at temp=-40 --at vdd=1.62
 | | `--bias FILE` | `design/memcap/bias.spice` | bias references, in the `--out` folder unless `--netlist` is given |
 | | `--spec FILE` | `spec/memcap.toml` | design inputs, with the sweeps of `[fit]` |
 | | `--limits FILE` | `signoff/memcap.limits.toml` | corners |
-| | `--jobs N` | one for each core | ngspice runs at once, at most one for each corner |
+| | `--jobs N` | one for each core | ngspice runs at once, 1 or more, at most one for each corner |
 | | `--out DIR` | `.` | folder that receives `design/memcap/fit.csv` and `fit_points.csv` |
 | predict | `--fit FILE` | `design/memcap/fit.csv` in the `--out` folder | the fit |
 | | `--spec FILE` | `spec/memcap.toml` | stimulus, m, k and the steps of `[predict]` |
-| | `--limits FILE` | `signoff/memcap.limits.toml` | the switching row's limit |
+| | `--limits FILE` | `signoff/memcap.limits.toml` | the corners, each of which the fit must hold once at its process, supply and temperature, and the switching row's limit |
 | | `--frequency F` | the stimulus | another input frequency in MHz; prints and writes nothing |
 | | `--c1 C` | the stimulus | another C1 in pF; prints and writes nothing |
 | | `--out DIR` | `.` | folder that receives `design/memcap/predict.csv` |
