@@ -11,9 +11,9 @@ need = @test -r $(1) || { echo "make: $(2) $(1) is missing; set PDK_ROOT to the 
 LEAVES := layout/lib.tcl layout/ag_half.tcl layout/mirror.tcl layout/replica.tcl
 SIZES := design/memcap/sizes.tcl
 
-.PHONY: all netlist fit layout test write picture lock clean
+.PHONY: all netlist fit units layout test write picture lock clean
 
-all: netlist layout fit
+all: netlist layout fit units
 
 # netlists written from the sizes, beside the committed copies
 netlist: build/written/netlist/vdta.spice
@@ -31,6 +31,13 @@ build/written/design/memcap/fit.csv: build/written/netlist/vdta.spice signoff/me
 
 build/written/design/memcap/predict.csv: build/written/design/memcap/fit.csv tool/predict.tcl
 	tclsh bin/mobcap-sizer predict --out build/written
+
+# unit fingers and core pairs of the size step, at every corner and hot point
+units: build/written/design/memcap/units.csv
+
+build/written/design/memcap/units.csv: $(SIZES) spec/memcap.toml signoff/memcap.limits.toml tool/units.tcl tool/fit.tcl
+	$(call need,$(CORNERS),the kit's corner library)
+	tclsh bin/mobcap-sizer units --out build/written
 
 # layout of the VDTA and its leaf cells
 layout: build/gds/vdta.gds
@@ -52,6 +59,7 @@ write:
 	tclsh bin/mobcap-sizer write
 	tclsh bin/mobcap-sizer fit
 	tclsh bin/mobcap-sizer predict
+	tclsh bin/mobcap-sizer units
 
 # redraw the layout picture of the README and the fit picture of the tool guide
 picture: build/gds/vdta.gds doc/vdta_layout.py

@@ -50,7 +50,8 @@ The parts are numbered as in mobcap-sizer architecture, section Order of work.
    * - 3
      - Emulator study: ideal model against the tool, mode switch, RESET and
        HOLD, Z servo, C2 conductance budget, pinch bound attempts
-     - Not started
+     - The size step and its unit characterisation built, with its evaluate
+       mode compared with the schematic (run W); the rest not started
    * - 4
      - Emulator top with MiM units and guard ring, every memcap testbench and
        fault
@@ -840,7 +841,8 @@ Runs A to D were made on the first VDTA, before the output rework of
 row 11, runs E to K on the reworked one, runs L to O after the
 rest-current rework of row 23, runs P to S in part 2 of that rework, and
 runs T and U with the tool's fit and prediction on the VDTA of run P, and
-run V with the repairs of the fourth review.
+run V with the repairs of the fourth review, and run W with the size
+step of the emulator study, part 1.
 
 - Run A: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the layout and
   netlist that ``make`` built from the sizes of the first VDTA. DRC, LVS and PEX of
@@ -931,6 +933,15 @@ run V with the repairs of the fourth review.
   scratch shell script that is not kept. On the same day ``tclsh
   tests/deck.tcl tests/cases/vdta_loop.sp tt 27 1.8`` was timed with
   ``time`` on an otherwise idle machine with 8 cores (row 37).
+- Run W: ``tclsh bin/mobcap-sizer units`` and ``size`` on 2026-12-25,
+  ``tclsh tests/units.test`` and ``tests/size.test``, and the runs that
+  ``tests/cases/size_agreement.csv`` names: ``bin/mobcap-sizer fit`` at tt,
+  ss and at ff and fs, 125 °C, 1.98 V, ``signoff sim signoff/memcap.toml vdta_op
+  --schematic`` at tt, ss and at ff and fs, 125 °C, 1.98 V, ``signoff sim
+  signoff/memcap.toml vdta_dc --schematic`` at tt and ss, and
+  ``tests/cases/vdta_input_range.sp`` at tt and ss, on the landed sizes and
+  on ``tests/cases/sizes_core_n1.tcl``. The figures are in the tool guide,
+  section The size step.
 - The arrangements of row 23 that did not land were run on scratch
   netlists with a scratch deck that is not kept.
 - The sizing run behind row S2, a random search over 120 sizings of the

@@ -1,5 +1,5 @@
-Fit and prediction
-==================
+Fit, prediction and size step
+=============================
 
 mobcap-sizer fits the design equations of the reference paper ("Electronically
 Adjustable Grounded Memcapacitor Emulator Based on Single Active Component
@@ -372,6 +372,382 @@ What the prediction leaves out
   mobcap-sizer architecture, section VDTA sizing flow, lists among the fit's
   outputs are not fitted yet, since C2's switches and the servo do not exist.
 
+The size step
+-------------
+
+The size step turns targets into finger counts and core lengths. It does
+not run the VDTA. It models each AG cell from the constants of unit fingers,
+which the units step measures once at every point, and judges a sizing in
+about ten seconds a point. You use it in two ways: to predict the figures of a
+sizes file (evaluate mode), and to search the finger counts and core
+lengths for a sizing that meets every target of the ``[size]`` table of
+``spec/memcap.toml``.
+
+Unit fingers
+~~~~~~~~~~~~
+
+``units`` sweeps one finger of each device class of the sizes file, and of
+each candidate core length, at the five corners of the limits and at the
+hot supply points of the ``[units]`` table (ff and fs at 125 °C and
+1.98 V). Each point is one ngspice run with one thread and its own run
+folder under ``build/units/``::
+
+    tclsh bin/mobcap-sizer units
+
+The gate of each finger is swept from 0 to 1.5 V in 5 mV steps at every
+drain voltage of ``units.vds_v``. The followers, the core and the mirrors'
+FVF follower (class mirror_n), whose sources sit off their bodies in the
+VDTA, are also swept at every body voltage of ``units.vsb_v``. Each sweep is read at the densities of
+``units.density_ua_per_um``, and a density that the sweep does not reach is
+left out rather than extrapolated. The same runs take the DC transfer of
+every complementary core pair (one core_n and one core_p finger, sources
+joined, drains 0.4 V either side, bodies on the rails) at total gate drives
+from 0.5 to 1.7 V. The step writes three tables, each with a first line
+that names its generator:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - File
+     - Rows
+   * - ``design/memcap/units.csv``
+     - one for each point, class, length, body and drain voltage and
+       density: V_GS, g_m/I_D, V_GS - V_T, V_DSAT, g_ds/I_D, g_mb/g_m and
+       C_gg per µm
+   * - ``design/memcap/pairs.csv``
+     - one for each point, pair of core lengths and density of the nfet:
+       V_GS and V_SG at rest, g_m/I_D of the difference current, its span
+       and its capacity (g_m times span, in µA and over the rest current)
+   * - ``design/memcap/unit_points.csv``
+     - the process, supply and temperature of each point
+
+The span of a pair is the narrower side about rest over which the slope of
+its difference current stays within 10 % of its value at rest, as the
+loop's span rows take it. A class-AB pair expands as it leaves rest, so
+this span is small (6 to 29 mV in the committed table) and the capacity is
+only 0.20 to 0.57 of the rest current. It is not the peak current that a
+pair can reach, which is 2.5 to 2.7 times the rest current (mobcap-sizer
+design review, finding 36).
+
+The seven points take 6.0 to 7.5 s each and 17.2 s in all with seven runs
+at once, the rest being the reading of the sweeps (run W). The drain grid
+is dense below 0.2 V because the tails, sinks and diodes of the VDTA work
+there at some corners, and the model follows them only as well as the grid
+does. ``make write`` rebuilds the three tables, and the sign-off
+compares them with the copies that ``make`` writes into ``build/written/``.
+After a change to the classes of the sizes file or to the ``[units]``
+table, run ``make write`` again. The size step stops with the name of the
+point when the table was made at another process, supply or temperature
+than the limits now give.
+
+Evaluate mode
+~~~~~~~~~~~~~
+
+With ``--sizes``, the step predicts the figures of a sizes file at every
+point and names each target that it misses. It writes nothing and exits 0::
+
+    $ tclsh bin/mobcap-sizer size --sizes design/memcap/sizes.tcl
+    mobcap-sizer: figures of design/memcap/sizes.tcl predicted from design/memcap/units.csv
+    figure                  ss       tt       ff       sf       fs   ff_hot   fs_hot
+    gmf0_ms              0.560    0.724    0.921    0.740    0.722    0.748    0.686
+    gmf_min_ms           0.442    0.481    0.498    0.484    0.507    0.517    0.495
+    gms_low_ms           0.636    0.859    1.092    0.810    0.886    0.909    0.849
+    gms_high_ms          0.193    0.252    0.335    0.242    0.251    0.295    0.253
+    span_f_v             0.107    0.125    0.124    0.143    0.139    0.152    0.151
+    span_s_low_v         0.081    0.220    0.190    0.173    0.115    0.290    0.196
+    span_s_high_v        0.100    0.098    0.091    0.089    0.100    0.121    0.105
+    range_f_v            0.045    0.165    0.300    0.040    0.175    0.300    0.300
+    range_s_v            0.000    0.005    0.170    0.000    0.100    0.245    0.245
+    capacity_f_ua         47.5     59.9     61.9     69.4     70.4     78.4     74.6
+    capacity_s_ua         51.5    188.9    206.9    140.1    102.2    263.5    166.6
+    x_f_v               -0.257   -0.223   -0.198   -0.062   -0.387   -0.266   -0.426
+    x_s_v               -0.235   -0.199   -0.176   -0.045   -0.359   -0.240   -0.396
+    headroom_rest_mv       119      358      545      147      183      309      133
+    headroom_mv            -16       96      173     -543       24      103      -74
+    rest_zc_ua            68.6     73.8     83.5     72.2     79.2    104.2     99.6
+    rest_xp_ua            84.1     90.2    101.1     84.5     99.1    129.0    124.7
+    rest_vdta_ua         487.6    506.1    537.9    489.5    527.7    652.5    624.0
+    pole_mhz               697      803      882      941      655      639      513
+    mobcap-sizer: gmf0_ms is 0.5602 at ss, below the target's least of 1
+    ...
+
+The run takes about a minute. The model solves each cell at DC, from the
+unit table alone. The tail gate comes from the reference diode, the
+follower sinks from the replica's feed, and the core current from the
+replica loop, which sets the body of the core pfets (VW) so that SENSE
+carries TARGET's current. X follows from the core nfet at that current, and
+the transfer of the cell is solved from -0.3 to 0.3 V at the input in 10 mV
+steps. Every node (the follower sources, X, VW and each diode) is found by
+bisection, because a tail, sink or diode that works near or in triode makes
+a plain iteration swing from side to side. A finger's current is blended
+over the body grid on its log and over the drain grid on the current
+itself, with a node of no current at V_DS = 0, so that a finger in triode
+is followed down to its rail. The figures are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Meaning
+   * - gmf0_ms
+     - g_mF at V_BF0, the slope of zc at the origin
+   * - gmf_min_ms
+     - g_mF at the highest V_C2 of the loop's swing, where the tail gate is
+       raised by k times copy B's peak at v_z,peak over omega C2
+   * - gms_low_ms, gms_high_ms
+     - g_mS at the low and the high V_BS end
+   * - span_f_v, span_s_low_v, span_s_high_v
+     - linear span of each cell, the narrower side over which the slope
+       stays within 10 % of its value at the origin; span_F is the least
+       over the V_C2 swing
+   * - range_f_v, range_s_v
+     - input range, the narrower side over which the swept side's tail and
+       sink stay in saturation (0 where one is in triode at rest)
+   * - capacity_f_ua, capacity_s_ua
+     - g_mF,min times span_F, and g_mS times span_S at the low end
+   * - x_f_v, x_s_v
+     - the core's source node X at rest
+   * - headroom_rest_mv, headroom_mv
+     - least V_DS - V_DSAT of the core devices at rest, and over the input
+       swing (v_in,peak at g_mF,min and v_z,peak)
+   * - rest_zc_ua, rest_xp_ua, rest_vdta_ua
+     - rest current of the zc and x+ outputs and of the whole VDTA at the
+       low V_BS end
+   * - pole_mhz
+     - pole of each mirror's diode node, its g_m over the gate capacitance
+       on it
+
+Targets
+~~~~~~~
+
+Each target of ``[size]`` is judged at the worst point where it applies.
+The committed targets are the needs of mobcap-sizer architecture, section
+Budgets, at I_x,peak = 100 µA, m = 3 and k = 1/6:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 20 40
+
+   * - Target
+     - Value
+     - Bound
+     - Judged at
+   * - gmf0_ms, gmf_min_ms
+     - 1.0, 0.75
+     - least
+     - the five corners
+   * - gms_low_ms, gms_high_ms
+     - 0.47, 0.21
+     - least, most
+     - the five corners
+   * - capacity_f_ua, capacity_s_ua
+     - 224, 100
+     - least
+     - the five corners
+   * - range_f_v, range_s_v
+     - 0.3, 0.212
+     - least
+     - the five corners
+   * - headroom_mv
+     - 50
+     - least
+     - the five corners
+   * - rest_zc_ua, rest_xp_ua, rest_vdta_ua
+     - 87, 39, 450
+     - most
+     - the hot points
+   * - pole_mhz
+     - 100
+     - least
+     - ss, 125 °C, 1.62 V
+
+span_S must also reach v_z,peak = I_m/(omega m C1), 0.212 V at m = 3, at
+both V_BS ends at every corner. At a fixed size a larger g_mS ratio between
+the ends shrinks span_S at the high end, so m, k and the V_BS range must be
+chosen together (design review, finding 35). The landed sizes miss 13
+targets, as the example shows.
+
+Search
+~~~~~~
+
+Without ``--sizes``, the step starts from the base sizes (``--base``,
+default ``design/memcap/sizes.tcl``) and searches the counts of one half
+cell (tail, follow_n and sink fingers, core_n and core_p fingers) from the
+lists of ``[size]``, together with the core lengths ``core_n_l_um`` and
+``core_p_l_um``. The mirrors and replicas of the base are kept, so m and k
+of ``[size]`` must equal the base's finger ratios. The second cell is
+searched first, since its g_mS sets the V_C2 swing that the first cell
+sees, and then the first cell with it. A core length sets the class that
+both cells use, so the first cell's search judges both cells.
+
+Candidates are tried cheapest first by their rest current, and each is
+given up at the first point where it misses a target. A cell's search stops
+at the first candidate that meets every target, or after ``candidates``
+candidates. The step prints one line for each candidate, then the figures
+of its choice at every point. When every target is met, it writes
+``sizes.tcl`` in the format that ``write`` and the layout scripts read,
+with a first line that names its generator, to ``--out`` (default
+``build/size/``)::
+
+    tclsh bin/mobcap-sizer size --out build/size
+    tclsh bin/mobcap-sizer write --sizes build/size/sizes.tcl --out build/size
+
+When a target stays unmet, the step names each target that the closest
+candidate misses with its worst figure and point, writes nothing and exits
+1. A missing, garbled or non-finite target or unit table also exits 1 and
+leaves ``--out`` as it was. With the committed targets the search judges
+40 candidates a cell in 12 minutes and ends this way, its closest candidate
+missing 12 targets. The 40 cheapest candidates all carry less current than
+the landed sizes, so the count of candidates, the lists and the order are
+still to be set for a search that can meet the targets. The committed
+``design/memcap/sizes.tcl`` is still typed by hand.
+
+How far the model holds
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/size.test`` compares the evaluate mode with the fit, the vdta_dc
+and vdta_op benches and an operating point on the schematic, at tt,
+27 °C, 1.8 V, at ss, 125 °C, 1.62 V and, for the rest currents, headroom
+and g_mS, at the hot points. The measured figures are in
+``tests/cases/size_agreement.csv``, which names the run of each. It holds
+the landed sizes and a variant with one core_n finger in the first cell
+(``tests/cases/sizes_core_n1.tcl``), so that the comparison follows a change
+of size. The limit is 15 %.
+
+.. list-table:: Evaluate mode against the schematic (run W)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt
+     - ss
+     - ff_hot
+     - fs_hot
+     - core_n 1, tt
+     - core_n 1, ss
+   * - gmf0_ms
+     - -2.3 %
+     - -1.7 %
+     - +2.1 %
+     - +1.3 %
+     - -1.5 %
+     - -0.9 %
+   * - gms_low_ms
+     - -1.3 %
+     - -1.4 %
+     - +2.5 %
+     - +1.8 %
+     -
+     -
+   * - gms_high_ms
+     - +0.6 %
+     - -0.2 %
+     - +2.3 %
+     - +2.6 %
+     -
+     -
+   * - span_f_v
+     - +3.8 %
+     - +7.4 %
+     -
+     -
+     - +6.1 %
+     - +7.1 %
+   * - capacity_f_ua
+     - +3.0 %
+     - +5.7 %
+     -
+     -
+     - +6.1 %
+     - +6.2 %
+   * - span_s_low_v
+     - -0.1 %
+     - +5.4 %
+     - -0.8 %
+     - +0.6 %
+     -
+     -
+   * - span_s_high_v
+     - **+17.8 %**
+     - +10.1 %
+     - -2.5 %
+     - +1.9 %
+     -
+     -
+   * - x_f_v
+     - +0.2 %
+     - +0.2 %
+     -
+     -
+     - +0.2 %
+     - +0.1 %
+   * - range_f_v
+     - +10.0 %
+     - **+50.0 %**
+     -
+     -
+     - +10.0 %
+     - **+50.0 %**
+   * - range_s_v
+     - **5 mV, not 0**
+     - 0, as measured
+     -
+     -
+     -
+     -
+   * - headroom_rest_mv
+     - -0.1 %
+     - -3.5 %
+     - +1.7 %
+     - +6.2 %
+     -
+     -
+   * - rest_zc_ua
+     - -1.2 %
+     - -1.6 %
+     - +0.7 %
+     - +0.3 %
+     -
+     -
+   * - rest_xp_ua
+     - -1.7 %
+     - -1.4 %
+     - +0.5 %
+     - +0.5 %
+     -
+     -
+   * - rest_vdta_ua
+     - -9.9 %
+     - -8.9 %
+     - -9.2 %
+     - -9.5 %
+     -
+     -
+
+The figures in bold miss the 15 % and are listed misses in
+``tests/misses.txt``. The g_m figures hold within 3 %, the spans of both
+cells within 11 % but for span_S at the high V_BS end at tt (18 % wide), the
+outputs' rest currents and the core headroom within 7 %, and X within
+1 mV. The model follows the change to one core_n finger in the right
+direction at both corners. The input range reads wide by 15 mV, which is
+half of the first cell's range at ss, and the VDTA's rest current reads low
+by 9 to 10 %, so a target of rest_vdta_ua needs that margin below the limit
+it stands for. The model was worked on while these figures were known (the
+drain grid, the bisections and the FVF follower's body were each set after
+a comparison with the vdta_dc curves at tt and ss), so this comparison is
+not held out.
+
+Not compared: pole_mhz, which is the model's own g_m over C_gg and has no
+second simulation yet, and the core headroom over the input swing
+(headroom_mv). At the clipped 0.3 V input of sf the model drives a core
+nfet far out of saturation, and no bench yet reads the headroom there. At
+the hot points only the rest currents are judged. The input range comes
+from ``tests/cases/vdta_input_range.sp``, a DC sweep of P (first cell) and
+of Z (second cell) that finds where a tail or sink finger of the swept side
+leaves saturation.
+
 The runs
 --------
 
@@ -382,3 +758,13 @@ The runs
   else running; every pair wrote identical files.
 - Run U: ``signoff extract signoff/memcap.toml vdta`` and ``fit --netlist
   build/extracted/vdta.spice --out build/fit_extracted`` on the same day.
+- Run W: on 2026-12-25, ``tclsh bin/mobcap-sizer units --out /tmp/ut3
+  --jobs 7`` (the times above, with no other run on the machine, and
+  files identical to the committed tables), ``tclsh bin/mobcap-sizer
+  size --sizes design/memcap/sizes.tcl`` and ``tclsh bin/mobcap-sizer
+  size`` timed with ``time``, and ``tclsh tests/size.test`` and
+  ``tests/units.test``. The measured figures of the agreement table come
+  from the runs that ``tests/cases/size_agreement.csv`` names, on the same
+  day. The model's transfer curves were also set beside the DC sweeps that
+  ``signoff sim signoff/memcap.toml vdta_dc --schematic`` writes at tt and
+  ss, by a scratch script that is not kept.

@@ -1,0 +1,9 @@
+# One corner of the memcap limits, for tests of the size and units steps
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27

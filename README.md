@@ -1,6 +1,6 @@
 # mobcap-sizer
 
-mobcap-sizer sizes and signs off two sky130A blocks: a charge-controlled grounded memcapacitor emulator built on one VDTA of two Arbel–Goldminz cells, and the 8x8 register of 8T cells that holds the emulator's V_BS trim word. The emulator follows "Electronically Adjustable Grounded Memcapacitor Emulator Based on Single Active Component with Variable Switching Mechanism" (P. B. Petrović, Electronics, 2022), called the reference paper below. mobcap-sizer is a Tcl tool that drives ngspice, Magic and netgen. Today the VDTA core is built through layout and sign-off, and the tool fits the design equations to it and predicts the emulator's memcapacitance (`doc/tool.rst`). The emulator top, the register and the hand-over views are still open, and each open item is a row in `signoff/pending`.
+mobcap-sizer sizes and signs off two sky130A blocks: a charge-controlled grounded memcapacitor emulator built on one VDTA of two Arbel–Goldminz cells, and the 8x8 register of 8T cells that holds the emulator's V_BS trim word. The emulator follows "Electronically Adjustable Grounded Memcapacitor Emulator Based on Single Active Component with Variable Switching Mechanism" (P. B. Petrović, Electronics, 2022), called the reference paper below. mobcap-sizer is a Tcl tool that drives ngspice, Magic and netgen. Today the VDTA core is built through layout and sign-off, and the tool fits the design equations to it, predicts the emulator's memcapacitance, and predicts and searches the VDTA's sizes from unit fingers (`doc/tool.rst`). The emulator top, the register and the hand-over views are still open, and each open item is a row in `signoff/pending`.
 
 ![Layout of the VDTA](doc/vdta_layout.png)
 
@@ -34,12 +34,12 @@ signoff sim signoff/memcap.toml vdta_op --corner ss,sf,tt,fs,ff --at temp=-40,27
 The device sizes live in `design/memcap/sizes.tcl`, which both the netlist writer and the layout scripts read. After you change it:
 
 ```sh
-make write                         # rewrite the committed netlists, bias file, fit and prediction
+make write                         # rewrite the committed netlists, bias file, fit, prediction and unit tables
 make                               # rebuild the netlist and layout in build/
 signoff run signoff/memcap.toml    # judge them
 ```
 
-`make write` rewrites the schematics in `netlist/`, `design/memcap/bias.spice`, the copy probes of the vdta_op bench (`benches/copy_probes.spice`), and the tool's fit and prediction (`design/memcap/fit.csv`, `fit_points.csv` and `predict.csv`). They are generated files, and the sign-off fails when a committed copy differs from the one `make` builds. The schematics carry one device line for each drawn finger, at the finger's width, because the kit's models shift the threshold with each device's width. Design inputs that are not limits, such as the stimulus and the V_BS range, are in `spec/memcap.toml`. The limits themselves are in `signoff/memcap.limits.toml` and `signoff/register.limits.toml`, which are locked copies that you must never edit. `make lock` copies them again from the locked specification in `../shared/lock/`, the shared folder beside the project, and it fails where there is no such folder. CI never runs it, because `signoff run` compares the copies with the lock itself.
+`make write` rewrites the schematics in `netlist/`, `design/memcap/bias.spice`, the copy probes of the vdta_op bench (`benches/copy_probes.spice`), the tool's fit and prediction (`design/memcap/fit.csv`, `fit_points.csv` and `predict.csv`), and the unit tables of the size step (`design/memcap/units.csv`, `pairs.csv` and `unit_points.csv`). They are generated files, and the sign-off fails when a committed copy differs from the one `make` builds. The schematics carry one device line for each drawn finger, at the finger's width, because the kit's models shift the threshold with each device's width. Design inputs that are not limits, such as the stimulus and the V_BS range, are in `spec/memcap.toml`. The limits themselves are in `signoff/memcap.limits.toml` and `signoff/register.limits.toml`, which are locked copies that you must never edit. `make lock` copies them again from the locked specification in `../shared/lock/`, the shared folder beside the project, and it fails where there is no such folder. CI never runs it, because `signoff run` compares the copies with the lock itself.
 
 The decks in `tests/cases/` run on the schematic VDTA outside the sign-off, one corner at a time, through `tests/deck.tcl`. For example, the direct-mode loop with ideal C1, C2, RESET switch and Z servo, and the DC sweep of the outputs:
 
@@ -79,8 +79,19 @@ signoff sim signoff/memcap.toml vdta_dc --corner sf --at temp=-40 --at vdd=1.62
 | | `--frequency F` | the stimulus | another input frequency in MHz; prints and writes nothing |
 | | `--c1 C` | the stimulus | another C1 in pF; prints and writes nothing |
 | | `--out DIR` | `.` | folder that receives `design/memcap/predict.csv` |
+| units | `--sizes FILE` | `design/memcap/sizes.tcl` | sizes whose device classes are characterised |
+| | `--spec FILE` | `spec/memcap.toml` | design inputs, with the hot points, lengths, voltages and densities of `[units]` |
+| | `--limits FILE` | `signoff/memcap.limits.toml` | corners |
+| | `--jobs N` | one for each core | ngspice runs at once, 1 or more, at most one for each point |
+| | `--out DIR` | `.` | folder that receives `design/memcap/units.csv`, `pairs.csv` and `unit_points.csv` |
+| size | `--sizes FILE` | none | sizes to predict (evaluate mode); prints the figures and writes nothing |
+| | `--base FILE` | `design/memcap/sizes.tcl` | sizes whose classes, mirrors and replicas the search keeps |
+| | `--units FILE` | `design/memcap/units.csv` | the unit table, with `unit_points.csv` beside it |
+| | `--spec FILE` | `spec/memcap.toml` | design inputs, with the targets and search lists of `[size]` |
+| | `--limits FILE` | `signoff/memcap.limits.toml` | corners |
+| | `--out DIR` | `build/size` | folder that receives `sizes.tcl` when every target is met |
 
-`doc/tool.rst` explains what `fit` and `predict` measure and write, with their figures at the five corners.
+`doc/tool.rst` explains what `fit` and `predict` measure and write, with their figures at the five corners, and how the size step models the cells from the unit table, with an example and the model's agreement with the schematic.
 
 `write` checks its inputs before it writes anything:
 
@@ -100,9 +111,9 @@ Every table and key of the design inputs must be present. An error names the fil
 | folder | contents |
 |---|---|
 | `bin/` | `mobcap-sizer`, the command-line entry |
-| `tool/` | the Tcl package: specification reading, the netlist writer, the Eq. 4 fit and the Eq. 11 prediction |
+| `tool/` | the Tcl package: specification reading, the netlist writer, the Eq. 4 fit, the Eq. 11 prediction, the unit characterisation and the size step |
 | `spec/` | design inputs of each block |
-| `design/` | sizes, and the generated bias references, fit and prediction |
+| `design/` | sizes, and the generated bias references, fit, prediction and unit tables |
 | `netlist/` | the committed SPICE schematics of the leaf cells and the VDTA, written by the tool |
 | `layout/` | Magic Tcl scripts of the leaf cells and the VDTA tiling |
 | `benches/` | ngspice decks and their measurement scripts |
