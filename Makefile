@@ -18,7 +18,7 @@ all: netlist layout fit units
 # netlists written from the sizes, beside the committed copies
 netlist: build/written/netlist/vdta.spice
 
-build/written/netlist/vdta.spice: $(SIZES) spec/memcap.toml tool/netlist.tcl tool/spec.tcl bin/mobcap-sizer
+build/written/netlist/vdta.spice: $(SIZES) design/memcap/emulator.tcl spec/memcap.toml tool/netlist.tcl tool/emulator.tcl tool/spec.tcl bin/mobcap-sizer
 	tclsh bin/mobcap-sizer write --out build/written
 
 # Eq. 4 fit at every corner and the Eq. 11 prediction, from the netlist

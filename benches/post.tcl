@@ -63,10 +63,15 @@ proc ::post::columns {path} {
         }
         set index 0
         foreach {point value} $fields {
-            lset columns $index [concat [lindex $columns $index] $value]
+            lappend column($index) $value
             incr index
         }
         lappend scale $x
+    }
+    set index 0
+    foreach unused $columns {
+        lset columns $index $column($index)
+        incr index
     }
     return [list $scale $columns]
 }

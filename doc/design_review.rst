@@ -10,9 +10,10 @@ on C2 through its PMOS tail, M9 in Figure 1b of the reference paper
 (Section 2), and the second cell (g_mS) is tuned by V_BS through its own
 PMOS tail.
 
-Only the VDTA core with its bias replicas, its layout, its gm_ac, vdta_op and vdta_dc testbenches
-and the case decks of its outputs exist so far, so most covering tests
-belong to later parts of the work. A status that says "not yet run" means
+Only the VDTA core with its bias replicas, its layout, its gm_ac, vdta_op and vdta_dc testbenches,
+the case decks of its outputs, and the memcap schematic in direct mode with
+its loop testbench exist so far, so most covering tests belong to later
+parts of the work. A status that says "not yet run" means
 that the test has not been run. When you add a testbench or fault that
 covers a row, name its run in that row's status.
 
@@ -51,7 +52,11 @@ The parts are numbered as in mobcap-sizer architecture, section Order of work.
      - Emulator study: ideal model against the tool, mode switch, RESET and
        HOLD, Z servo, C2 conductance budget, pinch bound attempts
      - The size step and its unit characterisation built, with its evaluate
-       mode compared with the schematic (run W); the rest not started
+       mode compared with the schematic (run W). The memcap schematic in
+       direct mode (C1, C2, RESET tie, Z servo) and the loop testbench built,
+       with the supply and pinch rows measured on the schematic (run X);
+       the tuning and agreement testbenches, inverting mode and HOLD not
+       started
    * - 4
      - Emulator top with MiM units and guard ring, every memcap testbench and
        fault
@@ -95,7 +100,10 @@ from that document and were not repeated for this table.
        (output XA). Its connection to Z is made in the emulator top.
      - Ideal model deck of both topologies kept as a test case. Loop
        testbench on the extracted emulator.
-     - Parts 3 and 4, not yet run.
+     - Run X on the memcap schematic: copy A returns to Z, and no loop
+       run diverges; 6 of 90 ends latch with v_in at the half rail at the
+       cold 1.62 and 1.8 V points of sf and fs. The extracted emulator
+       needs its layout, part 4.
    * - 2
      - In inverting mode the input is on n. If zc stays on the input node it
        delivers +g_mF v_in into IN, and the port becomes a negative
@@ -164,7 +172,9 @@ from that document and were not repeated for this table.
      - DC sweep of the extracted second cell over ±v_z,peak at ss, 1.62 V
        and 125 °C, printing large-signal over small-signal g_m. Loop
        testbench printing v_z,peak.
-     - Parts 3 and 4, not yet run.
+     - The DC sweep is vdta_dc (run I, row loop_span_s unmet). The loop
+       testbench prints peak v_in, not v_z,peak; run X, with m = 3 in the
+       memcap schematic.
    * - 7
      - A cosine started at t = 0 gives σ a mean of I_m/ω² (85 mV on C2 at
        k = 0.05). Settling to 2 % takes 2.65 τ_C2, which is 44 s a run at
@@ -183,7 +193,11 @@ from that document and were not repeated for this table.
        ``predict-ideal-deck`` in ``tests/predict.test`` finds C_M^-1 at
        the origin 0.16 and 0.23 % from the ideal Eq. 3 deck at tt (run T).
        The test holds 2 %, the tolerance of the issue that built it, not
-       the 1 % of this row. The timed sign-off is part 4, not yet run.
+       the 1 % of this row. Run X: the loop testbench releases RESET at a
+       peak of q with q zero-mean from the start (the amplitude rises over
+       three periods), takes its figures over the fifth period, and voids
+       an end whose mean V_C2 moves by more than 1 mV; the memcap sign-off
+       with 40 samples was timed on two cores.
    * - 8
      - The drift cannot exceed the share written, so a 1.5 % write passes
        the memory row even with full decay. With C2 shorted, C_M never
@@ -216,7 +230,11 @@ from that document and were not repeated for this table.
        now does not fit it.
      - Supply figure at all 45 corner, temperature and supply points beside
        the branch budget in the emulator study.
-     - Parts 3 and 4, not yet run.
+     - Run X: the loop testbench gives a supply figure at 7 of the 45
+       points (the others void), and the branch table of Emulator in
+       direct mode, section Supply budget, gives every branch at the worst
+       point, 0.856 mA at ff, 125 °C, 1.98 V. Not met; listed in
+       ``signoff/pending``.
 
 Cases from the second review
 ----------------------------
@@ -409,8 +427,8 @@ by the runs listed in the last section.
 Findings on the VDTA in the loop
 --------------------------------
 
-The rows below are findings 11 to 14, 16 and 21 of the Design review of
-the architecture, numbered as there, with what this project ran for them.
+The rows below are findings 11 to 14, 16 and 18 to 22 of the Design review
+of the architecture, numbered as there, with what this project ran for them.
 The failing cases of rows 11 and 12 were first found by a scratch loop
 outside the project. Runs E and F repeat them here on the first VDTA, whose
 netlists are kept in ``tests/cases/first_vdta``. Rows 13, 14 and 21 are
@@ -471,7 +489,9 @@ does not exist yet.
        125 °C, 1.98 V. Z has a real admittance of 38 to
        108 µS at 10 MHz (run F), 18.8 to 107.5 µS over every corner (run I,
        row loop_z_conductance), so the servo sees a resistive node and
-       acquires slowly. Listed in ``signoff/pending``.
+       acquires slowly. Run X on the memcap schematic with its transistor
+       servo: 31 of 90 ends settle, and the mean copy B current reaches
+       1,100 nA where they do not. Listed in ``signoff/pending``.
    * - 13
      - The pinch bound was stated as I_m/I_x,peak, where i_in and the x+
        current are in quadrature.
@@ -483,7 +503,9 @@ does not exist yet.
        the hand relation in ``vdta-dc-linear`` of ``tests/vdta_dc.test``.
        The tool's own test of the bound against an ideal-element deck
        belongs to the fit and prediction, not built yet.
-     - Run I for the testbench, and the test passes. The tool's test not
+     - Run I for the testbench, and the test passes. Run X: the loop
+       testbench on the ideal stand-in gives the bound within 0.01 %
+       (``memcap-loop-ideal`` in ``tests/memcap.test``). The tool's test not
        yet run.
    * - 14
      - The second cell's linear span bounds I_x,peak. The scratch figures
@@ -528,6 +550,48 @@ does not exist yet.
        tt.
      - Run H: the reworked VDTA draws 617.86 µA and 354.42 µA at tt, 27 °C,
        1.8 V on both the schematic and the extracted netlist.
+   * - 18
+     - RESET tied Z as well as C2, so the port was a plain 1/g_mF and the
+       servo could not acquire with the signal applied.
+     - Voids every loop figure.
+     - RESET ties only C2, through a transmission gate and a resistor, to
+       the buffered V_BF0. Z stays under the servo, whose integrator is
+       clamped to within a threshold of VBM either way and whose output is
+       bounded by its tail.
+     - Loop testbench printing the mean copy B current and the V_C2 change
+       after release.
+     - Run X. Built in the memcap schematic; the figures are those of row
+       12.
+   * - 19
+     - Released at a zero crossing of q, σ is one-sided and V_C2 sits about
+       56 mV off V_BF0.
+     - Breaks the span, reach and supply rows.
+     - RESET is released at a peak of q, and the input's amplitude rises
+       over three periods as the derivative of e(t) (I_m/ω) sin ωt, so that
+       q is zero-mean from the start.
+     - Loop testbench V_C2 range; the tool's test of the predicted V_C2
+       mean.
+     - Run X for the testbench, which releases at a peak of q. It prints
+       the V_C2 change, not the V_C2 range. The tool's test not yet run.
+   * - 20
+     - A mean-current row at Z reads zero under an integrating servo by
+       construction, while copy B's own imbalance moves V_C2.
+     - False pass on the settling rule.
+     - The servo's error is copy B's own current: the tie current under
+       RESET and the integral of copy B on C2 after release. The testbench
+       prints the mean copy B current of each end and has no leak option.
+     - Loop testbench figure of the mean copy B current.
+     - Run X. Printed at every point and sample; the 25 nA budget is unmet
+       (row 12).
+   * - 22
+     - Both modes and both V_BS ends at 90 points each are 360 transients,
+       and a slow servo needs about 74 periods to settle.
+     - Breaks the 60-minute CI.
+     - Fast acquisition gain under RESET and slow gain after; both V_BS
+       ends stepped in one deck run; an extracted run timed.
+     - Timed memcap ``signoff run`` on two cores.
+     - Run X, with row 37. One deck run holds both V_BS ends, 12 periods of
+       acquisition and five of figures; inverting mode is not built.
 
 Findings on the rest current and headroom
 -----------------------------------------
@@ -692,7 +756,9 @@ the pinch bound).
        (emulator study, part 1); the loop and agreement benches at the five
        corners and both V_BS ends (parts 2 and 3); the balance (part 4).
      - Open. Row loop_span_f unmet at every point (run P), listed in
-       ``signoff/pending``.
+       ``signoff/pending``. Run X measures the loop on the memcap schematic
+       at the five corners and both V_BS ends: peak v_in 0.22 to 0.77 V;
+       the agreement testbench is part 3.
    * - 31
      - The VDTA rework did not reach the rest-current rows: the copies carry
        41.0 to 169.6 % above their finger ratio, zc expands only 1.37 to
@@ -723,7 +789,9 @@ the pinch bound).
      - Not covered yet at the 45 points: the loop test case ran at six
        points (runs O and Q). The loop bench's supply row at the 45 points
        at both V_BS ends is emulator study, part 2; the resizing part 4.
-     - Open. The supply row stays listed in ``signoff/pending``.
+     - Open. Run X: the memcap schematic in the loop draws 0.856 mA at ff,
+       125 °C, 1.98 V (low end), of which the VDTA takes 0.803 mA. The
+       supply row stays listed in ``signoff/pending``.
    * - 33
      - The predict step took a fit that lacks a corner of the limits: with
        the ss rows removed from fit.csv it wrote predict.csv with four
@@ -815,7 +883,13 @@ the pinch bound).
        points where signoff allows it. Not built.
      - Not covered yet. The timed extracted loop run and the per-bench
        times of ``signoff run`` in CI: emulator study, part 2.
-     - Open. No loop bench exists.
+     - Run X. One loop run takes 15.8 s on the schematic and 32.4 s on the
+       extracted VDTA. Inverting mode is not built, both V_BS ends run in
+       one deck, acquisition is 12 periods, and signoff does not take the
+       pinch figures from the supply runs. The schematic sign-off time on
+       two cores is in Emulator in direct mode, section Time; the extracted
+       one will not fit without a shorter acquisition, listed in
+       ``signoff/pending``.
    * - 38
      - A matched replica of copy B cannot hold the mean copy B current to
        25 nA: in the review, 24 tt_mm samples of two nfet_01v8_lvt legs of
@@ -829,8 +903,11 @@ the pinch bound).
      - Not covered yet. The servo and the 40-sample loop Monte Carlo at tt
        printing each sample's mean copy B current and V_C2 change:
        emulator study, part 2.
-     - Open. The budget stays listed in ``signoff/pending`` as
-       plan:budget:loop_settling.
+     - Run X. The servo's error is copy B's own current, read on C2
+       across the RESET tie, and no replica is used. 26 of the 40 tt
+       samples void under the 1 mV rule; every sample prints its mean copy
+       B current (median 34 nA, largest 1,439 nA). The budget stays listed
+       in ``signoff/pending`` as plan:budget:loop_settling.
 
 What was run
 ------------
@@ -841,8 +918,9 @@ Runs A to D were made on the first VDTA, before the output rework of
 row 11, runs E to K on the reworked one, runs L to O after the
 rest-current rework of row 23, runs P to S in part 2 of that rework, and
 runs T and U with the tool's fit and prediction on the VDTA of run P, and
-run V with the repairs of the fourth review, and run W with the size
-step of the emulator study, part 1.
+run V with the repairs of the fourth review, run W with the size
+step of the emulator study, part 1, and run X with the memcap schematic
+and loop testbench of part 2.
 
 - Run A: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the layout and
   netlist that ``make`` built from the sizes of the first VDTA. DRC, LVS and PEX of
@@ -942,6 +1020,15 @@ step of the emulator study, part 1.
   ``tests/cases/vdta_input_range.sp`` at tt and ss, on the landed sizes and
   on ``tests/cases/sizes_core_n1.tcl``. The figures are in the tool guide,
   section The size step.
+- Run X: on 2026-12-25, ``signoff run signoff/memcap.toml`` on two cores
+  (``taskset -c 0,1``), with the memcap schematic of
+  ``design/memcap/emulator.tcl`` and the loop testbench; the figures of
+  voided ends read from its run folders with the procedures of
+  ``benches/loop.tcl``; ``tclsh doc/loop_branches.tcl ff 125 1.98 low``;
+  one loop run on the extracted VDTA (``signoff extract``, then
+  ``benches/loop.sp`` by hand with ngspice on one thread at tt, 27 °C,
+  1.8 V); and ``tclsh tests/memcap.test`` and ``tests/loop_bench.test``.
+  The figures are in Emulator in direct mode.
 - The arrangements of row 23 that did not land were run on scratch
   netlists with a scratch deck that is not kept.
 - The sizing run behind row S2, a random search over 120 sizings of the

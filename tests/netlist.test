@@ -122,12 +122,18 @@ test netlist-bias-stimulus {the bias file carries a changed stimulus and servo c
         "frequency_mhz = 10.0" "frequency_mhz = 20.0" "c1_pf = 5.0" "c1_pf = 4.0"
         "c2_pf = 5.0" "c2_pf = 6.0" "clamp_ua = 50" "clamp_ua = 30"} \
         [read_text [file join $root spec memcap.toml]]]
+    # MiM units that draw 4.00 and 5.99 pF
+    set emulator [file join [scratch] emulator.tcl]
+    write_text $emulator [string map {"c1 {w 24.9 l 24.9 units 4}" "c1 {w 22.2 l 22.2 units 4}"
+        "c2 {w 24.9 l 24.9 units 4}" "c2 {w 27.2 l 27.2 units 4}"} \
+        [read_text [file join $root design memcap emulator.tcl]]]
     set out [scratch]
-    lassign [run [info nameofexecutable] [file join $root bin mobcap-sizer] write --spec $spec --out $out] code
+    lassign [run [info nameofexecutable] [file join $root bin mobcap-sizer] write --spec $spec --emulator $emulator --out $out] code
     set text [read_text [file join $out design memcap bias.spice]]
     list $code [regexp -line {^\.param stim_i=150u stim_f=20meg stim_c1=4p stim_c2=6p$} $text] \
-        [regexp -line {^\.param servo_clamp_ua=30$} $text]
-} -result {0 1 1}
+        [regexp -line {^\.param servo_clamp_ua=30$} $text] \
+        [llength [regexp -all -line -inline {^XC2_\d+ C2 GND \S+ w=27.2 l=27.2$} [read_text [file join $out netlist memcap.spice]]]]
+} -result {0 1 1 4}
 
 # Mirror ratios in the sizes file and the design inputs
 

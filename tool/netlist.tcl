@@ -32,26 +32,30 @@ proc netlist::sizes {path {shown ""}} {
     if {$shown eq ""} {
         set shown $path
     }
+    return [check [run_file $path $shown sizes "sizes file"] $shown]
+}
+
+# Run a file of dict settings in its own interpreter, so that it can only
+# set the one variable named, and return that variable; kind names the file
+# in the error for a missing one
+proc netlist::run_file {path shown name kind} {
     if {![file readable $path]} {
-        error "sizes file $shown is missing"
+        error "$kind $shown is missing"
     }
     set fh [open $path]
     set text [read $fh]
     close $fh
-
-    # run the file in its own interpreter so that it can only set sizes
     set reader [interp create -safe]
     try {
-        $reader eval {set sizes [dict create]}
+        $reader eval [list set $name [dict create]]
         if {[$reader eval [list catch $text message options]]} {
             set line [$reader eval {dict get $options -errorline}]
             error "$shown line $line: [$reader eval {set message}]"
         }
-        set sizes [$reader eval {set sizes}]
+        return [$reader eval [list set $name]]
     } finally {
         interp delete $reader
     }
-    return [check $sizes $shown]
 }
 
 # Keys of a dict entry against the expected ones

@@ -1,0 +1,50 @@
+# Emulator device sizes
+
+# Hand-written. These are the devices of the memcap top around the VDTA,
+# whose own sizes stand in design/memcap/sizes.tcl. Every device is the
+# low-Vt flavour, given as finger width and length in um and the count of
+# fingers; a device with series N is N fingers in series, which makes a
+# long, weak current source from the common bias.
+
+# bias from IBIAS and the V_BS current: the IBIAS diode is VBM, a copy of it
+# feeds the NMOS bias diode VBN
+dict set emulator device bias_diode   {model pfet w 0.5 l 1.0 fingers 1}
+dict set emulator device vbs_diode    {model pfet w 0.5 l 1.0 fingers 1}
+dict set emulator device bias_copy    {model pfet w 0.5 l 1.0 fingers 1}
+dict set emulator device bias_sink    {model nfet w 0.5 l 1.0 fingers 1}
+
+# V_BF0 buffer, a unity-gain OTA on VBM that drives the RESET tie
+dict set emulator device buffer_pair  {model nfet w 1.0 l 1.0 fingers 1}
+dict set emulator device buffer_load  {model pfet w 1.0 l 2.0 fingers 1}
+dict set emulator device buffer_tail  {model nfet w 0.5 l 1.0 fingers 2}
+
+# RESET inverter and the transmission gates of the tie and of the fast
+# integrator's output
+dict set emulator device invert_p     {model pfet w 0.42 l 0.35 fingers 1}
+dict set emulator device invert_n     {model nfet w 0.42 l 0.15 fingers 1}
+dict set emulator device switch_p     {model pfet w 0.42 l 0.35 fingers 1}
+dict set emulator device switch_n     {model nfet w 0.42 l 0.15 fingers 1}
+
+# Z servo: the fast integrator runs only while RESET is asserted, the
+# proportional stage always; both compare V_C2 with the buffered V_BF0
+dict set emulator device fast_pair    {model nfet w 1.0 l 4.0 fingers 1}
+dict set emulator device fast_load    {model pfet w 0.42 l 8.0 fingers 1}
+dict set emulator device fast_tail    {model nfet w 0.42 l 2.0 fingers 1 series 2}
+dict set emulator device fast_enable  {model nfet w 0.42 l 0.15 fingers 1}
+dict set emulator device slow_pair    {model nfet w 1.0 l 4.0 fingers 1}
+dict set emulator device slow_load    {model pfet w 0.42 l 8.0 fingers 1}
+dict set emulator device slow_tail    {model nfet w 0.42 l 4.0 fingers 1 series 2}
+
+# integrator state: an NMOS gate capacitor, its clamp to VBM either way, and
+# the output stage whose tail current bounds the correction into Z
+dict set emulator device hold_cap     {model nfet w 10.0 l 10.0 fingers 6}
+dict set emulator device clamp        {model nfet w 0.42 l 1.0 fingers 1}
+dict set emulator device output_pair  {model nfet w 2.0 l 1.0 fingers 2}
+dict set emulator device output_load  {model pfet w 2.0 l 1.0 fingers 2}
+dict set emulator device output_tail  {model nfet w 0.5 l 1.0 fingers 28}
+
+# C1 and C2, each made of equal cap_mim_m3_1 units, and the RESET tie, an
+# xhigh_po resistor of 0.35 um width
+dict set emulator c1 {w 24.9 l 24.9 units 4}
+dict set emulator c2 {w 24.9 l 24.9 units 4}
+dict set emulator tie {l 10.0}

@@ -1,0 +1,206 @@
+# Emulator netlist writer
+
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
+namespace eval emulator {
+    variable devices {
+        bias_diode bias_copy bias_sink vbs_diode
+        buffer_pair buffer_load buffer_tail
+        invert_p invert_n switch_p switch_n
+        fast_pair fast_load fast_tail fast_enable
+        slow_pair slow_load slow_tail
+        hold_cap clamp output_pair output_load output_tail
+    }
+    variable mim sky130_fd_pr__cap_mim_m3_1
+    variable resistor sky130_fd_pr__res_xhigh_po_0p35
+    # the MiM units of a capacitor, in um, and their most
+    variable mim_least 2.0
+    variable mim_longest 30.0
+    variable most_units 64
+    # how far the drawn C1 and C2 may sit from the design inputs
+    variable capacitor_tolerance 0.01
+}
+
+# Read an emulator sizes file into a dict and check it; errors name the file
+# as shown
+proc emulator::sizes {path {shown ""}} {
+    variable devices
+    variable mim_least
+    variable mim_longest
+    variable most_units
+    variable resistor
+    if {$shown eq ""} {
+        set shown $path
+    }
+    set sizes [netlist::run_file $path $shown emulator "emulator sizes file"]
+    netlist::keys $sizes {device c1 c2 tie} "the emulator dict" $shown
+
+    # devices: model, finger size, fingers and an optional series count
+    set entries [dict get $sizes device]
+    netlist::keys $entries $devices "device" $shown
+    foreach name $devices {
+        set info [dict get $entries $name]
+        set expected {model w l fingers}
+        if {[dict exists $info series]} {
+            lappend expected series
+        }
+        netlist::keys $info $expected "device $name" $shown
+        set kind [dict get $info model]
+        if {![dict exists $netlist::models $kind]} {
+            error "$shown: device $name: model '$kind' is not one of [dict keys $netlist::models]"
+        }
+        set model [dict get $netlist::models $kind]
+        foreach key {w l} {
+            dict set sizes device $name $key [netlist::length [dict get $info $key] \
+                [dict get $model ${key}_min] [dict get $model name] "device $name: $key" $shown]
+        }
+        foreach key {fingers series} {
+            if {[dict exists $info $key]} {
+                dict set sizes device $name $key [netlist::fingers [dict get $info $key] "device $name: $key" $shown]
+            }
+        }
+    }
+
+    # MiM units of C1 and C2, and the tie
+    foreach name {c1 c2} {
+        set capacitor [dict get $sizes $name]
+        netlist::keys $capacitor {w l units} $name $shown
+        foreach key {w l} {
+            set value [dict get $capacitor $key]
+            if {![number::is_real $value] || $value < $mim_least || $value > $mim_longest} {
+                error "$shown: $name: $key '$value' is not a length from $mim_least to $mim_longest um"
+            }
+            dict set sizes $name $key [expr {double($value)}]
+        }
+        set units [dict get $capacitor units]
+        if {![string is integer -strict $units] || $units < 1 || $units > $most_units} {
+            error "$shown: $name: units '$units' is not a count from 1 to $most_units"
+        }
+    }
+    netlist::keys [dict get $sizes tie] {l} "tie" $shown
+    dict set sizes tie l [netlist::length [dict get $sizes tie l] 0.5 $resistor "tie: l" $shown]
+    return $sizes
+}
+
+# Device lines of one sized device: one for each finger, and for a series
+# device a chain of fingers from drain to source through nets NAME_1 ...
+proc emulator::device {sizes name label drain gate source bulk} {
+    set info [dict get $sizes device $name]
+    set model [dict get $netlist::models [dict get $info model] name]
+    set series [expr {[dict exists $info series] ? [dict get $info series] : 1}]
+    set lines {}
+    for {set finger 1} {$finger <= [dict get $info fingers]} {incr finger} {
+        set top $drain
+        for {set step 1} {$step <= $series} {incr step} {
+            set bottom [expr {$step == $series ? $source : "${label}_${finger}_$step"}]
+            set tag [expr {$series == 1 ? "$finger" : "${finger}_$step"}]
+            lappend lines [format "X%s_%s %s %s %s %s %s w=%g l=%g" $label $tag $top $gate \
+                $bottom $bulk $model [dict get $info w] [dict get $info l]]
+            set top $bottom
+        }
+    }
+    return $lines
+}
+
+# The memcap top in direct mode around the VDTA subcircuit
+proc emulator::memcap {sizes} {
+    variable mim
+    variable resistor
+    set lines [list ".subckt memcap IN VBS IBIAS RESET GND VDD VSS"]
+
+    # IBIAS is VBM; V_BS is a current into its own diode
+    lappend lines "* bias"
+    lappend lines {*}[device $sizes bias_diode DM IBIAS IBIAS VDD VDD]
+    lappend lines {*}[device $sizes vbs_diode DS VBS VBS VDD VDD]
+    lappend lines {*}[device $sizes bias_copy PN VBN IBIAS VDD VDD]
+    lappend lines {*}[device $sizes bias_sink DN VBN VBN VSS VSS]
+
+    # direct mode: p, zc and x+ on IN; z and copy A on Z; copy B on C2, which
+    # is also the first cell's tail gate
+    lappend lines "* VDTA"
+    lappend lines "XV IN GND Z IN IN Z C2 C2 VBS IBIAS GND VDD VSS vdta"
+
+    lappend lines "* C1 and C2"
+    foreach {name node} {c1 Z c2 C2} {
+        set capacitor [dict get $sizes $name]
+        for {set unit 1} {$unit <= [dict get $capacitor units]} {incr unit} {
+            lappend lines [format "X%s_%d %s GND %s w=%g l=%g" [string toupper $name] $unit $node $mim \
+                [dict get $capacitor w] [dict get $capacitor l]]
+        }
+    }
+
+    lappend lines "* V_BF0 buffer"
+    lappend lines {*}[device $sizes buffer_pair BP BD IBIAS BC VSS]
+    lappend lines {*}[device $sizes buffer_pair BN VB0 VB0 BC VSS]
+    lappend lines {*}[device $sizes buffer_load BLD BD BD VDD VDD]
+    lappend lines {*}[device $sizes buffer_load BLO VB0 BD VDD VDD]
+    lappend lines {*}[device $sizes buffer_tail BT BC VBN VSS VSS]
+
+    lappend lines "* RESET inverter and the tie of C2 to V_BF0"
+    lappend lines {*}[device $sizes invert_p IP RESETB RESET VDD VDD]
+    lappend lines {*}[device $sizes invert_n IN RESETB RESET VSS VSS]
+    lappend lines {*}[device $sizes switch_n TN C2 RESET T VSS]
+    lappend lines {*}[device $sizes switch_p TP C2 RESETB T VDD]
+    lappend lines [format "XR T VB0 VSS %s w=0.35 l=%g" $resistor [dict get $sizes tie l]]
+
+    lappend lines "* Z servo: fast integrator while RESET is asserted"
+    lappend lines {*}[device $sizes fast_pair FP FD C2 FC VSS]
+    lappend lines {*}[device $sizes fast_pair FN FO VB0 FC VSS]
+    lappend lines {*}[device $sizes fast_load FLD FD FD VDD VDD]
+    lappend lines {*}[device $sizes fast_load FLO FO FD VDD VDD]
+    lappend lines {*}[device $sizes fast_enable FE FC RESET FT VSS]
+    lappend lines {*}[device $sizes fast_tail FT FT VBN VSS VSS]
+    lappend lines {*}[device $sizes switch_n SN FO RESET S VSS]
+    lappend lines {*}[device $sizes switch_p SP FO RESETB S VDD]
+
+    lappend lines "* Z servo: proportional stage into Z"
+    lappend lines {*}[device $sizes slow_pair LP LD C2 LC VSS]
+    lappend lines {*}[device $sizes slow_pair LN Z VB0 LC VSS]
+    lappend lines {*}[device $sizes slow_load LLD LD LD VDD VDD]
+    lappend lines {*}[device $sizes slow_load LLO Z LD VDD VDD]
+    lappend lines {*}[device $sizes slow_tail LT LC VBN VSS VSS]
+
+    lappend lines "* Z servo: held state, its clamp and the output stage"
+    lappend lines {*}[device $sizes hold_cap CS VSS S VSS VSS]
+    lappend lines {*}[device $sizes clamp KU S S IBIAS VSS]
+    lappend lines {*}[device $sizes clamp KD IBIAS IBIAS S VSS]
+    lappend lines {*}[device $sizes output_pair OP OD S OC VSS]
+    lappend lines {*}[device $sizes output_pair ON Z IBIAS OC VSS]
+    lappend lines {*}[device $sizes output_load OLD OD OD VDD VDD]
+    lappend lines {*}[device $sizes output_load OLO Z OD VDD VDD]
+    lappend lines {*}[device $sizes output_tail OT OC VBN VSS VSS]
+    lappend lines ".ends"
+    return [join $lines \n]
+}
+
+# Text of netlist/memcap.spice
+proc emulator::text {sizes sizes_path emulator_path} {
+    return [join [list "* Emulator schematic netlist, direct mode" \
+        "* Generated by bin/mobcap-sizer write from $sizes_path and $emulator_path; do not edit." \
+        ".include \"vdta.spice\"" "" [memcap $sizes]] \n]\n
+}
+
+# Nominal capacitance of C1 or C2 (name c1 or c2) in pF, from the kit's
+# typical MiM constants: 2.00 fF/um^2 and 0.19 fF/um of perimeter on a plate
+# 25 nm narrower each way than drawn (res_typical__cap_typical__lin.spice
+# and models_resistors.spice of sky130A)
+proc emulator::capacitance_pf {sizes name} {
+    set capacitor [dict get $sizes $name]
+    set w [expr {[dict get $capacitor w] - 0.025}]
+    set l [expr {[dict get $capacitor l] - 0.025}]
+    return [expr {[dict get $capacitor units] * (2.00e-3 * $w * $l + 0.19e-3 * 2 * ($w + $l))}]
+}
+
+# Stop where the drawn C1 or C2 differs from the design inputs by more than
+# the tolerance
+proc emulator::agree {design sizes spec_path emulator_path} {
+    variable capacitor_tolerance
+    foreach name {c1 c2} {
+        set drawn [capacitance_pf $sizes $name]
+        set wanted [dict get $design stimulus ${name}_pf]
+        if {abs($drawn - $wanted) > $capacitor_tolerance * $wanted} {
+            error [format "%s draws %s of %.4g pF, but %s_pf of %s is %g pF" \
+                $emulator_path [string toupper $name] $drawn $name $spec_path $wanted]
+        }
+    }
+}

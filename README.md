@@ -31,7 +31,7 @@ signoff sim signoff/memcap.toml vdta_op --corner ss,sf,tt,fs,ff --at temp=-40,27
 
 ## Working on the design
 
-The device sizes live in `design/memcap/sizes.tcl`, which both the netlist writer and the layout scripts read. After you change it:
+The device sizes live in `design/memcap/sizes.tcl`, which both the netlist writer and the layout scripts read, and the sizes of the emulator's own devices around the VDTA (bias, V_BF0 buffer, RESET tie, Z servo, C1 and C2) in `design/memcap/emulator.tcl`. After you change either:
 
 ```sh
 make write                         # rewrite the committed netlists, bias file, fit, prediction and unit tables
@@ -39,7 +39,7 @@ make                               # rebuild the netlist and layout in build/
 signoff run signoff/memcap.toml    # judge them
 ```
 
-`make write` rewrites the schematics in `netlist/`, `design/memcap/bias.spice`, the copy probes of the vdta_op bench (`benches/copy_probes.spice`), the tool's fit and prediction (`design/memcap/fit.csv`, `fit_points.csv` and `predict.csv`), and the unit tables of the size step (`design/memcap/units.csv`, `pairs.csv` and `unit_points.csv`). They are generated files, and the sign-off fails when a committed copy differs from the one `make` builds. The schematics carry one device line for each drawn finger, at the finger's width, because the kit's models shift the threshold with each device's width. Design inputs that are not limits, such as the stimulus and the V_BS range, are in `spec/memcap.toml`. The limits themselves are in `signoff/memcap.limits.toml` and `signoff/register.limits.toml`, which are locked copies that you must never edit. `make lock` copies them again from the locked specification in `../shared/lock/`, the shared folder beside the project, and it fails where there is no such folder. CI never runs it, because `signoff run` compares the copies with the lock itself.
+`make write` rewrites the schematics in `netlist/` (the leaf cells, the VDTA and the emulator top `memcap`), `design/memcap/bias.spice`, the copy probes of the vdta_op bench (`benches/copy_probes.spice`), the tool's fit and prediction (`design/memcap/fit.csv`, `fit_points.csv` and `predict.csv`), and the unit tables of the size step (`design/memcap/units.csv`, `pairs.csv` and `unit_points.csv`). They are generated files, and the sign-off fails when a committed copy differs from the one `make` builds. The schematics carry one device line for each drawn finger, at the finger's width, because the kit's models shift the threshold with each device's width. Design inputs that are not limits, such as the stimulus and the V_BS range, are in `spec/memcap.toml`. The limits themselves are in `signoff/memcap.limits.toml` and `signoff/register.limits.toml`, which are locked copies that you must never edit. `make lock` copies them again from the locked specification in `../shared/lock/`, the shared folder beside the project, and it fails where there is no such folder. CI never runs it, because `signoff run` compares the copies with the lock itself.
 
 The decks in `tests/cases/` run on the schematic VDTA outside the sign-off, one corner at a time, through `tests/deck.tcl`. For example, the direct-mode loop with ideal C1, C2, RESET switch and Z servo, and the DC sweep of the outputs:
 
@@ -49,6 +49,13 @@ tclsh tests/deck.tcl tests/cases/vdta_dc_sweep.sp ss 125 1.62
 ```
 
 A fifth argument names another folder with `netlist/` and `design/memcap/bias.spice` to run on, such as `tests/cases/first_vdta` or a folder written by `tests/cases/output_study.tcl`. Each run keeps its deck and log in its own folder under `build/decks/`.
+
+The emulator top has no layout yet, so the sign-off holds its rows, supply and pinch, to its schematic. The `loop` bench runs it in direct mode at both V_BS ends in one deck run and prints `supply_ma` and `pinch_pct` for each end, or, for an end whose mean V_C2 still moves by more than 1 mV from the fourth to the fifth period, no such figure. `doc/emulator.rst` describes the top, the bench, its figures and the supply of every branch. To see one point, or to write the branch table at one point:
+
+```sh
+signoff sim signoff/memcap.toml loop --schematic --corner ss --at temp=125 --at vdd=1.62
+tclsh doc/loop_branches.tcl ff 125 1.98 low
+```
 
 While you work on one check, run part of the sign-off, for example `signoff run signoff/memcap.toml --only lvs,spec -v`. To see what a bench prints on the schematic, use `signoff sim signoff/memcap.toml gm_ac --corner ss --schematic`.
 
@@ -64,7 +71,8 @@ signoff sim signoff/memcap.toml vdta_dc --corner sf --at temp=-40 --at vdd=1.62
 
 | step | option | default | meaning |
 |---|---|---|---|
-| write | `--sizes FILE` | `design/memcap/sizes.tcl` | device sizes |
+| write | `--sizes FILE` | `design/memcap/sizes.tcl` | device sizes of the VDTA |
+| | `--emulator FILE` | `design/memcap/emulator.tcl` | sizes of the emulator's devices around the VDTA |
 | | `--spec FILE` | `spec/memcap.toml` | design inputs |
 | | `--out DIR` | `.` | folder that receives `netlist/` and `design/memcap/` |
 | fit | `--netlist FILE` | `netlist/vdta.spice` in the `--out` folder | VDTA netlist; give `--out` with it |
@@ -99,6 +107,8 @@ signoff sim signoff/memcap.toml vdta_dc --corner sf --at temp=-40 --at vdd=1.62
 |---|---|
 | width and length of a finger | a decimal number of µm on the kit's 5 nm grid, from the kit's minimum for its device (0.42 µm wide for both flavours, 0.15 µm long for the nfet and 0.35 µm for the pfet) to 100 µm |
 | finger count | a whole decimal number from 1 to 200 (a leading zero does not make it octal) |
+| emulator devices | every device of the emulator file, each with a model, a finger width and length as above, a finger count and, for a chain of fingers in series, a series count from 1 to 200 |
+| C1 and C2 | MiM units of 2 to 30 µm a side, 1 to 64 of them, whose capacitance from the kit's typical MiM constants is within 1 % of `stimulus.c1_pf` and `stimulus.c2_pf` |
 | capacitances, stimulus and bias currents | a finite number above 0, at most 1000 pF, 10 mA, 10 GHz, 1 mA a finger and a 10 mA servo clamp |
 | `bias.vbs_finger_ua` | two such currents, the low-V_BS (larger) one first |
 | `mirror.m`, `mirror.k` | equal, within 1 part in 10,000, to the ratios of the finger counts in the sizes file (full over scaled in both cells, state over full in the second) |
@@ -114,12 +124,12 @@ Every table and key of the design inputs must be present. An error names the fil
 | `tool/` | the Tcl package: specification reading, the netlist writer, the Eq. 4 fit, the Eq. 11 prediction, the unit characterisation and the size step |
 | `spec/` | design inputs of each block |
 | `design/` | sizes, and the generated bias references, fit, prediction and unit tables |
-| `netlist/` | the committed SPICE schematics of the leaf cells and the VDTA, written by the tool |
+| `netlist/` | the committed SPICE schematics of the leaf cells, the VDTA and the emulator top, written by the tool |
 | `layout/` | Magic Tcl scripts of the leaf cells and the VDTA tiling |
 | `benches/` | ngspice decks and their measurement scripts |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | tcltest suites and the case deck runner; `tests/cases/` holds their inputs and the case decks, and `tests/faults/` the planted faults |
-| `doc/` | the VDTA description, the tool guide, the design review table and the pictures with their generators |
+| `doc/` | the VDTA description, the emulator description, the tool guide, the design review table, and the pictures and tables with their generators |
 
 ## Tests
 
