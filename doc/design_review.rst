@@ -55,8 +55,8 @@ The parts are numbered as in mobcap-sizer architecture, section Order of work.
        mode compared with the schematic (run W). The memcap schematic in
        direct mode (C1, C2, RESET tie, Z servo) and the loop testbench built,
        with the supply and pinch rows measured on the schematic (run X);
-       the tuning and agreement testbenches, inverting mode and HOLD not
-       started
+       the tuning and agreement testbenches and the first cell's pole in the
+       fit (run Y); inverting mode and HOLD not started
    * - 4
      - Emulator top with MiM units and guard ring, every memcap testbench and
        fault
@@ -144,7 +144,12 @@ from that document and were not repeated for this table.
        its miss is listed, because K_F cancels in the ratio.
      - Tuning testbench at both V_BS ends, on the clean design and with the
        M9 patch. Ideal deck with both ratios kept as a test case.
-     - Parts 3 and 4, not yet run.
+     - Run Y. The tuning testbench on the memcap schematic gives C_M rising
+       with V_BS, a ratio of 2.92 to 3.08 over the five corners (met), and
+       3.087 at tt with the M9 patch against 3.083 clean: not caught, and
+       listed in ``signoff/pending``. The ideal stand-in reads equal C_M at
+       both ends (``tests/agreement.test``); an ideal deck with two ratios is
+       not kept.
    * - 5
      - An agreement figure on port voltage counts the series term
        i_in/g_mF as error (31 to 34 % at g_mS = 1 mS). Reaching 20 % would
@@ -157,7 +162,13 @@ from that document and were not repeated for this table.
        bound.
      - Agreement testbench on the extracted netlist at tt and at the
        extremes. The M9 patch must fail ``agreement_typical``.
-     - Parts 2 and 4, not yet run.
+     - Run Y. The agreement testbench removes i_in/g_mF with g_mF from the
+       fit at the simulated V_C2 and carries the first cell's pole. On the
+       memcap schematic it reads 57.9 % at tt (low end) and 27.2 to 95.7 %
+       elsewhere, most ends voided (Emulator in direct mode, section
+       Agreement). The M9 patch reads 74.3 and 88.3 % at tt, but the clean
+       tt run gives no value, so the fault is not caught yet; listed in
+       ``signoff/pending``.
    * - 6
      - At m = 1, v_z peaks at 0.637 V. At ss, 1.62 V and 125 °C an NMOS pair
        is 90 % steered at 0.17 to 0.36 V and gives 19 to 52 % of its
@@ -427,7 +438,7 @@ by the runs listed in the last section.
 Findings on the VDTA in the loop
 --------------------------------
 
-The rows below are findings 11 to 14, 16 and 18 to 22 of the Design review
+The rows below are findings 11 to 22 of the Design review
 of the architecture, numbered as there, with what this project ran for them.
 The failing cases of rows 11 and 12 were first found by a scratch loop
 outside the project. Runs E and F repeat them here on the first VDTA, whose
@@ -538,7 +549,10 @@ does not exist yet.
      - Run I. Not met: 1.21 to 8.45 % (81 of 90 values above 2 %), 4.82 %
        at tt at the low-V_BS end, nearly all from z against zc/m where
        v_in,peak runs past the first cell's span. Inverting mode not built.
-       Listed in ``signoff/pending``.
+       Listed in ``signoff/pending``. Run Y: the agreement testbench uses
+       the fit's effective m and k in direct mode; at tt the low end's
+       C_M^-1 is 34 % below the prediction, far more than the 4.5 % of
+       z_track_pct there.
    * - 16
      - The schematic lumped fingers and drew 13 % less current than the
        layout. This is row S6.
@@ -592,6 +606,24 @@ does not exist yet.
      - Timed memcap ``signoff run`` on two cores.
      - Run X, with row 37. One deck run holds both V_BS ends, 12 periods of
        acquisition and five of figures; inverting mode is not built.
+   * - 15
+     - No V_BS range met the tuning row at ss, 125 °C on the first VDTA:
+       the second cell's tails entered triode and g_mS stopped at 0.70 mS.
+     - Blocks the tuning row.
+     - Mirror bias that does not follow V_BS, and V_BS as a current into a
+       replica diode (built in the VDTA).
+     - gm_ac and tuning at both V_BS ends at every corner.
+     - Run Y: the tuning ratio on the memcap schematic is 2.96 at ss,
+       125 °C, 1.62 V and 2.92 to 3.08 over the five corners; gm_ac was run
+       in runs K and M.
+   * - 17
+     - Copy B was 16 to 21 % below k x+ in small signal.
+     - Biases the σ gain and the agreement row.
+     - The fit records copy B's tracking (``beta_b_low``, ``beta_b_high``)
+       and the prediction uses it.
+     - fit.csv columns; agreement testbench.
+     - Runs T and Y: the fit carries beta_b and the agreement testbench's
+       prediction uses it through k_eff.
 
 Findings on the rest current and headroom
 -----------------------------------------
@@ -829,7 +861,13 @@ the pinch bound).
        25 % with Eq. 11 alone, under 5 % with the pole carried), and the
        agreement and tuning benches at both V_BS ends: emulator study,
        part 3.
-     - Open. The prediction of run T leaves the pole out.
+     - Run Y. ``fit`` measures the input port at 10 MHz and writes f_p (400
+       to 583 MHz over the corners, with the port's capacitance inside), and
+       the agreement testbench carries -ω²L q and the pole's action on x+;
+       on the ideal one-pole loop Eq. 11 alone leaves 27.9 % and the pole
+       carried 0.97 % (``agreement-ideal-pole`` in ``tests/agreement.test``).
+       The tuning testbench removes L at V_BF0. (f/f_p)(I_m/I_x,peak) is not
+       printed.
    * - 35
      - m = 3 cannot keep span_S above v_z,peak at both V_BS ends: at a fixed
        size g_mS and span_S both scale with the overdrive, so a g_mS ratio
@@ -919,8 +957,9 @@ row 11, runs E to K on the reworked one, runs L to O after the
 rest-current rework of row 23, runs P to S in part 2 of that rework, and
 runs T and U with the tool's fit and prediction on the VDTA of run P, and
 run V with the repairs of the fourth review, run W with the size
-step of the emulator study, part 1, and run X with the memcap schematic
-and loop testbench of part 2.
+step of the emulator study, part 1, run X with the memcap schematic
+and loop testbench of part 2, and run Y with the tuning and agreement
+testbenches of part 3.
 
 - Run A: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the layout and
   netlist that ``make`` built from the sizes of the first VDTA. DRC, LVS and PEX of
@@ -1029,6 +1068,14 @@ and loop testbench of part 2.
   ``benches/loop.sp`` by hand with ngspice on one thread at tt, 27 °C,
   1.8 V); and ``tclsh tests/memcap.test`` and ``tests/loop_bench.test``.
   The figures are in Emulator in direct mode.
+- Run Y: on 2026-12-25, ``bin/mobcap-sizer fit`` and ``predict`` with the
+  port measurement, ``signoff sim signoff/memcap.toml tuning --schematic``
+  and ``agreement --schematic`` at the five corners, ``signoff sim
+  signoff/memcap.toml vdta_dc --schematic --corner tt,ss``, the same tuning
+  and agreement runs at tt on a copy with ``tests/faults/m9_quartered.patch``
+  applied and ``make netlist``, and ``tclsh tests/agreement.test``. The
+  parts of the agreement error were printed by ``benches/agreement.tcl`` on
+  the loop runs of run X.
 - The arrangements of row 23 that did not land were run on scratch
   netlists with a scratch deck that is not kept.
 - The sizing run behind row S2, a random search over 120 sizings of the

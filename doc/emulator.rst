@@ -256,6 +256,208 @@ architecture, section Budgets, leaves 60 µA for the RESET buffer, the servo
 and the V_BS replica, which these parts meet, but the VDTA in the loop is
 above its own 0.69 mA budget before they are added.
 
+Tuning
+------
+
+``benches/tuning.sp`` holds RESET asserted, so that C2 sits at V_BF0,
+drives a small AC current into IN at the stimulus frequency at each end of
+the V_BS range, and writes the input impedance. ``benches/tuning.tcl``
+reads C_M from its imaginary part, R + j(ωL - 1/(ωC_M)), after removing the
+first cell's series inductance L = 1/(2π f_p g_mF) at V_BF0 from the
+committed fit of the corner (``fp_mhz`` of ``design/memcap/fit.csv``). It
+prints ``cm_low_pf``, ``cm_high_pf``, the resistances, ``l_nh`` and
+``cm_ratio``, the high-V_BS C_M over the low. On the ideal Eq. 3 stand-in
+with one pole at 100 MHz (``tests/cases/eq3_memcap.spice``), C_M reads
+57.45 pF at both ends against m C1 g_mF/g_mS = 57.45 pF; with L left in it
+reads 71.9 pF.
+
+.. list-table:: Tuning on the memcap schematic (run Y)
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Corner
+     - C_M, low V_BS (pF)
+     - C_M, high V_BS (pF)
+     - L removed (nH)
+     - cm_ratio
+   * - tt
+     - 17.21
+     - 53.06
+     - 432.8
+     - 3.083
+   * - ss
+     - 18.01
+     - 53.25
+     - 706.7
+     - 2.957
+   * - ff
+     - 17.26
+     - 50.48
+     - 288.5
+     - 2.925
+   * - sf
+     - 17.81
+     - 52.20
+     - 418.0
+     - 2.931
+   * - fs
+     - 17.07
+     - 52.55
+     - 483.1
+     - 3.079
+
+The row (at least 2) is met on the schematic at every corner. The tool
+predicts 3.47 from the ratio of the fitted g_mS at tt.
+
+The first cell's pole
+---------------------
+
+``mobcap-sizer fit`` measures the input port of the VDTA at the stimulus
+frequency in the direct-mode wiring (p, zc and x+ on IN, Z and copy B held
+at ground, the tail at V_BF0), where its impedance is R + jωL with
+R = 1/g_mF. It writes ``rport_ohm`` and ``fp_mhz`` = f R/X to the fit. The
+input capacitance of the port is inside X, so f_p is the pole that the loop
+sees, 400 to 583 MHz over the five corners of the schematic. The prediction
+writes L at V_BF0 (``l_origin_nh``) and C_M^-1 at the origin less ω²L
+(``cminv_l_origin_per_pf``) beside Eq. 11's own figure. The fit is taken on
+the schematic VDTA, as the emulator's rows are, and not on the extracted
+one.
+
+Agreement
+---------
+
+``benches/agreement.tcl`` is a command bench. It runs the loop bench's deck
+on the netlist that signoff gives and reads the same two data files. For
+each end it forms v_c = v_in - i_in/g_mF, with g_mF from the committed fit
+at the simulated V_C2, and compares it over the fifth period with the
+prediction from the committed fit, C_M^-1(σ) q, σ integrated from release
+and q from the start. The series term R + jωL of the first cell acts on the
+input current and on x+ alike, as the poles of Eq. 14 of the reference do.
+On i_in it adds -ω²L q, and on x+ = g_mF C_M^-1 q it adds L g_mF C_M^-1 i_in,
+so the prediction carries both. The figure is
+``rms_err_pct`` = 100 rms(v_c - prediction)/rms(v_c), and the bench also
+prints the same error with Eq. 11 alone (``rms_eq11_*_pct``) and the parts
+below. An end that the loop bench voids gives no ``rms_err_pct``.
+
+On the ideal Eq. 3 stand-in the error is 0.015 % without a pole. With one
+pole at 100 MHz (g_mF = 1.8 mS, g_mS = 0.47 mS) Eq. 11 alone leaves 27.9 %
+and the prediction with the pole carried 0.97 % (``tests/agreement.test``).
+
+.. list-table:: Agreement on the memcap schematic (run Y; void: the loop bench gives no figure)
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Corner
+     - Low V_BS (%)
+     - Eq. 11 alone, low (%)
+     - High V_BS (%)
+     - Eq. 11 alone, high (%)
+   * - tt
+     - 57.9
+     - 61.0
+     - 39.4 (void)
+     - 41.8
+   * - ss
+     - 81.4
+     - 83.4
+     - 95.7 (void)
+     - 96.0
+   * - ff
+     - 53.7 (void)
+     - 54.2
+     - 27.2 (void)
+     - 31.0
+   * - sf
+     - 77.2 (void)
+     - 79.3
+     - 83.4 (void)
+     - 84.2
+   * - fs
+     - 65.1 (void)
+     - 67.6
+     - 53.3
+     - 53.2
+
+Every figure misses the rows (20 % at tt, 35 % at the extremes), and only
+the tt low end, the ss low end and the fs high end settle.
+
+Parts of the agreement error
+----------------------------
+
+The error of each end is fitted by least squares as a q + b i_in + c over
+the fifth period. The part in a q is a C_M^-1 off by a factor, the part in
+b i_in a resistive term left in v_c, c an offset, and the rest the
+distortion within the period. The parts add up in squares to the error.
+The right-hand columns come from the vdta_dc bench at the same point (run
+Y): the tracking of z against zc/m, the real admittance of Z at 10 MHz as a
+share of ωC1 (the quadrature part that it alone would give), and the first
+cell's span against the peak of v_in in the loop bench.
+
+.. list-table:: Parts of the agreement error (run Y)
+   :header-rows: 1
+   :widths: 14 9 9 9 9 9 12 14 15
+
+   * - Point, end
+     - Error (%)
+     - Scale (%)
+     - Quadrature (%)
+     - Offset (%)
+     - Rest (%)
+     - z_track_pct
+     - G_z/(ωC1) (%)
+     - span_F / peak v_in (V)
+   * - tt, low
+     - 57.9
+     - 52.4
+     - 3.4
+     - 13.0
+     - 20.9
+     - 4.5
+     - 21.0
+     - 0.120 / 0.351
+   * - tt, high
+     - 39.4
+     - 14.8
+     - 34.8
+     - 4.8
+     - 10.1
+     - 2.5
+     - 8.8
+     - 0.170 / 0.272
+   * - ss, 125 °C, 1.62 V, low
+     - 81.4
+     - 21.1
+     - 43.2
+     - 41.3
+     - 51.1
+     - 4.0
+     - 17.4
+     - 0.100 / 0.696
+   * - ss, 125 °C, 1.62 V, high
+     - 95.7
+     - 4.0
+     - 53.0
+     - 47.1
+     - 64.1
+     - 3.0
+     - 7.4
+     - 0.100 / 0.772
+
+At tt the low end's error is mostly scale: the loop's C_M^-1, the
+least-squares slope of v_c against q, is 0.051 /pF against 0.077 /pF
+predicted at the origin, 34 % low. The z tracking of 4.5 % explains little
+of it. The loop runs v_in to 0.35 V, three times the first cell's span, so
+the compression of g_mF near the peaks of i_in, which the fit's small-signal
+g_mF in v_c does not follow, is the likely source of both the scale part and
+the rest. At the high end the quadrature part, 34.8 %, is four times what the
+Z conductance of vdta_dc alone gives, so it comes from more than the
+conductance of Z (the servo's proportional stage and output stage also sit
+on Z in the loop, and vdta_dc holds them out). At ss, 125 °C, 1.62 V v_in
+reaches 0.70 to 0.77 V, seven times the span, and the offset of -82 to
+-87 mV and the distortion dominate: the first cell clips. These
+attributions are read from the parts and the vdta_dc figures; no run
+removed one mechanism at a time.
+
 Known limits
 ------------
 

@@ -104,6 +104,12 @@ points. The sweeps are set in the ``[fit]`` table of ``spec/memcap.toml``.
    * - span_s_low_v, span_s_high_v
      - the second cell's input range at each V_BS end (V); a side that
        stays within 10 % to the end of the sweep counts as 0.4 V
+   * - rport_ohm, fp_mhz
+     - the input port in the direct-mode wiring at the stimulus frequency,
+       with Z and copy B held at ground and the tail at V_BF0: its
+       resistance R (Ω), and the first cell's pole f_p = f R/X (MHz) from
+       its reactance X, the port's capacitance included; a port that is not
+       inductive stops the fit
 
 ``design/memcap/fit_points.csv`` holds the measured points behind the two
 lines, and ``doc/fit_plot.tcl`` draws them with gnuplot (``make picture``):
@@ -218,6 +224,10 @@ prediction. ``fit`` likewise takes a ``--jobs`` count of 1 or more only.
      - C_M^-1 at sigma = 0, in 1/pF (V per pC)
    * - cminv_min_per_pf, cminv_max_per_pf
      - least and greatest C_M^-1 over the fifth period
+   * - fp_mhz, l_origin_nh, cminv_l_origin_per_pf
+     - the fit's f_p, the series inductance L = 1/(2π f_p g_mF) at V_BF0
+       (nH), and C_M^-1 at the origin less ω²L, as the tuning testbench reads
+       it (Emulator in direct mode, sections Tuning and The first cell's pole)
    * - vc2_min_v, vc2_max_v, vc2_mean_v, vc2_in_fit
      - V_C2 over the fifth period, and ``yes`` when it stays inside the
        fitted V_BF range

@@ -8,6 +8,7 @@ set fit_path [file join $root design memcap fit.csv]
 set limits_path [file join $root signoff memcap.limits.toml]
 set design [spec::design [file join $root spec memcap.toml]]
 set settings [dict get $design fit]
+dict set settings stimulus_mhz [dict get $design stimulus frequency_mhz]
 
 # A limits file holding the given corner tables
 proc limits_with {corners} {
@@ -34,6 +35,8 @@ proc synthetic_output {settings} {
             lappend lines "zpoint $end $level [expr {1e-3 * (1 - $level ** 2)}]"
         }
     }
+    # 1/g_mF = 1,250 ohm with a pole at 500 MHz at 10 MHz: X = 25 ohm
+    lappend lines "ppoint 1250 25"
     lappend lines done
     join $lines \n
 }
@@ -112,6 +115,22 @@ test fit-parse-good {every point of the synthetic run is read} -body {
         [llength [dict get $points z0]] [llength [dict get $points z1]]
 } -result [list {0.1 0.0 0.3} [dict get $settings vbf_points] [dict get $settings vbs_points] \
     [expr {2 * [dict get $settings vz_steps] + 1}] [expr {2 * [dict get $settings vz_steps] + 1}]]
+
+test fit-port-pole {the first cell's pole is f R/X of the port's impedance: 1,250 + j25 ohm at 10 MHz is 500 MHz} -body {
+    set points [fit::parse [synthetic_output $settings] $settings tt]
+    set row [fit::constants {name tt process tt vdd 1.8 temp 27} $points $settings $design]
+    list [near [dict get $row fp_mhz] 500 1e-9] [near [dict get $row rport_ohm] 1250 1e-9]
+} -result {1 1}
+
+test fit-port-capacitive {a port whose reactance is not inductive gives no pole and fails} -body {
+    set output [string map {"ppoint 1250 25" "ppoint 1250 -3"} [synthetic_output $settings]]
+    fit::constants {name tt process tt vdd 1.8 temp 27} [fit::parse $output $settings tt] $settings $design
+} -returnCodes error -match glob -result {corner tt: the input port reads 1250 + j-3 ohm at 10 MHz*}
+
+test fit-port-missing {a run without the port point fails} -body {
+    set output [string map {"ppoint 1250 25\n" ""} [synthetic_output $settings]]
+    fit::parse $output $settings tt
+} -returnCodes error -match glob -result {tt: * points came back, * were asked for}
 
 test fit-parse-constants {the constants of the synthetic run come back} -body {
     set points [fit::parse [synthetic_output $settings] $settings tt]

@@ -11,7 +11,7 @@ namespace eval fit {
         kf_ms_per_v vtpf_v gmf_rms_pct ks_ms_per_v vtps_v gms_rms_pct
         gmf0_ms gms_low_ms gms_high_ms
         beta_f beta_s_low beta_s_high beta_b_low beta_b_high
-        span_s_low_v span_s_high_v
+        span_s_low_v span_s_high_v rport_ohm fp_mhz
     }
     # columns that hold text, not numbers
     variable words {corner process}
@@ -121,6 +121,12 @@ proc fit::deck {corner settings netlist bias} {
         "vxb xb 0 0" \
         "xdut p n z zc xp xa xb vbf vbs vbm 0 vdd vss vdta" \
         "" \
+        "* the input port in the direct-mode wiring, with Z and copy B held" \
+        "iport 0 in dc 0 ac 0" \
+        "vzport zport 0 0" \
+        "vxbport xbport 0 0" \
+        "xport in 0 zport in in zport xbport vbf0 vbsl vbm 0 vdd vss vdta" \
+        "" \
         ".control" \
         "op" \
         "echo bias \$&v(vbf0) \$&v(vbsl) \$&v(vbsh)"]
@@ -150,6 +156,12 @@ proc fit::deck {corner settings netlist bias} {
                 "let gs = real(i(vxp))" "echo zpoint $end $level \$&gs"
         }
     }
+    lappend lines "alter vshare dc = 0" "alter vz dc = 0" "alter vz acmag = 0"
+
+    # input port at the stimulus frequency: its series impedance
+    set stimulus [expr {[dict get $settings stimulus_mhz] * 1e6}]
+    lappend lines "alter iport acmag = 1" "ac lin 1 $stimulus $stimulus" \
+        "let zr = real(v(in))" "let zi = imag(v(in))" "echo ppoint \$&zr \$&zi"
     lappend lines "echo done" ".endc" ".end"
     return "[join $lines \n]\n"
 }
@@ -310,10 +322,11 @@ proc fit::parse {output settings where} {
             lappend expected zpoint [list "$end $level" 1]
         }
     }
+    lappend expected ppoint {{} 2}
     set found {}
     foreach line [split $output \n] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] in {bias fpoint spoint zpoint done}} {
+        if {[lindex $fields 0] in {bias fpoint spoint zpoint ppoint done}} {
             lappend found $fields
         }
     }
@@ -324,7 +337,7 @@ proc fit::parse {output settings where} {
     if {[llength $found] != [llength $expected] / 2} {
         error "$where: [llength $found] points came back, [expr {[llength $expected] / 2}] were asked for"
     }
-    set result [dict create bias {} f {} s {} z0 {} z1 {}]
+    set result [dict create bias {} f {} s {} z0 {} z1 {} port {}]
     set index 0
     foreach {kind key} $expected {
         lassign $key label count
@@ -347,6 +360,7 @@ proc fit::parse {output settings where} {
             fpoint {dict lappend result f [concat $label $numbers]}
             spoint {dict lappend result s [concat $label $numbers]}
             zpoint {dict lappend result z[lindex $label 0] [concat [lindex $label 1] $numbers]}
+            ppoint {dict set result port $numbers}
         }
     }
     return $result
@@ -505,6 +519,17 @@ proc fit::constants {corner points settings design} {
         }
         dict set row span_s_${word}_v [span $levels $gains $span_share]
     }
+
+    # the first cell's pole: the port's series impedance at the stimulus
+    # frequency is R + j omega L with L = 1/(2 pi f_p g_mF), R = 1/g_mF,
+    # so f_p = f R/X; the port's capacitance is inside X
+    lassign [dict get $points port] resistance reactance
+    if {$resistance <= 0 || $reactance <= 0} {
+        error [format "corner %s: the input port reads %.4g + j%.4g ohm at %g MHz, not a resistance with an inductive part" \
+            $name $resistance $reactance [dict get $settings stimulus_mhz]]
+    }
+    dict set row rport_ohm $resistance
+    dict set row fp_mhz [expr {[dict get $settings stimulus_mhz] * $resistance / $reactance}]
     return $row
 }
 

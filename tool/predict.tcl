@@ -8,6 +8,7 @@ namespace eval predict {
     variable columns {
         corner mode vbs_end f_mhz c1_pf c2_pf im_ua m_eff k_eff gmf_vbf0_ms gms_ms
         cminv_origin_per_pf cminv_min_per_pf cminv_max_per_pf
+        fp_mhz l_origin_nh cminv_l_origin_per_pf
         vc2_min_v vc2_max_v vc2_mean_v vc2_in_fit vz_peak_v span_s_v vz_in_span
         vin_peak_v tuning_ratio pinch_bound_pct eq12_v eq12_pct turn_v turn_pct
         switching f_switch_mhz
@@ -202,6 +203,9 @@ proc predict::run {row stimulus settings mode end} {
         im_ua [expr {$im * 1e6}] m_eff $meff k_eff $keff \
         gmf_vbf0_ms [expr {$gmf0 * 1e3}] gms_ms [expr {$gms * 1e3}] \
         cminv_origin_per_pf [expr {$sign * $gms * $cq / $gmf0 * 1e-12}] \
+        fp_mhz [dict get $row fp_mhz] \
+        l_origin_nh [expr {1e9 / (2 * $pi * [dict get $row fp_mhz] * 1e6 * $gmf0)}] \
+        cminv_l_origin_per_pf [expr {($sign * $gms * $cq / $gmf0 - $omega ** 2 / (2 * $pi * [dict get $row fp_mhz] * 1e6 * $gmf0)) * 1e-12}] \
         cminv_min_per_pf [expr {$cminv_min * 1e-12}] \
         cminv_max_per_pf [expr {$cminv_max * 1e-12}] \
         vc2_min_v $vc2_min vc2_max_v $vc2_max \
@@ -214,6 +218,28 @@ proc predict::run {row stimulus settings mode end} {
         pinch_bound_pct [expr {100.0 * $im / sqrt($im ** 2 + $ix_peak ** 2)}] \
         eq12_v $eq12_v eq12_pct [expr {100.0 * $eq12_v / $vin_peak}] \
         turn_v $turn_v turn_pct [expr {100.0 * $turn_v / $vin_peak}]
+}
+
+# The prediction of C_M^-1 and of the first cell's series inductance at one
+# value of sigma (the integral of q since release, in C s) at one V_BS end
+# of a fit row, in direct mode: V_C2 by the copy B integration of Eq. 11,
+# g_mF by Eq. 4 at that V_C2, C_M^-1 = g_mS/(m C1 g_mF) and
+# L = 1/(2 pi f_p g_mF). Returns {cminv L gmf vc2} in SI units.
+proc predict::inverse {row stimulus end sigma} {
+    variable pi
+    set rail [expr {[dict get $row vdd] / 2.0}]
+    set kf [expr {[dict get $row kf_ms_per_v] * 1e-3}]
+    set gms [expr {[dict get $row gms_${end}_ms] * 1e-3}]
+    set meff [expr {[dict get $stimulus m] / [dict get $row beta_f]}]
+    set keff [expr {[dict get $stimulus k] * [dict get $row beta_b_$end]}]
+    set c1 [dict get $stimulus c1]
+    set vc2 [expr {[dict get $row vbf0_v] - $keff * $gms / ($meff * $c1 * [dict get $stimulus c2]) * $sigma}]
+    set gmf [expr {$kf * ($rail - $vc2 - [dict get $row vtpf_v])}]
+    if {$gmf <= 0} {
+        error [format "corner %s, %s V_BS end: g_mF reaches 0 at V_C2 = %.4g V" [dict get $row corner] $end $vc2]
+    }
+    list [expr {$gms / ($meff * $c1 * $gmf)}] \
+        [expr {1.0 / (2 * $pi * [dict get $row fp_mhz] * 1e6 * $gmf)}] $gmf $vc2
 }
 
 # Least and greatest of a list
