@@ -17,7 +17,7 @@ proc row {args} {
         kf_ms_per_v 2.5 vtpf_v 0.5 gmf_rms_pct 1 ks_ms_per_v 2.0 vtps_v 0.5 gms_rms_pct 1 \
         gmf0_ms 0.75 gms_low_ms 0.8 gms_high_ms 0.25 \
         beta_f 1.0 beta_s_low 1.0 beta_s_high 1.0 beta_b_low 1.0 beta_b_high 1.0 \
-        span_s_low_v 0.3 span_s_high_v 0.1] $args
+        span_s_low_v 0.3 span_s_high_v 0.1 rport_ohm 1333.33 fp_mhz 500] $args
 }
 
 # A copy of the committed fit with one text replaced, in a new folder
@@ -358,5 +358,21 @@ test predict-ideal-deck {C_M^-1 at the origin agrees with the ideal deck within 
 
 remove_scratch
 set failures $::tcltest::numTests(Failed)
+test predict-pole-origin {the series inductance and C_M^-1 less omega^2 L at the origin against a hand calculation} -body {
+    # L = 1/(2 pi 500 MHz 0.75 mS) = 424.4 nH; omega^2 L at 10 MHz = 1.6755e9 /F
+    set result [predict::run [row] $stimulus $settings direct low]
+    set cminv [expr {[dict get $result cminv_origin_per_pf] * 1e12}]
+    list [near [dict get $result l_origin_nh] 424.413 1e-4] \
+        [near [dict get $result cminv_l_origin_per_pf] [expr {($cminv - 1.67552e9) * 1e-12}] 1e-4]
+} -result {1 1}
+
+test predict-inverse-origin {predict::inverse at sigma = 0 gives Eq. 11 and L at V_BF0} -body {
+    lassign [predict::inverse [row] $stimulus low 0.0] cminv inductance gmf vc2
+    set m [dict get $stimulus m]
+    list [near $gmf 0.75e-3 1e-9] [near $vc2 0.1 1e-12] \
+        [near $cminv [expr {0.8e-3 / ($m * [dict get $stimulus c1] * 0.75e-3)}] 1e-9] \
+        [near $inductance 424.413e-9 1e-4]
+} -result {1 1 1 1}
+
 cleanupTests
 exit [expr {$failures > 0}]
