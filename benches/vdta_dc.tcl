@@ -381,6 +381,7 @@ proc vdta_dc::figures {dir end stimulus} {
         reach_margin_f $reach_f \
         reach_margin_s $reach_s \
         lin_margin_f [expr {$span_f / $vin_peak}] \
+        capacity_f_ua [expr {1e6 * $gmf_min * $span_f}] \
         xp_peak_ua [expr {1e6 * $xp_peak}] \
         in_peak_ua [expr {1e6 * $in_peak}] \
         gmf_min_ms [expr {1e3 * $gmf_min}] \

@@ -56,7 +56,10 @@ The parts are numbered as in mobcap-sizer architecture, section Order of work.
        direct mode (C1, C2, RESET tie, Z servo) and the loop testbench built,
        with the supply and pinch rows measured on the schematic (run X);
        the tuning and agreement testbenches and the first cell's pole in the
-       fit (run Y); inverting mode and HOLD not started
+       fit (run Y); three attempts at the pinch bound recorded in
+       ``doc/attempts/`` (run Z), and the first cell's capacity printed by
+       vdta_dc; the balance of the loop swing by the size step, inverting
+       mode and HOLD not started
    * - 4
      - Emulator top with MiM units and guard ring, every memcap testbench and
        fault
@@ -866,8 +869,10 @@ the pinch bound).
        the agreement testbench carries -ω²L q and the pole's action on x+;
        on the ideal one-pole loop Eq. 11 alone leaves 27.9 % and the pole
        carried 0.97 % (``agreement-ideal-pole`` in ``tests/agreement.test``).
-       The tuning testbench removes L at V_BF0. (f/f_p)(I_m/I_x,peak) is not
-       printed.
+       The tuning testbench removes L at V_BF0. The budget
+       (f/f_p)(I_m/I_x,peak) of at most 0.2 is met in the prediction:
+       ``pole_share`` of ``design/memcap/predict.csv`` is 0.015 to 0.122 over
+       the corners and both V_BS ends, largest at ss, high end.
    * - 35
      - m = 3 cannot keep span_S above v_z,peak at both V_BS ends: at a fixed
        size g_mS and span_S both scale with the overdrive, so a g_mS ratio
@@ -959,7 +964,7 @@ runs T and U with the tool's fit and prediction on the VDTA of run P, and
 run V with the repairs of the fourth review, run W with the size
 step of the emulator study, part 1, run X with the memcap schematic
 and loop testbench of part 2, and run Y with the tuning and agreement
-testbenches of part 3.
+testbenches of part 3, and run Z with the pinch attempts of part 4.
 
 - Run A: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the layout and
   netlist that ``make`` built from the sizes of the first VDTA. DRC, LVS and PEX of
@@ -1076,6 +1081,12 @@ testbenches of part 3.
   applied and ``make netlist``, and ``tclsh tests/agreement.test``. The
   parts of the agreement error were printed by ``benches/agreement.tcl`` on
   the loop runs of run X.
+- Run Z: on 2026-12-25, three copies of the project with the changes of
+  ``doc/attempts/pinch_1_gms.rst``, ``pinch_2_m.rst`` and
+  ``pinch_3_both.rst``, each written with ``make netlist`` and
+  ``bin/mobcap-sizer write``, and ``signoff sim signoff/memcap.toml loop
+  --schematic --samples 0`` at the five corners at their own temperature and
+  supply. The tables were printed by ``doc/attempts/loop_table.tcl``.
 - The arrangements of row 23 that did not land were run on scratch
   netlists with a scratch deck that is not kept.
 - The sizing run behind row S2, a random search over 120 sizings of the

@@ -228,6 +228,10 @@ prediction. ``fit`` likewise takes a ``--jobs`` count of 1 or more only.
      - the fit's f_p, the series inductance L = 1/(2π f_p g_mF) at V_BF0
        (nH), and C_M^-1 at the origin less ω²L, as the tuning testbench reads
        it (Emulator in direct mode, sections Tuning and The first cell's pole)
+   * - pole_share
+     - (f/f_p)(I_m/I_x,peak), the share of C_M^-1 that the first cell's
+       series inductance shifts, held to at most 0.2 by mobcap-sizer
+       architecture, section Budgets
    * - vc2_min_v, vc2_max_v, vc2_mean_v, vc2_in_fit
      - V_C2 over the fifth period, and ``yes`` when it stays inside the
        fitted V_BF range

@@ -1163,6 +1163,13 @@ hand figures of a linear transfer.
    * - ``lin_margin_f``
      - ``lin_span_f_v`` over v_in,peak
      - loop_span_f, at least 1
+   * - ``capacity_f_ua``
+     - The first cell's linear current capacity, ``gmf_min_ms`` times
+       ``lin_span_f_v`` (µA), against the loop's peak of
+       sqrt(I_m² + I_x,peak²), 224 µA at I_x,peak = 100 µA; 58.2 µA at the
+       low-V_BS end and 110.4 µA at the high end at tt, 27 °C, 1.8 V on the
+       schematic (run Y of the design review table)
+     - printed only
    * - ``lin_span_s_v``
      - The same span for x+, copy A and copy B on the Z sweep
      - loop_span_s, at least 0.2123 V (v_z,peak, rounded up)

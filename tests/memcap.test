@@ -231,4 +231,9 @@ test memcap-branches-bad-end {the branch table refuses an end of the V_BS range 
     list $code $output
 } -result {1 {loop_branches: end 'middle' is not low or high}} -cleanup remove_scratch
 
+test memcap-attempt-table-missing {the attempt table fails on a folder without the corner runs} -body {
+    lassign [run [info nameofexecutable] [file join $root doc attempts loop_table.tcl] [scratch]] code output
+    list $code [string match "*no files matched*" $output]
+} -result {1 1} -cleanup remove_scratch
+
 cleanupTests

@@ -374,5 +374,14 @@ test predict-inverse-origin {predict::inverse at sigma = 0 gives Eq. 11 and L at
         [near $inductance 424.413e-9 1e-4]
 } -result {1 1 1 1}
 
+test predict-pole-share {(f/f_p)(I_m/I_x,peak) against a hand calculation} -body {
+    # I_x,peak = g_mS v_z,peak with v_z,peak = I_m/(omega m C1)
+    set result [predict::run [row] $stimulus $settings direct low]
+    set omega [expr {2 * acos(-1) * [dict get $stimulus f]}]
+    set vz [expr {[dict get $stimulus im] / ($omega * [dict get $stimulus m] * [dict get $stimulus c1])}]
+    set share [expr {[dict get $stimulus f] / 500e6 * [dict get $stimulus im] / (0.8e-3 * $vz)}]
+    near [dict get $result pole_share] $share 0.01
+} -result 1
+
 cleanupTests
 exit [expr {$failures > 0}]

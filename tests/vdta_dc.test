@@ -143,7 +143,8 @@ test vdta-dc-linear {linear curves with a known mismatch and rest currents give 
             vin_peak_v [expr {hypot($i_m, $xp_peak + 0.4e-6) / $gmf}] \
             reach_margin_f [expr {(0.995 * $gmf * 0.9 - $m * 0.3e-6) / hypot($i_m, $xp_peak + 0.4e-6)}] \
             reach_margin_s [expr {min($gms * 0.9 + 0.4e-6, $gms * 0.9 - 0.4e-6) / ($xp_peak + 0.4e-6)}] \
-            lin_margin_f [expr {0.9 * $gmf / hypot($i_m, $xp_peak + 0.4e-6)}]] {
+            lin_margin_f [expr {0.9 * $gmf / hypot($i_m, $xp_peak + 0.4e-6)}] \
+            capacity_f_ua [expr {1e6 * 1e-3 * 0.9}]] {
         if {![check $name [dict get $f $name] $expected 0.002]} {
             lappend result $name
         }
@@ -337,7 +338,7 @@ test vdta-dc-ends {the figures of both V_BS ends are printed, low end first} -bo
         }
     }
     list $code [llength $pairs] $values
-} -result [list 0 84 [list [format %.4g [expr {1e6 * $gms * $vzpeak}]] [format %.4g [expr {1e6 * $gms * $vzpeak / 2}]]]]
+} -result [list 0 88 [list [format %.4g [expr {1e6 * $gms * $vzpeak}]] [format %.4g [expr {1e6 * $gms * $vzpeak / 2}]]]]
 
 # Missing and garbled input must fail, and print no figure
 
@@ -427,7 +428,7 @@ test vdta-dc-signoff-dir {the run folder comes from SIGNOFF_DIR when no folder i
     unset ::env(SIGNOFF_DIR)
     array set ::env $saved
     list $code [llength [figures $output]]
-} -result {0 84}
+} -result {0 88}
 
 test vdta-dc-garbled-spec {a missing design-inputs file fails} -body {
     set dir [write_run [linear_model]]

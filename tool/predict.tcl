@@ -8,7 +8,7 @@ namespace eval predict {
     variable columns {
         corner mode vbs_end f_mhz c1_pf c2_pf im_ua m_eff k_eff gmf_vbf0_ms gms_ms
         cminv_origin_per_pf cminv_min_per_pf cminv_max_per_pf
-        fp_mhz l_origin_nh cminv_l_origin_per_pf
+        fp_mhz l_origin_nh cminv_l_origin_per_pf pole_share
         vc2_min_v vc2_max_v vc2_mean_v vc2_in_fit vz_peak_v span_s_v vz_in_span
         vin_peak_v tuning_ratio pinch_bound_pct eq12_v eq12_pct turn_v turn_pct
         switching f_switch_mhz
@@ -206,6 +206,7 @@ proc predict::run {row stimulus settings mode end} {
         fp_mhz [dict get $row fp_mhz] \
         l_origin_nh [expr {1e9 / (2 * $pi * [dict get $row fp_mhz] * 1e6 * $gmf0)}] \
         cminv_l_origin_per_pf [expr {($sign * $gms * $cq / $gmf0 - $omega ** 2 / (2 * $pi * [dict get $row fp_mhz] * 1e6 * $gmf0)) * 1e-12}] \
+        pole_share [expr {$f / ([dict get $row fp_mhz] * 1e6) * $im / $ix_peak}] \
         cminv_min_per_pf [expr {$cminv_min * 1e-12}] \
         cminv_max_per_pf [expr {$cminv_max * 1e-12}] \
         vc2_min_v $vc2_min vc2_max_v $vc2_max \

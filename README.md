@@ -129,7 +129,7 @@ Every table and key of the design inputs must be present. An error names the fil
 | `benches/` | ngspice decks and their measurement scripts |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | tcltest suites and the case deck runner; `tests/cases/` holds their inputs and the case decks, and `tests/faults/` the planted faults |
-| `doc/` | the VDTA description, the emulator description, the tool guide, the design review table, and the pictures and tables with their generators |
+| `doc/` | the VDTA description, the emulator description, the tool guide, the design review table, and the pictures and tables with their generators; `doc/attempts/` holds the recorded attempts at the pinch bound |
 
 ## Tests
 
