@@ -61,8 +61,9 @@ RESET and the Z servo
 
 The servo's error signal is copy B's own current, read on C2. While RESET
 is asserted, C2 is tied through a transmission gate and an ``xhigh_po``
-resistor of 10 µm (73.5 kΩ in ngspice at every corner, since no corner sets the resistors) to the output of a unity-gain
-buffer of VBM, so the mean copy B current flows through the tie. The servo
+resistor of 10 µm (73.5 kΩ in ngspice at every corner, since no corner
+sets the resistors) to the output of a unity-gain buffer of VBM, so the
+mean copy B current flows through the tie. The servo
 compares V_C2 with the buffer's output, that is, across the tie, so the
 buffer's offset does not enter its error. After release, C2 integrates copy
 B alone, and V_C2 - V_BF0 is the integral of copy B's current.
@@ -161,7 +162,10 @@ once at each of the five corners for the pinch row, and for 40 Monte Carlo
 samples. signoff does not take the pinch figures from the supply runs at
 the same points. The whole memcap sign-off of run X took 16 min 32 s on
 two cores (``taskset -c 0,1``), 16 min 29 s of it in the spec check with
-every bench, against the budget of 25 minutes. On the extracted VDTA the
+every bench, against the budget of 25 minutes. That run came before the
+tuning and agreement benches of run Y, which add five AC runs and five more
+runs of the loop deck (about two minutes of one core); the sign-off was not
+timed on two cores again. On the extracted VDTA the
 loop bench alone would cost about 90 × 32 s, 24 minutes on two cores, so
 once the memcap layout exists the acquisition must be shortened, which
 needs a faster servo (Known limits).
