@@ -28,12 +28,7 @@ namespace eval agreement {
 proc agreement::row {corner} {
     variable root
     variable fit_path
-    foreach row [fit::load [file join $root $fit_path]] {
-        if {[dict get $row corner] eq $corner} {
-            return $row
-        }
-    }
-    error "$fit_path holds no corner '$corner'"
+    fit::corner_row [file join $root $fit_path] $fit_path $corner
 }
 
 # Figures of one end: rms_err_pct, and the same with the prediction of

@@ -70,15 +70,9 @@ proc tuning::report {dir {corner ""}} {
         }
         set corner $::env(SIGNOFF_CORNER)
     }
-    set rows [lmap row [fit::load [file join $root $fit_path]] {
-        if {[dict get $row corner] ne $corner} continue
-        set row
-    }]
-    if {[llength $rows] != 1} {
-        error "$fit_path holds no corner '$corner'"
-    }
+    set row [fit::corner_row [file join $root $fit_path] $fit_path $corner]
     set f [dict get [predict::stimulus [spec::design [file join $root $spec_path]]] f]
-    set figures [figures $dir [lindex $rows 0] $f]
+    set figures [figures $dir $row $f]
     foreach name {cm_low_pf cm_high_pf r_low_ohm r_high_ohm l_nh cm_ratio} {
         puts [format "%s = %.6g" $name [dict get $figures $name]]
     }

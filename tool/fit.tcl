@@ -649,3 +649,13 @@ proc fit::load {path} {
     }
     return $rows
 }
+
+# The row of one corner of a fit file; errors name the file as shown
+proc fit::corner_row {path shown corner} {
+    foreach row [load $path] {
+        if {[dict get $row corner] eq $corner} {
+            return $row
+        }
+    }
+    error "$shown holds no corner '$corner'"
+}
