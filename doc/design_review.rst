@@ -951,6 +951,12 @@ the pinch bound).
        samples void under the 1 mV rule; every sample prints its mean copy
        B current (median 34 nA, largest 1,439 nA). The budget stays listed
        in ``signoff/pending`` as plan:budget:loop_settling.
+   * - 39
+     - The Z servo oscillated with RESET asserted: phase margin -29.7 to 45.5°.
+     - Blocks row 4 after reset.
+     - Slower integrator, split held state, stronger buffer.
+     - Servo and reset benches.
+     - Margin 58.6 to 88.0° (run AA).
 
 What was run
 ------------
@@ -964,7 +970,8 @@ runs T and U with the tool's fit and prediction on the VDTA of run P, and
 run V with the repairs of the fourth review, run W with the size
 step of the emulator study, part 1, run X with the memcap schematic
 and loop testbench of part 2, and run Y with the tuning and agreement
-testbenches of part 3, and run Z with the pinch attempts of part 4.
+testbenches of part 3, run Z with the pinch attempts of part 4, and run
+AA with the damped servo.
 
 - Run A: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the layout and
   netlist that ``make`` built from the sizes of the first VDTA. DRC, LVS and PEX of
@@ -1087,6 +1094,18 @@ testbenches of part 3, and run Z with the pinch attempts of part 4.
   ``bin/mobcap-sizer write``, and ``signoff sim signoff/memcap.toml loop
   --schematic --samples 0`` at the five corners at their own temperature and
   supply. The tables were printed by ``doc/attempts/loop_table.tcl``.
+- Run AA: on 2026-12-25, ``signoff sim signoff/memcap.toml`` with
+  ``--schematic``: the servo bench at the 45 supply points and at 40 tt
+  samples, the reset bench at the five corners, the loop bench at the 45
+  points and at 40 tt samples, and the tuning and agreement benches at the
+  five corners, once on the committed design and, for the servo, reset and
+  loop benches at the points, once on the design before the servo was
+  damped (a worktree of the previous commit with the new benches copied
+  in); the reset deck at the five corners with holds of 10, 15, 25 and
+  30 µs and at tt with 1 ns steps, on scratch copies; the reset bench at
+  ss, -40 °C, 1.62 V over 10 samples on both designs; ``tclsh
+  doc/loop_branches.tcl ff 125 1.98 low``; and ``tclsh tests/servo.test``
+  and ``tests/reset.test``. The figures are in Emulator in direct mode.
 - The arrangements of row 23 that did not land were run on scratch
   netlists with a scratch deck that is not kept.
 - The sizing run behind row S2, a random search over 120 sizings of the

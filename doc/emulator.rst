@@ -39,7 +39,9 @@ Ports
    * - RESET
      - in
      - Asserted high (VDD). Ties C2 to the buffered V_BF0 and runs the fast
-       integrator of the servo.
+       integrator of the servo. After power-up, hold it for at least 25 µs
+       before release: the rows of the reset bench hold from that hold on
+       at the five corners (section The reset bench).
    * - GND, VDD, VSS
      - supply
      - 0 V and ±vdd/2.
@@ -68,7 +70,7 @@ compares V_C2 with the buffer's output, that is, across the tie, so the
 buffer's offset does not enter its error. After release, C2 integrates copy
 B alone, and V_C2 - V_BF0 is the integral of copy B's current.
 
-The servo has three parts:
+The servo has three parts, and the buffer drives the tie:
 
 .. list-table::
    :header-rows: 1
@@ -76,28 +78,124 @@ The servo has three parts:
 
    * - Part
      - Function
+   * - V_BF0 buffer
+     - A five-transistor OTA in unity gain with an 8-finger tail (14 µA),
+       more than the tie draws with C2 at either rail
+       ((V_BF0 + vdd/2)/R_tie = 13.7 µA at 1.98 V), and an output
+       resistance small beside the tie's.
    * - Fast integrator
-     - An OTA of two 1/4 µm NMOS inputs whose tail runs only while RESET is
-       asserted. Its output reaches the held state through a transmission
-       gate that opens at release. The gate opens rather than the tail alone
-       because a tail switched off leaves the OTA's mirror node to settle
-       for microseconds, which pushes charge into the held state.
+     - An OTA whose inputs are each two 0.42/16 µm NMOS fingers in series
+       and whose tail runs only while RESET is asserted. Its output reaches
+       the held state through a transmission gate that opens at release.
+       The gate opens rather than the tail alone because a tail switched
+       off leaves the OTA's mirror node to settle for microseconds, which
+       pushes charge into the held state.
    * - Proportional stage
-     - A weak OTA (two long tail fingers in series) from V_C2 - V_BF0
-       straight into Z, always on, so its 10 MHz ripple and its offset are
-       the same before and after release. It is the servo's only action
-       after release.
+     - An OTA of four tail fingers from V_C2 - V_BF0 straight into Z,
+       always on, so its 10 MHz ripple and its offset are the same before
+       and after release. It is the servo's only action after release.
    * - Held state and output stage
-     - Six 10 by 10 µm NMOS gate capacitors (about 5 pF) hold the state. Two
-       diode-connected NMOS devices clamp it to within a threshold of VBM
-       either way. A five-transistor OTA with a 28-finger tail (49 µA at
-       tt) compares the state with VBM and drives Z, so the correction is
-       bounded by its tail, the servo clamp of ``servo.clamp_ua``.
+     - Twelve 10 by 10 µm NMOS gate capacitors to VSS and twelve PMOS gate
+       capacitors to VDD (about 21 pF) hold the state, so that a power-up
+       leaves it near mid-rail. Two diode-connected NMOS devices clamp it
+       to within a threshold of VBM either way. A five-transistor OTA with
+       a 28-finger tail (49 µA at tt) compares the state with VBM and
+       drives Z, so the correction is bounded by its tail, the servo clamp
+       of ``servo.clamp_ua``.
 
-At release the integrator stops, so the servo's gain after release is that
-of the proportional stage alone. Its gain and loop pole were not measured;
-the results below show that it does not correct a drift of V_C2 within the
-five periods of the figures.
+With RESET asserted the loop runs from the held state through the output
+stage to Z, through copy B to C2 (the tie and C2 make a pole near
+1/(2π R_tie C2) = 433 kHz), and through the fast integrator back to the
+held state. The integrator's small g_m and the held state's capacitance
+put its crossover at 14 to 251 kHz over the 45 supply and temperature
+points, below that pole, and the proportional stage damps Z where the
+VDTA's own Z conductance is low. The phase margin is 58.6 to 88.0° at the
+45 points (servo bench, run AA). At release the integrator stops, so the
+servo's gain after release is that of the proportional stage alone; its
+loop after release was not measured.
+
+The servo bench
+---------------
+
+``benches/servo.tcl`` is a command bench. It copies the netlist that
+signoff gives into the run folder with the loop broken at the gate of the
+output stage: the gates of the output stage's fingers on the held state S
+move to a new net SX, joined to S by 1 GH (closed at the operating point,
+open at the frequencies read) and driven through 1 F from an AC source.
+These two elements are in the bench's copy only. It runs
+``benches/servo.sp`` there, with RESET asserted, IN driven by a current
+source as in the loop bench, and both V_BS ends, and reads
+T = -v(S)/v(SX) from 100 Hz to 100 MHz. The phase margin is 180° plus the
+phase of T where |T| passes through 1, the least over every such crossing;
+it prints ``pm_low_deg``, ``pm_high_deg``, the crossovers ``fc_low_khz``
+and ``fc_high_khz``, and ``pm_deg``, the smaller margin. A loop whose phase
+at 100 Hz lies more than 45° outside 0 to -90° does not oppose a slow
+error (an operating point where the servo is cut off or latched) and gives
+no figure, nor does a loop with no crossover. The project's rows
+``servo_margin`` (at the 45 points) and ``servo_margin_mismatch`` (40 tt
+samples) ask for at least 45°. ``tests/servo.test`` checks the margin
+against hand values (one integrator and one pole at its unity frequency,
+51.83°; three poles, past -180°) and runs the bench's command on an ideal
+stand-in (``tests/cases/servo_ideal.spice``) against the same 51.83°.
+
+The reset bench
+---------------
+
+``benches/reset.sp`` powers the memcap top up as it is used: the rails
+ramp from 0 over 1 µs, the IBIAS and V_BS sinks follow the ramp, RESET
+follows VDD through 2 kΩ and is held for 25 µs after the ramp, and IN is
+loaded by 1 MΩ and 0.5 pF. A 20 µA cosine at 10 MHz starts 5.25 periods
+before release, its amplitude rising over three periods as in the loop
+bench, and RESET falls to VSS at a peak of q. One instance runs for each
+V_BS end. ``benches/reset.tcl`` prints, for each end, the peak-to-peak
+V_C2 over the last 2 µs before the input starts (``c2_ripple_*_mv``), the
+mean V_C2 - V_BF0 there (``vc2_offset_*_mv``), and C_M from the phasors at
+10 MHz of v_in and the pin current over the first three periods after
+release, with L of the committed fit removed as the tuning bench does
+(``cm_*_pf``); then ``c2_ripple_mv``, ``vc2_offset_mv`` (the larger
+magnitude) and ``cm_ratio``. The rows ``reset_ripple`` (at most 1 mV) and
+``tuning_reset`` (at least 2, the tuning row read as the chip is used)
+hold them at the five corners. The transient steps at most 5 ns; with a
+20 µs hold at tt the ratio reads 3.097 against 3.094 with 1 ns steps (run
+AA).
+
+.. list-table:: Reset bench at the five corners against the RESET hold (run AA; the bench holds 25 µs)
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Hold (µs)
+     - c2_ripple_mv, least to largest corner
+     - Largest corner
+     - cm_ratio
+   * - 10
+     - 51.3 to 447
+     - ff
+     - 3.07 to 3.50
+   * - 15
+     - 0.14 to 74.4
+     - fs
+     - 2.96 to 3.10
+   * - 20
+     - 0.0001 to 1.02
+     - ss
+     - 2.94 to 3.10
+   * - 25
+     - 0.00001 to 0.16
+     - ss
+     - 2.94 to 3.10
+   * - 30
+     - 0.00001 to 0.03
+     - ss
+     - 2.94 to 3.10
+
+The tuning ratio stays above 2 from a hold of 10 µs on, but C2 is still
+slewing towards V_BF0 there; it rests within the 1 mV of the reset_ripple
+row from 25 µs on, the least of the holds run. With the servo before this
+design (run AA, same bench at 25 µs) C2 swung 697 mV peak to peak at fs
+and the ratio read 1.81 at tt.
+``tests/reset.test`` checks the figures on written data against hand
+values and runs the deck on an ideal stand-in
+(``tests/cases/reset_ideal.spice``: 0.6 mV ripple, 2 mV offset, 10 pF).
 
 The loop bench
 --------------
@@ -154,36 +252,37 @@ each end.
 Time
 ----
 
-One deck run holds two transients of 17.25 periods each. It takes 15.8 s
-on the schematic VDTA and 32.4 s on the extracted VDTA (``signoff extract
-signoff/memcap.toml vdta``, the same deck on one thread, tt, 27 °C,
-1.8 V; run X). The sign-off runs the bench 90 times: at the 45 supply points,
-once at each of the five corners for the pinch row, and for 40 Monte Carlo
-samples. signoff does not take the pinch figures from the supply runs at
-the same points. The whole memcap sign-off of run X took 16 min 32 s on
-two cores (``taskset -c 0,1``), 16 min 29 s of it in the spec check with
-every bench, against the budget of 25 minutes. That run came before the
-tuning and agreement benches of run Y, which add five AC runs and five more
-runs of the loop deck (about two minutes of one core); the sign-off was not
-timed on two cores again. On the extracted VDTA the
-loop bench alone would cost about 90 × 32 s, 24 minutes on two cores, so
-once the memcap layout exists the acquisition must be shortened, which
-needs a faster servo (Known limits).
+One loop deck run holds two transients of 17.25 periods each. It takes
+15.8 s on the schematic VDTA and 32.4 s on the extracted VDTA (``signoff
+extract signoff/memcap.toml vdta``, the same deck on one thread, tt,
+27 °C, 1.8 V; run X). The sign-off runs the bench 90 times: at the 45
+supply points, once at each of the five corners for the pinch row, and for
+40 Monte Carlo samples. signoff does not take the pinch figures from the
+supply runs at the same points. The whole memcap sign-off of run X took
+16 min 32 s on two cores (``taskset -c 0,1``), against the budget of 25
+minutes. That run came before the tuning and agreement benches of run Y
+(five AC runs and five more runs of the loop deck) and the servo and reset
+benches of run AA (85 AC runs of a few seconds each, and five reset runs of
+100 to 160 s each on a loaded machine); the sign-off was not timed on two
+cores again. On the extracted VDTA the loop bench alone would cost about
+90 × 32 s, 24 minutes on two cores, so once the memcap layout exists the
+acquisition must be shortened.
 
 Results
 -------
 
-Run X is ``signoff run signoff/memcap.toml`` on two cores. Of the 90 ends
-of the 45 supply points, 31 settle and give a supply figure, and only 7
-points settle at both ends, so the supply row has a figure at 7 of 45
-points. Six ends latch with v_in at the half rail, all at the cold low-supply
-points of sf and fs: sf, -40 °C, 1.62 V at both ends, and the high end at
-sf, -40 °C, 1.8 V, at sf, 27 °C, 1.62 V, and at fs, -40 and 27 °C, 1.62 V.
-The other voided ends drift by more than 1 mV a period after release (up to
-22 mV at fs, -40 °C, 1.98 V, high end), from 50 to 1,100 nA of mean copy B
-current.
+Run AA is ``signoff sim signoff/memcap.toml loop`` at the 45 supply points
+and at the 40 tt samples. Of the 90 ends of the 45 supply points, 57 settle
+and give a supply figure, and 25 points settle at both ends, so the supply
+row has a figure at 25 of 45 points. Six ends latch with v_in at the half
+rail, both ends at sf, -40 °C, 1.62 and 1.8 V and at sf, 27 °C, 1.62 V.
+The other voided ends drift by 1.13 to 12.1 mV a period after release
+(largest at sf, -40 °C, 1.98 V, low end), from 32 to 596 nA of mean copy B
+current. Of the 7 points that gave a figure before the servo was damped
+(run X), 6 still do; ss, 27 °C, 1.62 V now drifts by 1.29 and 1.23 mV at
+its two ends (0.583 mA before).
 
-.. list-table:: Corner points of the pinch row (run X)
+.. list-table:: Corner points of the pinch row (run AA)
    :header-rows: 1
    :widths: 10 18 18 18 18 18
 
@@ -194,71 +293,72 @@ current.
      - Copy B mean, low / high (nA)
      - V_C2 change, low / high (mV)
    * - tt
-     - 0.739 / 0.431
-     - 92.4 / 98.5
-     - 0.351 / 0.272
-     - 29 / -56
-     - 0.81 / -1.13 (void)
+     - 0.710 / 0.445
+     - 93.4 / 98.5
+     - 0.388 / 0.270
+     - 4 / -21
+     - 0.17 / -0.41
    * - ss
-     - 0.642 / 0.390
-     - 96.1 / 99.4
-     - 0.696 / 0.772
-     - 6 / 56
-     - 0.31 / 1.61 (void)
+     - 0.725 / 0.467
+     - 82.1 / 93.5
+     - 0.608 / 0.599
+     - -46 / -70
+     - -1.24 (void) / -1.88 (void)
    * - ff
-     - 0.775 / 0.488
-     - 93.1 / 97.5
-     - 0.348 / 0.216
-     - 147 / -224
-     - 3.45 (void) / -4.96 (void)
+     - 0.803 / 0.484
+     - 92.8 / 97.5
+     - 0.339 / 0.226
+     - -16 / -25
+     - -0.41 / -0.54
    * - sf
-     - 0.751 / 0.455
-     - 90.6 / 90.7
-     - 0.687 / 0.510
-     - -130 / -139
-     - -3.15 (void) / -3.38 (void)
+     - 0.573 / 0.383
+     - 98.3 / 95.5
+     - 0.848 / 0.834
+     - 306 / 107
+     - 7.13 (void) / 2.40 (void)
    * - fs
-     - 0.730 / 0.396
-     - 65.2 / 92.3
-     - 0.494 / 0.368
-     - -133 / -13
-     - -3.02 (void) / 0.32
+     - 0.768 / 0.478
+     - 74.2 / 98.5
+     - 0.411 / 0.252
+     - -35 / -56
+     - -0.80 / -1.13 (void)
 
 The figures of voided ends are read from the run folders with the
-procedures of ``benches/loop.tcl``; signoff has no value there. No corner
-settles at both ends, so the pinch row has no figure. Where an end settles
-the pinch is 65 to 99 %, against 89 % from the bound of mobcap-sizer
-architecture, section Physical bounds, at I_x,peak = 100 µA. Of the 40 Monte
-Carlo samples at tt, 14 settle at both ends (pinch 77.8 to 98.7 %), and the
-mean copy B current over all samples and ends has a median of 34 nA and a
-largest magnitude of 1,439 nA.
+procedures of ``benches/loop.tcl``; signoff has no value there. tt and ff
+settle at both ends and give pinch figures of 98.5 and 97.5 % (the larger
+end), against 89 % from the bound of mobcap-sizer architecture, section
+Physical bounds, at I_x,peak = 100 µA. Of the 40 Monte Carlo samples at
+tt, 32 settle at both ends (pinch 96.4 to 99.2 %), and the mean copy B
+current over all samples and ends has a median magnitude of 19 nA and a
+largest of 1,172 nA.
 
-The seven points with a value give 0.358 mA (ss, 27 °C, 1.62 V, high end)
-to 0.774 mA (sf, 27 °C, 1.98 V, low end), which misses the 0.75 mA row.
-Over every end that settles, the low-V_BS end draws 0.528 to 0.815 mA (15
-ends) and the high end 0.358 to 0.477 mA (16 ends).
+The 25 points with a value give 0.628 mA (ss, -40 °C, 1.8 V) to 0.818 mA
+(ff, 27 °C, 1.98 V); 14 of them meet the 0.75 mA row. Over the points that
+settle at both ends, the low-V_BS end draws 0.628 to 0.818 mA and the high
+end 0.392 to 0.509 mA.
 
 Supply budget
 -------------
 
 The worst supply point of the 45, with voided ends counted, is ff, 125 °C,
-1.98 V at the low-V_BS end, where the rails carry 0.856 mA (the end does not
-settle; its V_C2 moves 3.9 mV in the fifth period). ``doc/loop_branches.tcl``
+1.98 V at the low-V_BS end, where the rails carry 0.937 mA (the end does not
+settle; its V_C2 moves 1.6 mV in the fifth period). ``doc/loop_branches.tcl``
 splits the rail of every branch off through its own ammeter and runs the
 loop bench's transient there; ``tests/memcap.test`` checks that its rails
 equal the loop bench's supply figure at tt, 27 °C, 1.8 V.
 
-.. csv-table:: Mean current of each branch over the fifth period, ff, 125 °C, 1.98 V, low-V_BS end (run X), against the 750 µA of the supply row
+.. csv-table:: Mean current of each branch over the fifth period, ff, 125 °C, 1.98 V, low-V_BS end (run AA), against the 750 µA of the supply row
    :file: loop_branches.csv
    :header-rows: 1
 
-The VDTA takes 803 µA of VDD there, 53 µA more than the whole supply row,
-and 636 µA of it is in the mirrors and outputs. The servo's output stage
-adds 42 µA (its tail of 28 fingers, bounded by the servo clamp), the bias,
-buffer and proportional stage 11 µA. The budget of mobcap-sizer
-architecture, section Budgets, leaves 60 µA for the RESET buffer, the servo
-and the V_BS replica, which these parts meet, but the VDTA in the loop is
-above its own 0.69 mA budget before they are added.
+The VDTA takes 871 µA of VDD there, 121 µA more than the whole supply row,
+and 684 µA of it is in the mirrors and outputs. The servo's output stage
+adds 43 µA (its tail of 28 fingers, bounded by the servo clamp), the V_BF0
+buffer 15 µA (its 8-finger tail), and the bias and proportional stage
+8 µA. The budget of mobcap-sizer architecture, section Budgets, leaves
+60 µA for the RESET buffer, the servo and the V_BS replica; these parts
+take 66 µA here, and the VDTA in the loop is above its own 0.69 mA budget
+before they are added.
 
 Tuning
 ------
@@ -275,43 +375,51 @@ with one pole at 100 MHz (``tests/cases/eq3_memcap.spice``), C_M reads
 57.45 pF at both ends against m C1 g_mF/g_mS = 57.45 pF; with L left in it
 reads 71.9 pF.
 
-.. list-table:: Tuning on the memcap schematic (run Y)
+.. list-table:: Tuning on the memcap schematic (run AA): the AC figures of the tuning bench, and the ratio of the reset bench after a power-up and a 25 µs RESET hold
    :header-rows: 1
-   :widths: 12 22 22 22 22
+   :widths: 12 18 18 16 18 18
 
    * - Corner
      - C_M, low V_BS (pF)
      - C_M, high V_BS (pF)
      - L removed (nH)
      - cm_ratio
+     - cm_ratio after reset
    * - tt
-     - 17.21
-     - 53.06
+     - 17.46
+     - 54.07
      - 432.8
-     - 3.083
+     - 3.097
+     - 3.097
    * - ss
-     - 18.01
-     - 53.25
+     - 18.34
+     - 54.20
      - 706.7
-     - 2.957
+     - 2.956
+     - 2.956
    * - ff
-     - 17.26
-     - 50.48
+     - 17.32
+     - 51.14
      - 288.5
-     - 2.925
+     - 2.952
+     - 2.965
    * - sf
-     - 17.81
-     - 52.20
+     - 18.07
+     - 53.13
      - 418.0
-     - 2.931
+     - 2.941
+     - 2.941
    * - fs
-     - 17.07
-     - 52.55
+     - 17.36
+     - 53.67
      - 483.1
-     - 3.079
+     - 3.092
+     - 3.087
 
-The row (at least 2) is met on the schematic at every corner. The tool
-predicts 3.47 from the ratio of the fitted g_mS at tt.
+The row (at least 2) is met on the schematic at every corner, both about
+the operating point, which the servo now holds (its phase margin is above
+45° at the five corners), and read in transient after a power-up and a held
+RESET. The tool predicts 3.47 from the ratio of the fitted g_mS at tt.
 
 The first cell's pole
 ---------------------
@@ -347,7 +455,7 @@ On the ideal Eq. 3 stand-in the error is 0.015 % without a pole. With one
 pole at 100 MHz (g_mF = 1.8 mS, g_mS = 0.47 mS) Eq. 11 alone leaves 27.9 %
 and the prediction with the pole carried 0.97 % (``tests/agreement.test``).
 
-.. list-table:: Agreement on the memcap schematic (run Y; void: the loop bench gives no figure)
+.. list-table:: Agreement on the memcap schematic (run AA; void: the loop bench gives no figure)
    :header-rows: 1
    :widths: 12 22 22 22 22
 
@@ -357,33 +465,33 @@ and the prediction with the pole carried 0.97 % (``tests/agreement.test``).
      - High V_BS (%)
      - Eq. 11 alone, high (%)
    * - tt
-     - 57.9
-     - 61.0
-     - 39.4 (void)
-     - 41.8
+     - 48.2
+     - 49.2
+     - 38.9
+     - 41.5
    * - ss
-     - 81.4
-     - 83.4
-     - 95.7 (void)
-     - 96.0
+     - 82.9 (void)
+     - 86.1
+     - 92.6 (void)
+     - 93.6
    * - ff
-     - 53.7 (void)
-     - 54.2
-     - 27.2 (void)
-     - 31.0
+     - 54.8
+     - 56.0
+     - 24.7
+     - 27.1
    * - sf
-     - 77.2 (void)
-     - 79.3
-     - 83.4 (void)
-     - 84.2
+     - 93.6 (void)
+     - 93.0
+     - 90.7 (void)
+     - 90.8
    * - fs
-     - 65.1 (void)
-     - 67.6
-     - 53.3
-     - 53.2
+     - 66.9
+     - 70.4
+     - 37.7 (void)
+     - 45.0
 
-Every figure misses the rows (20 % at tt, 35 % at the extremes), and only
-the tt low end, the ss low end and the fs high end settle.
+Every figure misses the rows (20 % at tt, 35 % at the extremes). Both ends
+settle at tt and ff, the low end at fs, and neither end at ss and sf.
 
 Parts of the agreement error
 ----------------------------
@@ -397,7 +505,7 @@ Y): the tracking of z against zc/m, the real admittance of Z at 10 MHz as a
 share of ωC1 (the quadrature part that it alone would give), and the first
 cell's span against the peak of v_in in the loop bench.
 
-.. list-table:: Parts of the agreement error (run Y)
+.. list-table:: Parts of the agreement error (run AA; the vdta_dc columns from run Y, on the same VDTA)
    :header-rows: 1
    :widths: 14 9 9 9 9 9 12 14 15
 
@@ -411,67 +519,76 @@ cell's span against the peak of v_in in the loop bench.
      - G_z/(ωC1) (%)
      - span_F / peak v_in (V)
    * - tt, low
-     - 57.9
-     - 52.4
-     - 3.4
-     - 13.0
-     - 20.9
+     - 48.2
+     - 33.1
+     - 15.2
+     - 24.3
+     - 20.3
      - 4.5
      - 21.0
-     - 0.120 / 0.351
+     - 0.120 / 0.388
    * - tt, high
-     - 39.4
-     - 14.8
-     - 34.8
-     - 4.8
-     - 10.1
+     - 38.9
+     - 15.2
+     - 34.1
+     - 4.7
+     - 9.8
      - 2.5
      - 8.8
-     - 0.170 / 0.272
+     - 0.170 / 0.270
    * - ss, 125 °C, 1.62 V, low
-     - 81.4
-     - 21.1
-     - 43.2
-     - 41.3
-     - 51.1
+     - 82.9
+     - 35.8
+     - 44.0
+     - 30.7
+     - 52.2
      - 4.0
      - 17.4
-     - 0.100 / 0.696
+     - 0.100 / 0.608
    * - ss, 125 °C, 1.62 V, high
-     - 95.7
-     - 4.0
-     - 53.0
-     - 47.1
-     - 64.1
+     - 92.6
+     - 3.8
+     - 50.4
+     - 37.9
+     - 67.6
      - 3.0
      - 7.4
-     - 0.100 / 0.772
+     - 0.100 / 0.599
 
-At tt the low end's error is mostly scale: the loop's C_M^-1, the
-least-squares slope of v_c against q, is 0.051 /pF against 0.077 /pF
-predicted at the origin, 34 % low. The z tracking of 4.5 % explains little
-of it. The loop runs v_in to 0.35 V, three times the first cell's span, so
-the compression of g_mF near the peaks of i_in, which the fit's small-signal
-g_mF in v_c does not follow, is the likely source of both the scale part and
-the rest. At the high end the quadrature part, 34.8 %, is four times what the
-Z conductance of vdta_dc alone gives, so it comes from more than the
-conductance of Z (the servo's proportional stage and output stage also sit
-on Z in the loop, and vdta_dc holds them out). At ss, 125 °C, 1.62 V v_in
-reaches 0.70 to 0.77 V, seven times the span, and the offset of -82 to
--87 mV and the distortion dominate: the first cell clips. These
-attributions are read from the parts and the vdta_dc figures; no run
-removed one mechanism at a time.
+At tt the low end's error is mostly scale (33.1 %), with an offset part of
+24.3 %. The z tracking of 4.5 % explains little of it. The loop runs v_in
+to 0.39 V, three times the first cell's span, so the compression of g_mF
+near the peaks of i_in, which the fit's small-signal g_mF in v_c does not
+follow, is the likely source of the scale part and the rest. At the high
+end the quadrature part, 34.1 %, is four times what the Z conductance of
+vdta_dc alone gives, so it comes from more than the conductance of Z (the
+servo's proportional stage and output stage also sit on Z in the loop, and
+vdta_dc holds them out). At ss, 125 °C, 1.62 V v_in reaches 0.60 to
+0.61 V, six times the span, and the quadrature, offset and distortion
+parts dominate: the first cell clips. These attributions are read from the
+parts and the vdta_dc figures; no run removed one mechanism at a time.
 
 Known limits
 ------------
 
-- The servo acquires slowly and with little damping at the hot and fast
-  points. With a weak tie the loop from the servo to copy B's mean current
-  and back through C2 is a double integrator, damped only by the tie and
-  the loop's own dependence of copy B's mean on V_C2. With the tie of this
-  design, 20 periods of acquisition at tt, 125 °C, 1.98 V and fs, 27 °C,
-  1.98 V still leave copy B's mean swinging by 60 to 500 nA with a period of
-  about 15 stimulus periods (scratch runs, not kept).
+- The servo's damping with RESET asserted depends on the Z conductance of
+  the VDTA, which mismatch moves either way. At the 45 supply and
+  temperature points the phase margin is 58.6 to 88.0°, but of the 40 tt
+  samples 35 meet the 45° of the servo_margin_mismatch row, 3 give -1.5,
+  22.4 and 27.3°, and 2 give no figure: at their operating point the loop
+  gain's phase at 100 Hz is 131°, so the loop does not oppose a slow error
+  there (servo bench, run AA).
+- The servo is slow at the low supply. The fast integrator's long input
+  pair leaves its tail little headroom at 1.62 V, so its g_m falls and the
+  loop crosses over at 14 to 51 kHz at ss and sf, 1.62 V, against 54 to
+  251 kHz at 1.8 and 1.98 V. A power-up then needs the 25 µs RESET hold of
+  the port table, and at ss, -40 °C, 1.62 V that hold is not enough: there
+  C2 is still 4.6 mV from V_BF0 and moves 1.76 mV peak to peak at its end,
+  and over 10 samples V_C2 - V_BF0 reads -147 to 30 mV (reset bench, run
+  AA). The loop bench's 12 periods of acquisition do not null the copy B
+  mean that the input brings either: ss, 27 °C, 1.62 V drifts 1.29 mV a
+  period after release (run AA), where the servo before this design
+  settled.
 - The loop itself drifts after release where the servo is ideal. A
   scratch copy of ``tests/cases/vdta_loop.sp`` (not kept) with the
   ideal servo of that case (copy B's current averaged over one period,

@@ -76,16 +76,17 @@ proc device_lines {sizes} {
 }
 
 test memcap-writer-fingers {every drawn finger is one line at its drawn width, and no line carries m=} -body {
-    puts "  memcap from design/memcap/emulator.tcl: fingers of the output tail, hold capacitor and fast tail"
+    puts "  memcap from design/memcap/emulator.tcl: fingers of the output tail, held state and fast integrator pair"
     set sizes [emulator::sizes $emulator_path]
     set lines [device_lines $sizes]
     set tail [lsearch -all -inline -regexp $lines {^XOT_\d+ OC VBN VSS VSS \S+ w=0.5 l=1$}]
-    set cap [lsearch -all -inline -regexp $lines {^XCS_\d+ VSS S VSS VSS \S+ w=10 l=10$}]
-    set chain [lsearch -all -inline -glob $lines XFT_*]
-    list [llength $tail] [llength $cap] $chain [llength [lsearch -all -regexp $lines {\sm=}]]
-} -result [list 28 6 [list \
-    "XFT_1_1 FT VBN FT_1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2" \
-    "XFT_1_2 FT_1_1 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2"] 0] -cleanup remove_scratch
+    set cap [lsearch -all -inline -regexp $lines {^XCS_\d+ VSS S VSS VSS \S+nfet\S+ w=10 l=10$}]
+    set cap_p [lsearch -all -inline -regexp $lines {^XCP_\d+ VDD S VDD VDD \S+pfet\S+ w=10 l=10$}]
+    set chain [lsearch -all -inline -glob $lines XFP_*]
+    list [llength $tail] [llength $cap] [llength $cap_p] $chain [llength [lsearch -all -regexp $lines {\sm=}]]
+} -result [list 28 12 12 [list \
+    "XFP_1_1 FD C2 FP_1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16" \
+    "XFP_1_2 FP_1_1 C2 FC VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16"] 0] -cleanup remove_scratch
 
 test memcap-writer-ports {the top has the ports of the direct mode and the VDTA in direct-mode wiring} -body {
     set text [emulator::memcap [emulator::sizes $emulator_path]]

@@ -9,7 +9,7 @@ namespace eval emulator {
         invert_p invert_n switch_p switch_n
         fast_pair fast_load fast_tail fast_enable
         slow_pair slow_load slow_tail
-        hold_cap clamp output_pair output_load output_tail
+        hold_cap hold_cap_p clamp output_pair output_load output_tail
     }
     variable mim sky130_fd_pr__cap_mim_m3_1
     variable resistor sky130_fd_pr__res_xhigh_po_0p35
@@ -162,6 +162,7 @@ proc emulator::memcap {sizes} {
 
     lappend lines "* Z servo: held state, its clamp and the output stage"
     lappend lines {*}[device $sizes hold_cap CS VSS S VSS VSS]
+    lappend lines {*}[device $sizes hold_cap_p CP VDD S VDD VDD]
     lappend lines {*}[device $sizes clamp KU S S IBIAS VSS]
     lappend lines {*}[device $sizes clamp KD IBIAS IBIAS S VSS]
     lappend lines {*}[device $sizes output_pair OP OD S OC VSS]

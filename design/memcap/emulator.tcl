@@ -13,10 +13,13 @@ dict set emulator device vbs_diode    {model pfet w 0.5 l 1.0 fingers 1}
 dict set emulator device bias_copy    {model pfet w 0.5 l 1.0 fingers 1}
 dict set emulator device bias_sink    {model nfet w 0.5 l 1.0 fingers 1}
 
-# V_BF0 buffer, a unity-gain OTA on VBM that drives the RESET tie
+# V_BF0 buffer, a unity-gain OTA on VBM that drives the RESET tie. Its tail
+# of 8 fingers (14 uA) is more than the tie draws with C2 at either rail,
+# (V_BF0 + vdd/2)/R_tie = 13.7 uA at 1.98 V, and its output resistance is
+# small beside the tie's, so that the tie's pole stays near 1/(2 pi R_tie C2)
 dict set emulator device buffer_pair  {model nfet w 1.0 l 1.0 fingers 1}
 dict set emulator device buffer_load  {model pfet w 1.0 l 2.0 fingers 1}
-dict set emulator device buffer_tail  {model nfet w 0.5 l 1.0 fingers 2}
+dict set emulator device buffer_tail  {model nfet w 0.5 l 1.0 fingers 8}
 
 # RESET inverter and the transmission gates of the tie and of the fast
 # integrator's output
@@ -26,18 +29,26 @@ dict set emulator device switch_p     {model pfet w 0.42 l 0.35 fingers 1}
 dict set emulator device switch_n     {model nfet w 0.42 l 0.15 fingers 1}
 
 # Z servo: the fast integrator runs only while RESET is asserted, the
-# proportional stage always; both compare V_C2 with the buffered V_BF0
-dict set emulator device fast_pair    {model nfet w 1.0 l 4.0 fingers 1}
+# proportional stage always; both compare V_C2 with the buffered V_BF0.
+# With RESET asserted the loop through the held state crosses over at 14 to
+# 251 kHz, below the tie's pole near 433 kHz: the integrator's pair is long
+# (two 16 um fingers in series) to keep its g_m low at a tail current that
+# still slews the held state within the RESET hold, and the proportional
+# stage's four tail fingers damp Z where the VDTA's own Z conductance is low
+dict set emulator device fast_pair    {model nfet w 0.42 l 16.0 fingers 1 series 2}
 dict set emulator device fast_load    {model pfet w 0.42 l 8.0 fingers 1}
-dict set emulator device fast_tail    {model nfet w 0.42 l 2.0 fingers 1 series 2}
+dict set emulator device fast_tail    {model nfet w 0.42 l 2.0 fingers 1}
 dict set emulator device fast_enable  {model nfet w 0.42 l 0.15 fingers 1}
 dict set emulator device slow_pair    {model nfet w 1.0 l 4.0 fingers 1}
 dict set emulator device slow_load    {model pfet w 0.42 l 8.0 fingers 1}
-dict set emulator device slow_tail    {model nfet w 0.42 l 4.0 fingers 1 series 2}
+dict set emulator device slow_tail    {model nfet w 0.42 l 4.0 fingers 4}
 
-# integrator state: an NMOS gate capacitor, its clamp to VBM either way, and
-# the output stage whose tail current bounds the correction into Z
-dict set emulator device hold_cap     {model nfet w 10.0 l 10.0 fingers 6}
+# integrator state: NMOS gate capacitors to VSS and PMOS gate capacitors to
+# VDD in equal parts, so that a power-up starts it near mid-rail, its clamp
+# to VBM either way, and the output stage whose tail current bounds the
+# correction into Z
+dict set emulator device hold_cap     {model nfet w 10.0 l 10.0 fingers 12}
+dict set emulator device hold_cap_p   {model pfet w 10.0 l 10.0 fingers 12}
 dict set emulator device clamp        {model nfet w 0.42 l 1.0 fingers 1}
 dict set emulator device output_pair  {model nfet w 2.0 l 1.0 fingers 2}
 dict set emulator device output_load  {model pfet w 2.0 l 1.0 fingers 2}

@@ -50,7 +50,7 @@ tclsh tests/deck.tcl tests/cases/vdta_dc_sweep.sp ss 125 1.62
 
 A fifth argument names another folder with `netlist/` and `design/memcap/bias.spice` to run on, such as `tests/cases/first_vdta` or a folder written by `tests/cases/output_study.tcl`. Each run keeps its deck and log in its own folder under `build/decks/`.
 
-The emulator top has no layout yet, so the sign-off holds its rows, supply and pinch, to its schematic. The `loop` bench runs it in direct mode at both V_BS ends in one deck run and prints `supply_ma` and `pinch_pct` for each end, or, for an end whose mean V_C2 still moves by more than 1 mV from the fourth to the fifth period, no such figure. The `tuning` bench reads C_M at the origin at both V_BS ends from the input impedance, and the `agreement` command bench compares the loop bench's transient with the prediction of the committed fit (`tclsh benches/agreement.tcl FOLDER CORNER` reads a loop run folder by hand). `doc/emulator.rst` describes the top, the benches, their figures, the parts of the agreement error and the supply of every branch. To see one point, or to write the branch table at one point:
+The emulator top has no layout yet, so the sign-off holds its rows, supply and pinch, to its schematic. The `loop` bench runs it in direct mode at both V_BS ends in one deck run and prints `supply_ma` and `pinch_pct` for each end, or, for an end whose mean V_C2 still moves by more than 1 mV from the fourth to the fifth period, no such figure. The `tuning` bench reads C_M at the origin at both V_BS ends from the input impedance, and the `agreement` command bench compares the loop bench's transient with the prediction of the committed fit (`tclsh benches/agreement.tcl FOLDER CORNER` reads a loop run folder by hand). The `servo` command bench breaks the Z servo's loop at the gate of its output stage in a copy of the netlist and prints the phase margin with RESET asserted at both V_BS ends (`tclsh benches/servo.tcl FOLDER` reads a run folder by hand), and the `reset` bench powers the top up with RESET held for 25 µs and prints C2's ripple under RESET and the tuning ratio read after release. `doc/emulator.rst` describes the top, the benches, their figures, the parts of the agreement error and the supply of every branch. To see one point, or to write the branch table at one point:
 
 ```sh
 signoff sim signoff/memcap.toml loop --schematic --corner ss --at temp=125 --at vdd=1.62
