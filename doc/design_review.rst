@@ -957,6 +957,12 @@ the pinch bound).
      - Slower integrator, split held state, stronger buffer.
      - Servo and reset benches.
      - Margin 58.6 to 88.0° (run AA).
+   * - 40
+     - Cold low-supply power-up sticks with C2 near VSS: NMOS servo tails starve at V_BF0 = -0.15 V.
+     - Blocks use case 1 at ss, -40 °C, 1.62 V.
+     - Not found yet; two tries not kept.
+     - reset_state_mismatch row.
+     - Open (run AB).
 
 What was run
 ------------
@@ -970,8 +976,8 @@ runs T and U with the tool's fit and prediction on the VDTA of run P, and
 run V with the repairs of the fourth review, run W with the size
 step of the emulator study, part 1, run X with the memcap schematic
 and loop testbench of part 2, and run Y with the tuning and agreement
-testbenches of part 3, run Z with the pinch attempts of part 4, and run
-AA with the damped servo.
+testbenches of part 3, run Z with the pinch attempts of part 4, run AA
+with the damped servo, and run AB on the second state at the cold crossing.
 
 - Run A: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the layout and
   netlist that ``make`` built from the sizes of the first VDTA. DRC, LVS and PEX of
@@ -1106,6 +1112,15 @@ AA with the damped servo.
   ss, -40 °C, 1.62 V over 10 samples on both designs; ``tclsh
   doc/loop_branches.tcl ff 125 1.98 low``; and ``tclsh tests/servo.test``
   and ``tests/reset.test``. The figures are in Emulator in direct mode.
+- Run AB: on 2026-12-25, ``signoff sim signoff/memcap.toml reset
+  --schematic --corner ss --samples 10 --at temp=-40 --at vdd=1.62`` on the
+  committed design, on the design before the servo was damped, with a
+  60 µs hold on a scratch copy, and on two scratch copies (a PMOS-input
+  buffer; PMOS inputs on every servo stage), the last also with the servo
+  bench at the 45 points and 40 tt samples; an operating point of the
+  committed design at ss, -40 °C, 1.62 V printing the tail currents, and a
+  DC sweep of a current into Z there. The V_C2 and V_BF0 values are read
+  from the data files of the runs.
 - The arrangements of row 23 that did not land were run on scratch
   netlists with a scratch deck that is not kept.
 - The sizing run behind row S2, a random search over 120 sizings of the

@@ -155,7 +155,9 @@ release, with L of the committed fit removed as the tuning bench does
 (``cm_*_pf``); then ``c2_ripple_mv``, ``vc2_offset_mv`` (the larger
 magnitude) and ``cm_ratio``. The rows ``reset_ripple`` (at most 1 mV) and
 ``tuning_reset`` (at least 2, the tuning row read as the chip is used)
-hold them at the five corners. The transient steps at most 5 ns; with a
+hold them at the five corners, and ``reset_state_mismatch`` holds
+``vc2_offset_mv`` to at most 20 mV over 10 samples at ss, -40 °C, 1.62 V,
+where a second state was found (Known limits). The transient steps at most 5 ns; with a
 20 µs hold at tt the ratio reads 3.097 against 3.094 with 1 ns steps (run
 AA).
 
@@ -589,6 +591,15 @@ Known limits
   mean that the input brings either: ss, 27 °C, 1.62 V drifts 1.29 mV a
   period after release (run AA), where the servo before this design
   settled.
+- A second state with RESET asserted at the cold, low-supply slow crossing.
+  At ss, -40 °C, 1.62 V, VBM is -0.149 V, so the NMOS tails of the V_BF0
+  buffer, the fast integrator and the output stage have 7 to 23 mV across
+  them and carry 0.07 to 0.44 µA a finger against 1.75 µA. After a power-up
+  with RESET held for 25 µs, 4 of 10 samples are held with C2 at -0.63 to
+  -0.75 V and the buffer's output 0.40 to 0.47 V below VBM, and the
+  reset_state_mismatch row reads up to 147 mV against 20 mV (reset bench,
+  run AB). A PMOS-input buffer, and PMOS inputs on every servo stage, were
+  tried on scratch copies and not kept (``signoff/pending``).
 - The loop itself drifts after release where the servo is ideal. A
   scratch copy of ``tests/cases/vdta_loop.sp`` (not kept) with the
   ideal servo of that case (copy B's current averaged over one period,
