@@ -38,7 +38,8 @@ Ports
        buffer and the servo.
    * - RESET
      - in
-     - Asserted high (VDD). Ties C2 to the buffered V_BF0 and runs the fast
+     - Asserted high (VDD). Released at VSS. A low level at GND (0 V) still
+       reads as asserted. Ties C2 to the buffered V_BF0 and runs the fast
        integrator of the servo. After power-up, hold it for at least 25 µs
        before release: the rows of the reset bench hold from that hold on
        at the five corners (section The reset bench).
