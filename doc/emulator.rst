@@ -158,9 +158,9 @@ magnitude) and ``cm_ratio``. The rows ``reset_ripple`` (at most 1 mV) and
 ``tuning_reset`` (at least 2, the tuning row read as the chip is used)
 hold them at the five corners, and ``reset_state_mismatch`` holds
 ``vc2_offset_mv`` to at most 20 mV over 10 samples at ss, -40 °C, 1.62 V,
-where a second state was found (Known limits). The transient steps at most 5 ns; with a
-20 µs hold at tt the ratio reads 3.097 against 3.094 with 1 ns steps (run
-AA).
+where a second state was found (Known limits). The transient steps at
+most 5 ns; with a 20 µs hold at tt the ratio reads 3.097 against 3.094
+with 1 ns steps (run AA).
 
 .. list-table:: Reset bench at the five corners against the RESET hold (run AA; the bench holds 25 µs)
    :header-rows: 1
@@ -196,6 +196,7 @@ slewing towards V_BF0 there; it rests within the 1 mV of the reset_ripple
 row from 25 µs on, the least of the holds run. With the servo before this
 design (run AA, same bench at 25 µs) C2 swung 697 mV peak to peak at fs
 and the ratio read 1.81 at tt.
+
 ``tests/reset.test`` checks the figures on written data against hand
 values and runs the deck on an ideal stand-in
 (``tests/cases/reset_ideal.spice``: 0.6 mV ripple, 2 mV offset, 10 pF).
@@ -265,9 +266,9 @@ supply runs at the same points. The whole memcap sign-off of run X took
 16 min 32 s on two cores (``taskset -c 0,1``), against the budget of 25
 minutes. That run came before the tuning and agreement benches of run Y
 (five AC runs and five more runs of the loop deck) and the servo and reset
-benches of run AA (85 AC runs of a few seconds each, and five reset runs of
-100 to 160 s each on a loaded machine); the sign-off was not timed on two
-cores again. On the extracted VDTA the loop bench alone would cost about
+benches of runs AA and AB (85 AC runs of a few seconds each, and 15 reset
+runs of 100 to 160 s each on a loaded machine); the sign-off was not timed
+on two cores again. On the extracted VDTA the loop bench alone would cost about
 90 × 32 s, 24 minutes on two cores, so once the memcap layout exists the
 acquisition must be shortened.
 
