@@ -956,13 +956,13 @@ the pinch bound).
      - Blocks row 4 after reset.
      - Slower integrator, split held state, stronger buffer.
      - Servo and reset benches.
-     - Margin 58.6 to 88.0° (run AA).
+     - Margin 56.9 to 86.9° (run AC).
    * - 40
-     - Cold low-supply power-up sticks with C2 near VSS: NMOS servo tails starve at V_BF0 = -0.15 V.
+     - Cold low-supply power-up sticks, C2 near VSS: NMOS servo tails starve.
      - Blocks use case 1 at ss, -40 °C, 1.62 V.
-     - Not found yet; two tries not kept.
+     - PMOS-input buffer and output stage.
      - reset_state_mismatch row.
-     - Open (run AB).
+     - Open: 1 of 10 samples held (run AC).
 
 What was run
 ------------
@@ -977,7 +977,8 @@ run V with the repairs of the fourth review, run W with the size
 step of the emulator study, part 1, run X with the memcap schematic
 and loop testbench of part 2, and run Y with the tuning and agreement
 testbenches of part 3, run Z with the pinch attempts of part 4, run AA
-with the damped servo, and run AB on the second state at the cold crossing.
+with the damped servo, run AB on the second state at the cold crossing,
+and run AC with the PMOS-input buffer and output stage.
 
 - Run A: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the layout and
   netlist that ``make`` built from the sizes of the first VDTA. DRC, LVS and PEX of
@@ -1121,6 +1122,15 @@ with the damped servo, and run AB on the second state at the cold crossing.
   committed design at ss, -40 °C, 1.62 V printing the tail currents, and a
   DC sweep of a current into Z there. The V_C2 and V_BF0 values are read
   from the data files of the runs.
+- Run AC: on 2026-12-25, ``signoff sim signoff/memcap.toml`` with
+  ``--schematic`` on the committed design with the PMOS-input buffer and
+  output stage: the servo bench at the 45 supply points and at 40 tt
+  samples, the tuning and agreement benches and the reset bench at the five
+  corners, the reset bench over 10 samples at ss, -40 °C, 1.62 V, and the
+  loop bench at the 45 points and at 40 tt samples; the reset deck at the
+  five corners with holds of 10, 15, 20 and 30 µs and at tt with 1 ns
+  steps, on scratch copies; ``tclsh doc/loop_branches.tcl ff 125 1.98
+  low``. The figures are in Emulator in direct mode.
 - The arrangements of row 23 that did not land were run on scratch
   netlists with a scratch deck that is not kept.
 - The sizing run behind row S2, a random search over 120 sizings of the

@@ -80,10 +80,13 @@ The servo has three parts, and the buffer drives the tie:
    * - Part
      - Function
    * - V_BF0 buffer
-     - A five-transistor OTA in unity gain with an 8-finger tail (14 µA),
-       more than the tie draws with C2 at either rail
+     - A five-transistor OTA in unity gain with PMOS inputs and an 8-finger
+       tail from VDD (14 µA), more than the tie draws with C2 at either rail
        ((V_BF0 + vdd/2)/R_tie = 13.7 µA at 1.98 V), and an output
-       resistance small beside the tie's.
+       resistance small beside the tie's. VBM is a PMOS diode below VDD, so
+       a PMOS tail above a PMOS pair keeps its headroom where VBM falls
+       towards VSS (-0.15 V at ss, -40 °C, 1.62 V). The PMOS tails take
+       their bias from VBP, a wide PMOS diode fed by an NMOS copy of VBN.
    * - Fast integrator
      - An OTA whose inputs are each two 0.42/16 µm NMOS fingers in series
        and whose tail runs only while RESET is asserted. Its output reaches
@@ -100,18 +103,18 @@ The servo has three parts, and the buffer drives the tie:
        capacitors to VDD (about 21 pF) hold the state, so that a power-up
        leaves it near mid-rail. Two diode-connected NMOS devices clamp it
        to within a threshold of VBM either way. A five-transistor OTA with
-       a 28-finger tail (49 µA at tt) compares the state with VBM and
-       drives Z, so the correction is bounded by its tail, the servo clamp
-       of ``servo.clamp_ua``.
+       PMOS inputs and a 28-finger tail from VDD (49 µA at tt) compares the
+       state with VBM and drives Z, so the correction is bounded by its
+       tail, the servo clamp of ``servo.clamp_ua``.
 
 With RESET asserted the loop runs from the held state through the output
 stage to Z, through copy B to C2 (the tie and C2 make a pole near
 1/(2π R_tie C2) = 433 kHz), and through the fast integrator back to the
 held state. The integrator's small g_m and the held state's capacitance
-put its crossover at 14 to 251 kHz over the 45 supply and temperature
+put its crossover at 27 to 189 kHz over the 45 supply and temperature
 points, below that pole, and the proportional stage damps Z where the
-VDTA's own Z conductance is low. The phase margin is 58.6 to 88.0° at the
-45 points (servo bench, run AA). At release the integrator stops, so the
+VDTA's own Z conductance is low. The phase margin is 56.9 to 86.9° at the
+45 points (servo bench, run AC). At release the integrator stops, so the
 servo's gain after release is that of the proportional stage alone; its
 loop after release was not measured.
 
@@ -159,10 +162,10 @@ magnitude) and ``cm_ratio``. The rows ``reset_ripple`` (at most 1 mV) and
 hold them at the five corners, and ``reset_state_mismatch`` holds
 ``vc2_offset_mv`` to at most 20 mV over 10 samples at ss, -40 °C, 1.62 V,
 where a second state was found (Known limits). The transient steps at
-most 5 ns; with a 20 µs hold at tt the ratio reads 3.097 against 3.094
-with 1 ns steps (run AA).
+most 5 ns; at tt the ratio reads 3.086 against 3.083 with 1 ns steps (run
+AC).
 
-.. list-table:: Reset bench at the five corners against the RESET hold (run AA; the bench holds 25 µs)
+.. list-table:: Reset bench at the five corners against the RESET hold (run AC; the bench holds 25 µs)
    :header-rows: 1
    :widths: 16 28 28 28
 
@@ -171,31 +174,31 @@ with 1 ns steps (run AA).
      - Largest corner
      - cm_ratio
    * - 10
-     - 51.3 to 447
+     - 63.7 to 458
      - ff
-     - 3.07 to 3.50
+     - 3.05 to 3.43
    * - 15
-     - 0.14 to 74.4
+     - 1.14 to 63.8
      - fs
-     - 2.96 to 3.10
+     - 2.95 to 3.10
    * - 20
-     - 0.0001 to 1.02
-     - ss
-     - 2.94 to 3.10
+     - 0.007 to 1.10
+     - sf
+     - 2.94 to 3.09
    * - 25
-     - 0.00001 to 0.16
-     - ss
-     - 2.94 to 3.10
+     - 0.00005 to 0.20
+     - sf
+     - 2.93 to 3.09
    * - 30
-     - 0.00001 to 0.03
-     - ss
-     - 2.94 to 3.10
+     - 0.00001 to 0.04
+     - sf
+     - 2.93 to 3.09
 
 The tuning ratio stays above 2 from a hold of 10 µs on, but C2 is still
 slewing towards V_BF0 there; it rests within the 1 mV of the reset_ripple
-row from 25 µs on, the least of the holds run. With the servo before this
-design (run AA, same bench at 25 µs) C2 swung 697 mV peak to peak at fs
-and the ratio read 1.81 at tt.
+row from 25 µs on, the least of the holds run (20 µs leaves 1.10 mV at sf).
+With the servo before the damping of run AA (same bench at 25 µs) C2 swung
+697 mV peak to peak at fs and the ratio read 1.81 at tt.
 
 ``tests/reset.test`` checks the figures on written data against hand
 values and runs the deck on an ideal stand-in
@@ -275,18 +278,19 @@ acquisition must be shortened.
 Results
 -------
 
-Run AA is ``signoff sim signoff/memcap.toml loop`` at the 45 supply points
+Run AC is ``signoff sim signoff/memcap.toml loop`` at the 45 supply points
 and at the 40 tt samples. Of the 90 ends of the 45 supply points, 57 settle
-and give a supply figure, and 25 points settle at both ends, so the supply
-row has a figure at 25 of 45 points. Six ends latch with v_in at the half
-rail, both ends at sf, -40 °C, 1.62 and 1.8 V and at sf, 27 °C, 1.62 V.
-The other voided ends drift by 1.13 to 12.1 mV a period after release
-(largest at sf, -40 °C, 1.98 V, low end), from 32 to 596 nA of mean copy B
-current. Of the 7 points that gave a figure before the servo was damped
-(run X), 6 still do; ss, 27 °C, 1.62 V now drifts by 1.29 and 1.23 mV at
-its two ends (0.583 mA before).
+and give a supply figure, and 24 points settle at both ends, so the supply
+row has a figure at 24 of 45 points. Seven ends latch with v_in at the half
+rail: both ends at sf, -40 °C, 1.62 and 1.8 V and at sf, 27 °C, 1.62 V,
+and the low end at sf, -40 °C, 1.98 V. The other voided ends drift by 1.07
+to 7.44 mV a period after release (largest at sf, 27 °C, 1.8 V, low end),
+from 40 to 311 nA of mean copy B current. Of the 7 points that gave a
+figure before the servo was damped (run X, and the same design in run AA),
+5 still do; ss, 27 °C, 1.62 V (0.583 mA before) and sf, 27 °C, 1.98 V
+(0.774 mA before, past the row) now void.
 
-.. list-table:: Corner points of the pinch row (run AA)
+.. list-table:: Corner points of the pinch row (run AC)
    :header-rows: 1
    :widths: 10 18 18 18 18 18
 
@@ -297,71 +301,71 @@ its two ends (0.583 mA before).
      - Copy B mean, low / high (nA)
      - V_C2 change, low / high (mV)
    * - tt
-     - 0.710 / 0.445
-     - 93.4 / 98.5
-     - 0.388 / 0.270
-     - 4 / -21
-     - 0.17 / -0.41
+     - 0.704 / 0.441
+     - 93.8 / 98.6
+     - 0.396 / 0.274
+     - 17 / -17
+     - 0.50 / -0.32
    * - ss
-     - 0.725 / 0.467
-     - 82.1 / 93.5
-     - 0.608 / 0.599
-     - -46 / -70
-     - -1.24 (void) / -1.88 (void)
+     - 0.732 / 0.472
+     - 84.2 / 94.1
+     - 0.620 / 0.631
+     - -60 / -96
+     - -1.60 (void) / -2.44 (void)
    * - ff
-     - 0.803 / 0.484
-     - 92.8 / 97.5
-     - 0.339 / 0.226
-     - -16 / -25
-     - -0.41 / -0.54
+     - 0.795 / 0.486
+     - 93.4 / 97.5
+     - 0.346 / 0.225
+     - -8 / -24
+     - -0.18 / -0.55
    * - sf
-     - 0.573 / 0.383
-     - 98.3 / 95.5
-     - 0.848 / 0.834
-     - 306 / 107
-     - 7.13 (void) / 2.40 (void)
+     - 0.560 / 0.372
+     - 98.5 / 97.6
+     - 0.854 / 0.859
+     - 309 / 165
+     - 7.44 (void) / 3.55 (void)
    * - fs
-     - 0.768 / 0.478
-     - 74.2 / 98.5
-     - 0.411 / 0.252
-     - -35 / -56
-     - -0.80 / -1.13 (void)
+     - 0.776 / 0.481
+     - 73.2 / 98.5
+     - 0.421 / 0.256
+     - -33 / -73
+     - -0.78 / -1.52 (void)
 
 The figures of voided ends are read from the run folders with the
 procedures of ``benches/loop.tcl``; signoff has no value there. tt and ff
-settle at both ends and give pinch figures of 98.5 and 97.5 % (the larger
+settle at both ends and give pinch figures of 98.6 and 97.5 % (the larger
 end), against 89 % from the bound of mobcap-sizer architecture, section
 Physical bounds, at I_x,peak = 100 µA. Of the 40 Monte Carlo samples at
-tt, 32 settle at both ends (pinch 96.4 to 99.2 %), and the mean copy B
-current over all samples and ends has a median magnitude of 19 nA and a
-largest of 1,172 nA.
+tt, 32 settle at both ends (pinch 96.6 to 99.3 %), and the mean copy B
+current over all samples and ends has a median magnitude of 17 nA and a
+largest of 509 nA.
 
-The 25 points with a value give 0.628 mA (ss, -40 °C, 1.8 V) to 0.818 mA
-(ff, 27 °C, 1.98 V); 14 of them meet the 0.75 mA row. Over the points that
-settle at both ends, the low-V_BS end draws 0.628 to 0.818 mA and the high
-end 0.392 to 0.509 mA.
+The 24 points with a value give 0.629 mA (ss, -40 °C, 1.8 V) to 0.862 mA
+(ff, 125 °C, 1.98 V); 16 of them meet the 0.75 mA row. Over the points that
+settle at both ends, the low-V_BS end draws 0.629 to 0.862 mA and the high
+end 0.394 to 0.539 mA.
 
 Supply budget
 -------------
 
 The worst supply point of the 45, with voided ends counted, is ff, 125 °C,
-1.98 V at the low-V_BS end, where the rails carry 0.937 mA (the end does not
-settle; its V_C2 moves 1.6 mV in the fifth period). ``doc/loop_branches.tcl``
+1.98 V at the low-V_BS end, where the rails carry 0.862 mA (the end
+settles; its V_C2 moves 0.23 mV in the fifth period). ``doc/loop_branches.tcl``
 splits the rail of every branch off through its own ammeter and runs the
 loop bench's transient there; ``tests/memcap.test`` checks that its rails
 equal the loop bench's supply figure at tt, 27 °C, 1.8 V.
 
-.. csv-table:: Mean current of each branch over the fifth period, ff, 125 °C, 1.98 V, low-V_BS end (run AA), against the 750 µA of the supply row
+.. csv-table:: Mean current of each branch over the fifth period, ff, 125 °C, 1.98 V, low-V_BS end (run AC), against the 750 µA of the supply row
    :file: loop_branches.csv
    :header-rows: 1
 
-The VDTA takes 871 µA of VDD there, 121 µA more than the whole supply row,
-and 684 µA of it is in the mirrors and outputs. The servo's output stage
-adds 43 µA (its tail of 28 fingers, bounded by the servo clamp), the V_BF0
-buffer 15 µA (its 8-finger tail), and the bias and proportional stage
-8 µA. The budget of mobcap-sizer architecture, section Budgets, leaves
+The VDTA takes 787 µA of VDD there, 37 µA more than the whole supply row,
+and 624 µA of it is in the mirrors and outputs. The servo's output stage
+adds 52 µA (its tail of 28 fingers, bounded by the servo clamp), the V_BF0
+buffer 14 µA (its 8-finger tail), and the bias and proportional stage
+11 µA. The budget of mobcap-sizer architecture, section Budgets, leaves
 60 µA for the RESET buffer, the servo and the V_BS replica; these parts
-take 66 µA here, and the VDTA in the loop is above its own 0.69 mA budget
+take 76 µA here, and the VDTA in the loop is above its own 0.69 mA budget
 before they are added.
 
 Tuning
@@ -379,7 +383,7 @@ with one pole at 100 MHz (``tests/cases/eq3_memcap.spice``), C_M reads
 57.45 pF at both ends against m C1 g_mF/g_mS = 57.45 pF; with L left in it
 reads 71.9 pF.
 
-.. list-table:: Tuning on the memcap schematic (run AA): the AC figures of the tuning bench, and the ratio of the reset bench after a power-up and a 25 µs RESET hold
+.. list-table:: Tuning on the memcap schematic (run AC): the AC figures of the tuning bench, and the ratio of the reset bench after a power-up and a 25 µs RESET hold
    :header-rows: 1
    :widths: 12 18 18 16 18 18
 
@@ -390,35 +394,35 @@ reads 71.9 pF.
      - cm_ratio
      - cm_ratio after reset
    * - tt
-     - 17.46
-     - 54.07
+     - 17.34
+     - 53.54
      - 432.8
-     - 3.097
-     - 3.097
-   * - ss
-     - 18.34
-     - 54.20
-     - 706.7
-     - 2.956
-     - 2.956
-   * - ff
-     - 17.32
-     - 51.14
-     - 288.5
-     - 2.952
-     - 2.965
-   * - sf
-     - 18.07
-     - 53.13
-     - 418.0
-     - 2.941
-     - 2.941
-   * - fs
-     - 17.36
-     - 53.67
-     - 483.1
-     - 3.092
      - 3.087
+     - 3.086
+   * - ss
+     - 18.09
+     - 53.40
+     - 706.7
+     - 2.952
+     - 2.954
+   * - ff
+     - 17.54
+     - 51.58
+     - 288.5
+     - 2.941
+     - 2.936
+   * - sf
+     - 17.90
+     - 52.50
+     - 418.0
+     - 2.933
+     - 2.933
+   * - fs
+     - 17.22
+     - 53.06
+     - 483.1
+     - 3.082
+     - 3.077
 
 The row (at least 2) is met on the schematic at every corner, both about
 the operating point, which the servo now holds (its phase margin is above
@@ -459,7 +463,7 @@ On the ideal Eq. 3 stand-in the error is 0.015 % without a pole. With one
 pole at 100 MHz (g_mF = 1.8 mS, g_mS = 0.47 mS) Eq. 11 alone leaves 27.9 %
 and the prediction with the pole carried 0.97 % (``tests/agreement.test``).
 
-.. list-table:: Agreement on the memcap schematic (run AA; void: the loop bench gives no figure)
+.. list-table:: Agreement on the memcap schematic (run AC; void: the loop bench gives no figure)
    :header-rows: 1
    :widths: 12 22 22 22 22
 
@@ -469,30 +473,30 @@ and the prediction with the pole carried 0.97 % (``tests/agreement.test``).
      - High V_BS (%)
      - Eq. 11 alone, high (%)
    * - tt
-     - 48.2
-     - 49.2
-     - 38.9
-     - 41.5
+     - 48.3
+     - 49.0
+     - 38.5
+     - 40.7
    * - ss
-     - 82.9 (void)
-     - 86.1
-     - 92.6 (void)
-     - 93.6
+     - 83.4 (void)
+     - 86.4
+     - 93.3 (void)
+     - 94.2
    * - ff
-     - 54.8
-     - 56.0
-     - 24.7
-     - 27.1
+     - 53.5
+     - 54.5
+     - 23.8
+     - 26.7
    * - sf
-     - 93.6 (void)
-     - 93.0
-     - 90.7 (void)
-     - 90.8
+     - 96.4 (void)
+     - 96.0
+     - 91.1 (void)
+     - 91.1
    * - fs
-     - 66.9
-     - 70.4
-     - 37.7 (void)
-     - 45.0
+     - 67.5
+     - 70.9
+     - 36.7 (void)
+     - 43.8
 
 Every figure misses the rows (20 % at tt, 35 % at the extremes). Both ends
 settle at tt and ff, the low end at fs, and neither end at ss and sf.
@@ -509,7 +513,7 @@ Y): the tracking of z against zc/m, the real admittance of Z at 10 MHz as a
 share of ωC1 (the quadrature part that it alone would give), and the first
 cell's span against the peak of v_in in the loop bench.
 
-.. list-table:: Parts of the agreement error (run AA; the vdta_dc columns from run Y, on the same VDTA)
+.. list-table:: Parts of the agreement error (run AC; the vdta_dc columns from run Y, on the same VDTA)
    :header-rows: 1
    :widths: 14 9 9 9 9 9 12 14 15
 
@@ -523,52 +527,52 @@ cell's span against the peak of v_in in the loop bench.
      - G_z/(ωC1) (%)
      - span_F / peak v_in (V)
    * - tt, low
-     - 48.2
-     - 33.1
-     - 15.2
-     - 24.3
-     - 20.3
+     - 48.3
+     - 30.6
+     - 16.3
+     - 26.7
+     - 20.6
      - 4.5
      - 21.0
-     - 0.120 / 0.388
+     - 0.120 / 0.396
    * - tt, high
-     - 38.9
-     - 15.2
-     - 34.1
-     - 4.7
-     - 9.8
+     - 38.5
+     - 13.9
+     - 34.2
+     - 3.8
+     - 10.3
      - 2.5
      - 8.8
-     - 0.170 / 0.270
+     - 0.170 / 0.274
    * - ss, 125 °C, 1.62 V, low
-     - 82.9
-     - 35.8
-     - 44.0
-     - 30.7
+     - 83.4
+     - 34.4
+     - 45.2
+     - 31.5
      - 52.2
      - 4.0
      - 17.4
-     - 0.100 / 0.608
+     - 0.100 / 0.620
    * - ss, 125 °C, 1.62 V, high
-     - 92.6
-     - 3.8
-     - 50.4
-     - 37.9
-     - 67.6
+     - 93.3
+     - 2.4
+     - 51.2
+     - 38.5
+     - 67.8
      - 3.0
      - 7.4
-     - 0.100 / 0.599
+     - 0.100 / 0.631
 
-At tt the low end's error is mostly scale (33.1 %), with an offset part of
-24.3 %. The z tracking of 4.5 % explains little of it. The loop runs v_in
-to 0.39 V, three times the first cell's span, so the compression of g_mF
+At tt the low end's error is mostly scale (30.6 %), with an offset part of
+26.7 %. The z tracking of 4.5 % explains little of it. The loop runs v_in
+to 0.40 V, three times the first cell's span, so the compression of g_mF
 near the peaks of i_in, which the fit's small-signal g_mF in v_c does not
 follow, is the likely source of the scale part and the rest. At the high
-end the quadrature part, 34.1 %, is four times what the Z conductance of
+end the quadrature part, 34.2 %, is four times what the Z conductance of
 vdta_dc alone gives, so it comes from more than the conductance of Z (the
 servo's proportional stage and output stage also sit on Z in the loop, and
-vdta_dc holds them out). At ss, 125 °C, 1.62 V v_in reaches 0.60 to
-0.61 V, six times the span, and the quadrature, offset and distortion
+vdta_dc holds them out). At ss, 125 °C, 1.62 V v_in reaches 0.62 to
+0.63 V, six times the span, and the quadrature, offset and distortion
 parts dominate: the first cell clips. These attributions are read from the
 parts and the vdta_dc figures; no run removed one mechanism at a time.
 
@@ -577,30 +581,30 @@ Known limits
 
 - The servo's damping with RESET asserted depends on the Z conductance of
   the VDTA, which mismatch moves either way. At the 45 supply and
-  temperature points the phase margin is 58.6 to 88.0°, but of the 40 tt
-  samples 35 meet the 45° of the servo_margin_mismatch row, 3 give -1.5,
-  22.4 and 27.3°, and 2 give no figure: at their operating point the loop
-  gain's phase at 100 Hz is 131°, so the loop does not oppose a slow error
-  there (servo bench, run AA).
-- The servo is slow at the low supply. The fast integrator's long input
-  pair leaves its tail little headroom at 1.62 V, so its g_m falls and the
-  loop crosses over at 14 to 51 kHz at ss and sf, 1.62 V, against 54 to
-  251 kHz at 1.8 and 1.98 V. A power-up then needs the 25 µs RESET hold of
-  the port table, and at ss, -40 °C, 1.62 V that hold is not enough: there
-  C2 is still 4.6 mV from V_BF0 and moves 1.76 mV peak to peak at its end,
-  and over 10 samples V_C2 - V_BF0 reads -147 to 30 mV (reset bench, run
-  AA). The loop bench's 12 periods of acquisition do not null the copy B
-  mean that the input brings either: ss, 27 °C, 1.62 V drifts 1.29 mV a
-  period after release (run AA), where the servo before this design
-  settled.
+  temperature points the phase margin is 56.9 to 86.9°, but of the 40 tt
+  samples 35 meet the 45° of the servo_margin_mismatch row, 3 give -5.9,
+  22.6 and 44.4°, and 2 give no figure: at their operating point the loop
+  gain's phase at 100 Hz is 132 to 133°, so the loop does not oppose a
+  slow error there (servo bench, run AC).
+- The servo is slower at the low supply. The fast integrator's long NMOS
+  input pair leaves its tail little headroom at 1.62 V, so its g_m falls
+  and the loop crosses over at 27 to 53 kHz at ss and sf, 1.62 V, against
+  48 to 189 kHz elsewhere (run AC). The loop bench's 12 periods of
+  acquisition do not null the copy B mean that the input brings at some
+  of these points: ss, 27 °C, 1.62 V drifts 1.76 and 2.15 mV a period after
+  release, where the servo before the damping of run AA settled.
 - A second state with RESET asserted at the cold, low-supply slow crossing.
-  At ss, -40 °C, 1.62 V, VBM is -0.149 V, so the NMOS tails of the V_BF0
-  buffer, the fast integrator and the output stage have 7 to 23 mV across
-  them and carry 0.07 to 0.44 µA a finger against 1.75 µA. After a power-up
-  with RESET held for 25 µs, 4 of 10 samples are held with C2 at -0.63 to
-  -0.75 V and the buffer's output 0.40 to 0.47 V below VBM, and the
-  reset_state_mismatch row reads up to 147 mV against 20 mV (reset bench,
-  run AB). A PMOS-input buffer, and PMOS inputs on every servo stage, were
+  At ss, -40 °C, 1.62 V, VBM is -0.149 V. With NMOS inputs on the V_BF0
+  buffer and the output stage (the design of run AA), their NMOS tails and
+  the fast integrator's had 7 to 23 mV across them and carried 0.07 to
+  0.44 µA a finger against 1.75 µA, and after a power-up with RESET held
+  for 25 µs, 4 of 10 samples were held with C2 at -0.63 to -0.75 V and the
+  buffer's output 0.40 to 0.47 V below VBM (run AB). The buffer and the
+  output stage now have PMOS inputs with tails from VDD; over the same 10
+  samples |V_C2 - V_BF0| reads 2.0 to 14.2 mV in 9, and 1 is still held
+  (C2 at -0.61 V, the buffer's output 0.08 V below VBM, 381 mV against the
+  20 mV of the reset_state_mismatch row; run AC). The fast integrator and
+  the proportional stage keep NMOS inputs: a PMOS-input integrator was
   tried on scratch copies and not kept (``signoff/pending``).
 - The loop itself drifts after release where the servo is ideal. A
   scratch copy of ``tests/cases/vdta_loop.sp`` (not kept) with the

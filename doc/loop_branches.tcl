@@ -17,7 +17,7 @@ set groups {
     XV vdta XDM bias XDS bias XPN bias XDN bias XB buffer XI reset XT reset
     XFP fast XFN fast XFL fast XFE fast XFT fast XSN fast XSP fast
     XLP slow XLN slow XLL slow XLT slow
-    XCS hold XCP hold XKU hold XKD hold XOP output XON output XOL output XOT output
+    XCS hold XCP hold XKU hold XKD hold XDP bias XOP output XON output XOL output XOT output
     XC1 capacitors XC2 capacitors XR reset
 }
 set cells {XRF fr XF1 fh XF2 fh XMFP fm XMFN fm XRS sr XS1 sh XS2 sh XMSP sm XMSN sm}

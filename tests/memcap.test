@@ -79,7 +79,7 @@ test memcap-writer-fingers {every drawn finger is one line at its drawn width, a
     puts "  memcap from design/memcap/emulator.tcl: fingers of the output tail, held state and fast integrator pair"
     set sizes [emulator::sizes $emulator_path]
     set lines [device_lines $sizes]
-    set tail [lsearch -all -inline -regexp $lines {^XOT_\d+ OC VBN VSS VSS \S+ w=0.5 l=1$}]
+    set tail [lsearch -all -inline -regexp $lines {^XOT_\d+ OC VBP VDD VDD \S+pfet\S+ w=4 l=1$}]
     set cap [lsearch -all -inline -regexp $lines {^XCS_\d+ VSS S VSS VSS \S+nfet\S+ w=10 l=10$}]
     set cap_p [lsearch -all -inline -regexp $lines {^XCP_\d+ VDD S VDD VDD \S+pfet\S+ w=10 l=10$}]
     set chain [lsearch -all -inline -glob $lines XFP_*]

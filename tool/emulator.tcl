@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval emulator {
     variable devices {
-        bias_diode bias_copy bias_sink vbs_diode
+        bias_diode bias_copy bias_sink vbs_diode pbias_sink pbias_diode
         buffer_pair buffer_load buffer_tail
         invert_p invert_n switch_p switch_n
         fast_pair fast_load fast_tail fast_enable
@@ -129,12 +129,17 @@ proc emulator::memcap {sizes} {
         }
     }
 
-    lappend lines "* V_BF0 buffer"
-    lappend lines {*}[device $sizes buffer_pair BP BD IBIAS BC VSS]
-    lappend lines {*}[device $sizes buffer_pair BN VB0 VB0 BC VSS]
-    lappend lines {*}[device $sizes buffer_load BLD BD BD VDD VDD]
-    lappend lines {*}[device $sizes buffer_load BLO VB0 BD VDD VDD]
-    lappend lines {*}[device $sizes buffer_tail BT BC VBN VSS VSS]
+    # PMOS tail bias: an NMOS copy of VBN draws the bias current from a
+    # wide PMOS diode, VBP
+    lappend lines {*}[device $sizes pbias_sink DPS VBP VBN VSS VSS]
+    lappend lines {*}[device $sizes pbias_diode DP VBP VBP VDD VDD]
+
+    lappend lines "* V_BF0 buffer, PMOS inputs with a tail from VDD"
+    lappend lines {*}[device $sizes buffer_pair BP BD IBIAS BC VDD]
+    lappend lines {*}[device $sizes buffer_pair BN VB0 VB0 BC VDD]
+    lappend lines {*}[device $sizes buffer_load BLD BD BD VSS VSS]
+    lappend lines {*}[device $sizes buffer_load BLO VB0 BD VSS VSS]
+    lappend lines {*}[device $sizes buffer_tail BT BC VBP VDD VDD]
 
     lappend lines "* RESET inverter and the tie of C2 to V_BF0"
     lappend lines {*}[device $sizes invert_p IP RESETB RESET VDD VDD]
@@ -165,11 +170,11 @@ proc emulator::memcap {sizes} {
     lappend lines {*}[device $sizes hold_cap_p CP VDD S VDD VDD]
     lappend lines {*}[device $sizes clamp KU S S IBIAS VSS]
     lappend lines {*}[device $sizes clamp KD IBIAS IBIAS S VSS]
-    lappend lines {*}[device $sizes output_pair OP OD S OC VSS]
-    lappend lines {*}[device $sizes output_pair ON Z IBIAS OC VSS]
-    lappend lines {*}[device $sizes output_load OLD OD OD VDD VDD]
-    lappend lines {*}[device $sizes output_load OLO Z OD VDD VDD]
-    lappend lines {*}[device $sizes output_tail OT OC VBN VSS VSS]
+    lappend lines {*}[device $sizes output_pair OP OD S OC VDD]
+    lappend lines {*}[device $sizes output_pair ON Z IBIAS OC VDD]
+    lappend lines {*}[device $sizes output_load OLD OD OD VSS VSS]
+    lappend lines {*}[device $sizes output_load OLO Z OD VSS VSS]
+    lappend lines {*}[device $sizes output_tail OT OC VBP VDD VDD]
     lappend lines ".ends"
     return [join $lines \n]
 }

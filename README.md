@@ -15,7 +15,7 @@ make         # builds every layout, netlist, fit and prediction into build/
 make test    # runs the tests, then signoff run signoff/memcap.toml
 ```
 
-`make test` takes 5 to 9 minutes on 8 cores (4 to 7 minutes of tests, then 1 to 2.5 minutes of sign-off) and about 10 minutes on 2 cores (5 minutes of tests and 4.5 of sign-off). The 8-core times come from six runs of `.ci/run` on fresh clones on 2026-12-24; the two slowest took 494 and 533 s. The 2-core time comes from `taskset -c 0,1 make test` in one of the first four clones, before the copy probes of the vdta_op bench were added, and was not measured again. `signoff run` spreads its ngspice runs over every core that the process may use, unless you give it `-j N`. Each ngspice run of the tests prints a line as it starts, while the sign-off prints its spec group only when the group ends.
+`.ci/run` on a fresh clone took 1467 s on 8 cores on 2026-12-25, of which the sign-off's spec check took 479 s and its fault runs 62 s; the 2-core time was not measured again since the benches of the memcap top were added. `signoff run` spreads its ngspice runs over every core that the process may use, unless you give it `-j N`. Each ngspice run of the tests prints a line as it starts, while the sign-off prints its spec group only when the group ends.
 
 Only a sign-off whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is not a sign-off. `.ci/run` installs the Debian packages it uses, runs both commands and prints the pending list.
 
