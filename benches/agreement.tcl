@@ -221,39 +221,11 @@ proc agreement::report {dir corner} {
 # netlist, then report
 proc agreement::command {} {
     variable root
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
+    lassign [post::command_env] dir header netlist
+    if {![info exists ::env(SIGNOFF_CORNER)]} {
+        error "SIGNOFF_CORNER is not set"
     }
-    set dir $::env(SIGNOFF_DIR)
-    set fh [open [file join $root benches loop.sp]]
-    set lines [split [read $fh] \n]
-    close $fh
-    set deck [list "* agreement: the loop bench's deck" \
-        ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
-    foreach line [lrange $lines 1 end] {
-        if {$line eq ".include design/memcap/bias.spice"} {
-            set line ".include [file join $root design memcap bias.spice]"
-        }
-        lappend deck $line
-    }
-    set fh [open [file join $dir agreement.sp] w]
-    puts $fh [join $deck \n]
-    close $fh
-    set previous [pwd]
-    cd $dir
-    try {
-        set code [catch {exec ngspice -b agreement.sp > agreement.log 2>@1}]
-    } finally {
-        cd $previous
-    }
-    set fh [open [file join $dir agreement.log]]
-    set log [read $fh]
-    close $fh
-    if {$code || [regexp -line {^.*(Error|error:|aborted).*$} $log line]} {
-        error "ngspice failed on the loop deck; see [file join $dir agreement.log]"
-    }
+    post::run_deck $root benches/loop.sp $dir agreement "* agreement: the loop bench's deck" $header $netlist
     report $dir $::env(SIGNOFF_CORNER)
 }
 

@@ -27,7 +27,6 @@ namespace eval loop {
 # "time" and each constant vector reduced to its value
 proc loop::load {path} {
     variable vectors
-    variable constant_tolerance
     lassign [post::columns $path] times columns
     if {[llength $columns] != [llength $vectors]} {
         error "$path holds [llength $columns] vectors, not [llength $vectors]"
@@ -36,7 +35,14 @@ proc loop::load {path} {
     foreach name $vectors values $columns {
         dict set data $name $values
     }
-    foreach name {release period vdd c2} {
+    return [constants $path $data {release period vdd c2}]
+}
+
+# A data dict with each named vector reduced to its value; a vector that is
+# not positive or not constant raises an error naming the file
+proc loop::constants {path data names} {
+    variable constant_tolerance
+    foreach name $names {
         set values [dict get $data $name]
         set first [lindex $values 0]
         if {$first <= 0} {

@@ -102,3 +102,48 @@ proc ::post::main {name usage extra command argv} {
     }
     exit 0
 }
+
+# The folder, header and netlist that signoff gives a command bench, as a
+# list; a missing variable raises an error
+proc ::post::command_env {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    list $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)
+}
+
+# Run a project deck as a command bench does: write NAME.sp in the run
+# folder with the title line given, signoff's header, the netlist given and
+# the deck's lines after its title, its bias include taken from the
+# project's root; run ngspice there and stop when it fails or its log holds
+# an error
+proc ::post::run_deck {root deck dir name title header netlist} {
+    set fh [open [file join $root $deck]]
+    set lines [split [read $fh] \n]
+    close $fh
+    set text [list $title ".include $header" ".include $netlist"]
+    foreach line [lrange $lines 1 end] {
+        if {$line eq ".include design/memcap/bias.spice"} {
+            set line ".include [file join $root design memcap bias.spice]"
+        }
+        lappend text $line
+    }
+    set fh [open [file join $dir $name.sp] w]
+    puts $fh [join $text \n]
+    close $fh
+    set previous [pwd]
+    cd $dir
+    try {
+        set code [catch {exec ngspice -b $name.sp > $name.log 2>@1}]
+    } finally {
+        cd $previous
+    }
+    set fh [open [file join $dir $name.log]]
+    set log [read $fh]
+    close $fh
+    if {$code || [regexp -line {^.*(Error|error:|aborted|no such vector).*$} $log]} {
+        error "ngspice failed on $deck; see [file join $dir $name.log]"
+    }
+}

@@ -48,20 +48,7 @@ proc reset::load {path} {
     foreach name $vectors values $columns {
         dict set data $name $values
     }
-    foreach name {release start period} {
-        set values [dict get $data $name]
-        set first [lindex $values 0]
-        if {$first <= 0} {
-            error "$path: $name is $first, not a positive value"
-        }
-        foreach value $values {
-            if {abs($value - $first) > $loop::constant_tolerance * $first} {
-                error "$path: $name is not constant ($first and $value)"
-            }
-        }
-        dict set data $name $first
-    }
-    return $data
+    return [loop::constants $path $data {release start period}]
 }
 
 # Phasor of a sampled vector at angular frequency omega over t0 to t1, by

@@ -176,45 +176,15 @@ proc servo::report {dir} {
 # deck in the run folder, then report
 proc servo::command {} {
     variable root
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
-    }
-    set dir $::env(SIGNOFF_DIR)
-    set fh [open $::env(SIGNOFF_NETLIST)]
+    lassign [post::command_env] dir header netlist
+    set fh [open $netlist]
     set text [read $fh]
     close $fh
-    set fh [open [file join $dir servo_cells.spice] w]
+    set cells [file join $dir servo_cells.spice]
+    set fh [open $cells w]
     puts $fh [broken $text]
     close $fh
-    set fh [open [file join $root benches servo.sp]]
-    set lines [split [read $fh] \n]
-    close $fh
-    set deck [list "* servo: the loop gain deck on the broken copy" \
-        ".include $::env(SIGNOFF_HEADER)" ".include [file join $dir servo_cells.spice]"]
-    foreach line [lrange $lines 1 end] {
-        if {$line eq ".include design/memcap/bias.spice"} {
-            set line ".include [file join $root design memcap bias.spice]"
-        }
-        lappend deck $line
-    }
-    set fh [open [file join $dir servo.sp] w]
-    puts $fh [join $deck \n]
-    close $fh
-    set previous [pwd]
-    cd $dir
-    try {
-        set code [catch {exec ngspice -b servo.sp > servo.log 2>@1}]
-    } finally {
-        cd $previous
-    }
-    set fh [open [file join $dir servo.log]]
-    set log [read $fh]
-    close $fh
-    if {$code || [regexp -line {^.*(Error|error:|aborted|no such vector).*$} $log line]} {
-        error "ngspice failed on the servo deck; see [file join $dir servo.log]"
-    }
+    post::run_deck $root benches/servo.sp $dir servo "* servo: the loop gain deck on the broken copy" $header $cells
     report $dir
 }
 
