@@ -35,7 +35,8 @@ Ports
      - Bias current, 1.75 µA drawn from the pin. Its diode is VBM, the mirror
        bias of the VDTA, and V_BF0, since ``bias.vbf0_finger_ua`` equals
        ``bias.mirror_finger_ua``. A copy of it makes the NMOS bias VBN of the
-       buffer and the servo.
+       servo's NMOS tails, and a copy of VBN the PMOS bias VBP of the
+       buffer's and the output stage's tails.
    * - RESET
      - in
      - Asserted high (VDD). Released at VSS. A low level at GND (0 V) still
