@@ -27,22 +27,24 @@ namespace eval loop {
 # "time" and each constant vector reduced to its value
 proc loop::load {path} {
     variable vectors
-    lassign [post::columns $path] times columns
-    if {[llength $columns] != [llength $vectors]} {
-        error "$path holds [llength $columns] vectors, not [llength $vectors]"
-    }
-    set data [dict create time $times]
-    foreach name $vectors values $columns {
-        dict set data $name $values
-    }
-    return [constants $path $data {release period vdd c2}]
+    read_vectors $path $vectors {release period vdd c2}
 }
 
-# A data dict with each named vector reduced to its value; a vector that is
-# not positive or not constant raises an error naming the file
-proc loop::constants {path data names} {
+# The vectors of a data file, named in order, as a dict of lists with the
+# time under "time", and each vector of constants reduced to its value; a
+# file of another count of vectors, or a constant that is not positive or
+# not constant, raises an error naming the file
+proc loop::read_vectors {path names constants} {
     variable constant_tolerance
-    foreach name $names {
+    lassign [post::columns $path] times columns
+    if {[llength $columns] != [llength $names]} {
+        error "$path holds [llength $columns] vectors, not [llength $names]"
+    }
+    set data [dict create time $times]
+    foreach name $names values $columns {
+        dict set data $name $values
+    }
+    foreach name $constants {
         set values [dict get $data $name]
         set first [lindex $values 0]
         if {$first <= 0} {

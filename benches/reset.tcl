@@ -23,9 +23,6 @@ source [file join $here loop.tcl]
 source [file join $here tuning.tcl]
 
 namespace eval reset {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable fit_path design/memcap/fit.csv
-    variable spec_path spec/memcap.toml
     # vectors of each data file
     variable vectors {vin iin vc2 vb0 release start period}
     # the quiet window before the input starts, in s
@@ -40,15 +37,7 @@ namespace eval reset {
 # "time" and each constant vector reduced to its value
 proc reset::load {path} {
     variable vectors
-    lassign [post::columns $path] times columns
-    if {[llength $columns] != [llength $vectors]} {
-        error "$path holds [llength $columns] vectors, not [llength $vectors]"
-    }
-    set data [dict create time $times]
-    foreach name $vectors values $columns {
-        dict set data $name $values
-    }
-    return [loop::constants $path $data {release start period}]
+    loop::read_vectors $path $vectors {release start period}
 }
 
 # Phasor of a sampled vector at angular frequency omega over t0 to t1, by
@@ -110,15 +99,7 @@ proc reset::figures {data} {
 
 # Print the figures of both ends of a run folder for a corner of the fit
 proc reset::report {dir {corner ""}} {
-    variable root
-    variable fit_path
-    if {$corner eq ""} {
-        if {![info exists ::env(SIGNOFF_CORNER)]} {
-            error "give the corner or set SIGNOFF_CORNER"
-        }
-        set corner $::env(SIGNOFF_CORNER)
-    }
-    set inductance [tuning::inductance [fit::corner_row [file join $root $fit_path] $fit_path $corner]]
+    set inductance [tuning::inductance [tuning::fit_row $corner]]
     set ends {}
     foreach end {low high} {
         dict set ends $end [figures [load [file join $dir reset_$end.dat]]]

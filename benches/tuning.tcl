@@ -60,17 +60,23 @@ proc tuning::figures {dir row f} {
     return $result
 }
 
-proc tuning::report {dir {corner ""}} {
+# The committed fit's row of a corner; an empty corner is SIGNOFF_CORNER's
+proc tuning::fit_row {corner} {
     variable root
     variable fit_path
-    variable spec_path
     if {$corner eq ""} {
         if {![info exists ::env(SIGNOFF_CORNER)]} {
             error "give the corner or set SIGNOFF_CORNER"
         }
         set corner $::env(SIGNOFF_CORNER)
     }
-    set row [fit::corner_row [file join $root $fit_path] $fit_path $corner]
+    fit::corner_row [file join $root $fit_path] $fit_path $corner
+}
+
+proc tuning::report {dir {corner ""}} {
+    variable root
+    variable spec_path
+    set row [fit_row $corner]
     set f [dict get [predict::stimulus [spec::design [file join $root $spec_path]]] f]
     set figures [figures $dir $row $f]
     foreach name {cm_low_pf cm_high_pf r_low_ohm r_high_ohm l_nh cm_ratio} {

@@ -102,6 +102,24 @@ proc emulator::device {sizes name label drain gate source bulk} {
     return $lines
 }
 
+# Device lines of the input pair and mirror load of a five-transistor OTA
+# whose devices are NAME_pair and NAME_load, labelled PREFIX P, N, LD and
+# LO. The first input drives the pair's finger on the load's diode, the
+# second the finger on the output, so the output rises with the first; the
+# pair's sources meet at COMMON. An nfet pair (the pair's model in the
+# sizes) has its bulk on VSS and its load on VDD, a pfet pair the other
+# way round. The tail is the caller's.
+proc emulator::ota {sizes name prefix inputs outputs common} {
+    lassign $inputs positive negative
+    lassign $outputs diode out
+    set kind [dict get $sizes device ${name}_pair model]
+    lassign [expr {$kind eq "nfet" ? {VSS VDD} : {VDD VSS}}] bulk rail
+    list {*}[device $sizes ${name}_pair ${prefix}P $diode $positive $common $bulk] \
+        {*}[device $sizes ${name}_pair ${prefix}N $out $negative $common $bulk] \
+        {*}[device $sizes ${name}_load ${prefix}LD $diode $diode $rail $rail] \
+        {*}[device $sizes ${name}_load ${prefix}LO $out $diode $rail $rail]
+}
+
 # The memcap top in direct mode around the VDTA subcircuit
 proc emulator::memcap {sizes} {
     variable mim
@@ -135,10 +153,7 @@ proc emulator::memcap {sizes} {
     lappend lines {*}[device $sizes pbias_diode DP VBP VBP VDD VDD]
 
     lappend lines "* V_BF0 buffer, PMOS inputs with a tail from VDD"
-    lappend lines {*}[device $sizes buffer_pair BP BD IBIAS BC VDD]
-    lappend lines {*}[device $sizes buffer_pair BN VB0 VB0 BC VDD]
-    lappend lines {*}[device $sizes buffer_load BLD BD BD VSS VSS]
-    lappend lines {*}[device $sizes buffer_load BLO VB0 BD VSS VSS]
+    lappend lines {*}[ota $sizes buffer B {IBIAS VB0} {BD VB0} BC]
     lappend lines {*}[device $sizes buffer_tail BT BC VBP VDD VDD]
 
     lappend lines "* RESET inverter and the tie of C2 to V_BF0"
@@ -149,20 +164,14 @@ proc emulator::memcap {sizes} {
     lappend lines [format "XR T VB0 VSS %s w=0.35 l=%g" $resistor [dict get $sizes tie l]]
 
     lappend lines "* Z servo: fast integrator while RESET is asserted"
-    lappend lines {*}[device $sizes fast_pair FP FD C2 FC VSS]
-    lappend lines {*}[device $sizes fast_pair FN FO VB0 FC VSS]
-    lappend lines {*}[device $sizes fast_load FLD FD FD VDD VDD]
-    lappend lines {*}[device $sizes fast_load FLO FO FD VDD VDD]
+    lappend lines {*}[ota $sizes fast F {C2 VB0} {FD FO} FC]
     lappend lines {*}[device $sizes fast_enable FE FC RESET FT VSS]
     lappend lines {*}[device $sizes fast_tail FT FT VBN VSS VSS]
     lappend lines {*}[device $sizes switch_n SN FO RESET S VSS]
     lappend lines {*}[device $sizes switch_p SP FO RESETB S VDD]
 
     lappend lines "* Z servo: proportional stage into Z"
-    lappend lines {*}[device $sizes slow_pair LP LD C2 LC VSS]
-    lappend lines {*}[device $sizes slow_pair LN Z VB0 LC VSS]
-    lappend lines {*}[device $sizes slow_load LLD LD LD VDD VDD]
-    lappend lines {*}[device $sizes slow_load LLO Z LD VDD VDD]
+    lappend lines {*}[ota $sizes slow L {C2 VB0} {LD Z} LC]
     lappend lines {*}[device $sizes slow_tail LT LC VBN VSS VSS]
 
     lappend lines "* Z servo: held state, its clamp and the output stage"
@@ -170,10 +179,7 @@ proc emulator::memcap {sizes} {
     lappend lines {*}[device $sizes hold_cap_p CP VDD S VDD VDD]
     lappend lines {*}[device $sizes clamp KU S S IBIAS VSS]
     lappend lines {*}[device $sizes clamp KD IBIAS IBIAS S VSS]
-    lappend lines {*}[device $sizes output_pair OP OD S OC VDD]
-    lappend lines {*}[device $sizes output_pair ON Z IBIAS OC VDD]
-    lappend lines {*}[device $sizes output_load OLD OD OD VSS VSS]
-    lappend lines {*}[device $sizes output_load OLO Z OD VSS VSS]
+    lappend lines {*}[ota $sizes output O {S IBIAS} {OD Z} OC]
     lappend lines {*}[device $sizes output_tail OT OC VBP VDD VDD]
     lappend lines ".ends"
     return [join $lines \n]
