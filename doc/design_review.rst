@@ -956,13 +956,14 @@ the pinch bound).
      - Blocks row 4 after reset.
      - Slower integrator, split held state, stronger buffer.
      - Servo and reset benches.
-     - Margin 56.9 to 86.9° (run AC).
+     - Margin 80.2 to 86.3° at 45 points; 40 tt samples 54.3° least (run AD).
    * - 40
-     - Cold low-supply power-up sticks, C2 near VSS: NMOS servo tails starve.
+     - Cold power-up sticks, C2 near VSS: NMOS servo inputs starve;
+       mismatch flips the Z-C2 loop.
      - Blocks use case 1 at ss, -40 °C, 1.62 V.
-     - PMOS-input buffer and output stage.
+     - PMOS inputs on all servo stages; stronger proportional stage.
      - reset_state_mismatch row.
-     - Open: 1 of 10 samples held (run AC).
+     - Met (run AD).
 
 What was run
 ------------
@@ -978,7 +979,8 @@ step of the emulator study, part 1, run X with the memcap schematic
 and loop testbench of part 2, and run Y with the tuning and agreement
 testbenches of part 3, run Z with the pinch attempts of part 4, run AA
 with the damped servo, run AB on the second state at the cold crossing,
-and run AC with the PMOS-input buffer and output stage.
+run AC with the PMOS-input buffer and output stage, and run AD with PMOS
+inputs on every servo stage.
 
 - Run A: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the layout and
   netlist that ``make`` built from the sizes of the first VDTA. DRC, LVS and PEX of
@@ -1131,6 +1133,24 @@ and run AC with the PMOS-input buffer and output stage.
   five corners with holds of 10, 15, 20 and 30 µs and at tt with 1 ns
   steps, on scratch copies; ``tclsh doc/loop_branches.tcl ff 125 1.98
   low``. The figures are in Emulator in direct mode.
+- Run AD: on 2026-12-25, ``signoff sim signoff/memcap.toml`` with
+  ``--schematic`` on the committed design with PMOS inputs on every servo
+  stage: the servo bench at the 45 supply points, at 40 tt samples and at
+  10 samples at ss, -40 °C, 1.62 V; the reset bench at the five corners,
+  at the 45 points and over 10 samples at ss, -40 °C, 1.62 V; the tuning
+  and agreement benches at the five corners; and the loop bench at the
+  45 points and at 40 tt samples; the tuning and agreement benches at tt
+  on a copy with ``tests/faults/m9_quartered.patch`` applied and ``make
+  netlist``. On a copy of the previous commit (the design of run AC): the reset bench at the 45 points and over the
+  10 cold samples, the servo bench at 40 tt and 10 cold samples, and the
+  loop bench at the 45 points. On scratch copies: the reset deck at the
+  five corners with holds of 10, 15, 20 and 30 µs and at tt with 1 ns
+  steps; scratch decks of the reset bench with a 1 ns ramp, a 30 µs hold
+  and five starting states at four crossings; the servo bench's decks of
+  six tt samples with Z held at AC ground and 1 V on C2, on both designs;
+  ``tclsh doc/loop_branches.tcl`` at tt, 27 °C, 1.8 V (low end) on both
+  designs and at ff, 125 °C, 1.98 V on the committed one. The figures are
+  in Emulator in direct mode.
 - The arrangements of row 23 that did not land were run on scratch
   netlists with a scratch deck that is not kept.
 - The sizing run behind row S2, a random search over 120 sizings of the

@@ -34,16 +34,17 @@ Ports
      - in
      - Bias current, 1.75 µA drawn from the pin. Its diode is VBM, the mirror
        bias of the VDTA, and V_BF0, since ``bias.vbf0_finger_ua`` equals
-       ``bias.mirror_finger_ua``. A copy of it makes the NMOS bias VBN of the
-       servo's NMOS tails, and a copy of VBN the PMOS bias VBP of the
-       buffer's and the output stage's tails.
+       ``bias.mirror_finger_ua``. A copy of it makes the NMOS bias VBN,
+       and a copy of VBN the PMOS bias VBP of the tails of the buffer and
+       of the servo's three stages.
    * - RESET
      - in
      - Asserted high (VDD). Released at VSS. A low level at GND (0 V) still
        reads as asserted. Ties C2 to the buffered V_BF0 and runs the fast
        integrator of the servo. After power-up, hold it for at least 25 µs
-       before release: the rows of the reset bench hold from that hold on
-       at the five corners (section The reset bench).
+       before release: the rows of the reset bench hold with that hold at
+       the five corners and at the 45 supply and temperature points
+       (section The reset bench).
    * - GND, VDD, VSS
      - supply
      - 0 V and ±vdd/2.
@@ -89,19 +90,25 @@ The servo has three parts, and the buffer drives the tie:
        towards VSS (-0.15 V at ss, -40 °C, 1.62 V). The PMOS tails take
        their bias from VBP, a wide PMOS diode fed by an NMOS copy of VBN.
    * - Fast integrator
-     - An OTA whose inputs are each two 0.42/16 µm NMOS fingers in series
-       and whose tail runs only while RESET is asserted. Its output reaches
+     - An OTA with PMOS inputs (2/2 µm, in weak inversion) and a two-finger
+       tail from VDD (0.24 µA at tt) that runs only while RESET is
+       asserted, so its g_m is low (1.9 µS a side at tt, 2.2 µS at ss,
+       -40 °C, 1.62 V) and PMOS inputs keep it working where C2 falls
+       towards VSS. Its output reaches
        the held state through a transmission gate that opens at release.
        The gate opens rather than the tail alone because a tail switched
        off leaves the OTA's mirror node to settle for microseconds, which
        pushes charge into the held state.
    * - Proportional stage
-     - An OTA of four tail fingers from V_C2 - V_BF0 straight into Z,
-       always on, so its 10 MHz ripple and its offset are the same before
-       and after release. It is the servo's only action after release.
+     - An OTA with PMOS inputs (4/1 µm) and a six-finger tail from VDD
+       (about 10 µA), from V_C2 - V_BF0 straight into Z, always on, so its
+       10 MHz ripple and its offset are the same before and after release.
+       It is the servo's only action after release. Its g_m, 39 µS at tt,
+       keeps the loop from Z through C2 back to Z of one sign over mismatch
+       (below); PMOS inputs keep it working where C2 falls towards VSS.
    * - Held state and output stage
-     - Twelve 10 by 10 µm NMOS gate capacitors to VSS and twelve PMOS gate
-       capacitors to VDD (about 21 pF) hold the state, so that a power-up
+     - Six 10 by 10 µm NMOS gate capacitors to VSS and six PMOS gate
+       capacitors to VDD (about 10.5 pF) hold the state, so that a power-up
        leaves it near mid-rail. Two diode-connected NMOS devices clamp it
        to within a threshold of VBM either way. A five-transistor OTA with
        PMOS inputs and a 28-finger tail from VDD (49 µA at tt) compares the
@@ -112,12 +119,33 @@ With RESET asserted the loop runs from the held state through the output
 stage to Z, through copy B to C2 (the tie and C2 make a pole near
 1/(2π R_tie C2) = 433 kHz), and through the fast integrator back to the
 held state. The integrator's small g_m and the held state's capacitance
-put its crossover at 27 to 189 kHz over the 45 supply and temperature
-points, below that pole, and the proportional stage damps Z where the
-VDTA's own Z conductance is low. The phase margin is 56.9 to 86.9° at the
-45 points (servo bench, run AC). At release the integrator stops, so the
-servo's gain after release is that of the proportional stage alone; its
-loop after release was not measured.
+put its crossover at 85 to 182 kHz over the 45 supply and temperature
+points, below that pole, and the phase margin is 80.2 to 86.3° there; over
+40 tt samples it is 54.3 to 87.8°, and over the 10 samples at ss, -40 °C,
+1.62 V 64.2 to 87.3° (servo bench, run AD). At release the
+integrator stops, so the servo's gain after release is that of the
+proportional stage alone; its loop after release was not measured.
+
+The sign of that loop rests on a second, inner loop from Z through C2 back
+to Z. Copy B and the tie turn a rise of V_Z into a fall of V_C2 about seven
+times as large (at 100 Hz, tt), and C2, the first cell's tail gate, sets
+the tail current whose mismatch offsets reach Z. With Z held at AC ground,
+the current that the VDTA alone drives into Z for 1 V on C2 read +9.6 and
++10.4 µA/V in two tt samples and -13.6 to -22.1 µA/V in the four samples
+whose margin was low or missing with the NMOS proportional stage of run AC
+(6.0 to 7.0 µA/V from that stage; run AD, on scratch copies of the
+servo bench's runs). Where the sum is negative the
+inner loop's gain passes one and reverses the sign of Z against the output
+stage, and the servo pushes the wrong way: its loop gain's phase at 100 Hz
+read +104 to +133° instead of 0 to -90°. The proportional stage now adds
+28.0 to 35.4 µA/V, and the sum reads +5.4 to +45.0 µA/V in the same six
+samples. The servo now holds C2 nearer V_BF0 while the input runs, which
+costs supply: at tt, 27 °C, 1.8 V the loop bench's low end holds a mean
+V_C2 of 138 mV under RESET and 137 mV in the fifth period, against 157
+and 166 mV with the servo of run AC (V_BF0 is 114 mV), and draws 0.738 mA
+against 0.704 mA, 6 µA more in the proportional stage and 24 µA more in
+the first cell, whose tail C2 sets (``doc/loop_branches.tcl tt 27
+1.8 low`` on both designs, run AD).
 
 The servo bench
 ---------------
@@ -162,11 +190,12 @@ magnitude) and ``cm_ratio``. The rows ``reset_ripple`` (at most 1 mV) and
 ``tuning_reset`` (at least 2, the tuning row read as the chip is used)
 hold them at the five corners, and ``reset_state_mismatch`` holds
 ``vc2_offset_mv`` to at most 20 mV over 10 samples at ss, -40 °C, 1.62 V,
-where a second state was found (Known limits). The transient steps at
-most 5 ns; at tt the ratio reads 3.086 against 3.083 with 1 ns steps (run
-AC).
+the crossing where VBM sits lowest (-0.149 V) and where a power-up once
+left C2 held near VSS (section RESET and the Z servo gives the loop that
+now prevents it). The transient steps at most 5 ns; at tt the ratio reads
+3.165 against 3.163 with 1 ns steps (run AD).
 
-.. list-table:: Reset bench at the five corners against the RESET hold (run AC; the bench holds 25 µs)
+.. list-table:: Reset bench at the five corners against the RESET hold (run AD; the bench holds 25 µs)
    :header-rows: 1
    :widths: 16 28 28 28
 
@@ -175,29 +204,47 @@ AC).
      - Largest corner
      - cm_ratio
    * - 10
-     - 63.7 to 458
-     - ff
-     - 3.05 to 3.43
-   * - 15
-     - 1.14 to 63.8
+     - 6.6 to 270 (four corners)
      - fs
-     - 2.95 to 3.10
+     - 2.76 to 3.15 (four corners)
+   * - 15
+     - 0.21 to 246
+     - ff
+     - 3.00 to 3.16
    * - 20
-     - 0.007 to 1.10
-     - sf
-     - 2.94 to 3.09
+     - 0.007 to 0.23
+     - ff
+     - 3.01 to 3.17
    * - 25
-     - 0.00005 to 0.20
+     - 0.00007 to 0.0013
      - sf
-     - 2.93 to 3.09
+     - 3.01 to 3.17
    * - 30
-     - 0.00001 to 0.04
+     - 0.000009 to 0.00006
      - sf
-     - 2.93 to 3.09
+     - 3.01 to 3.17
 
-The tuning ratio stays above 2 from a hold of 10 µs on, but C2 is still
-slewing towards V_BF0 there; it rests within the 1 mV of the reset_ripple
-row from 25 µs on, the least of the holds run (20 µs leaves 1.10 mV at sf).
+The tuning ratio stays above 2 at every hold run where C_M reads a figure,
+but C2 is still slewing towards V_BF0 at the shorter holds: at 10 µs ff
+gives no C_M (the reactance less ωL changes sign). C2 rests within the
+1 mV of the reset_ripple row from 20 µs on, the least of the holds run;
+the RESET row of the port table keeps 25 µs, the hold of the bench and of
+every row below. With the 25 µs hold at the five corners |V_C2 - V_BF0|
+reads 3.4 to 8.0 mV, the offset of the integrator's input stage. At all 45
+supply and temperature points, C2 rests within 0.057 mV peak to peak,
+|V_C2 - V_BF0| is at most 11.4 mV (ff, 125 °C, 1.98 V) and the ratio reads
+2.30 to 3.23; the design of run AC, with NMOS inputs on the integrator and
+the proportional stage, swung 2.8 to 227 mV at 6 points, all at 125 °C
+(fs, 1.98 V the largest; run AD). Over the 10 samples of the
+reset_state_mismatch row |V_C2 - V_BF0| reads 2.5 to 11.4 mV, the larger
+of the two V_BS ends. Scratch decks of the reset bench with a 1 ns ramp
+and a 30 µs hold, started with S at VDD, with S at VSS, with Z at VSS,
+with C2 at VDD and Z at VSS, and with C2 at VSS, reached one end state for
+every start (|V_C2 - V_BF0| at most 11.3 mV at 30 µs, where the input has
+begun) at tt, 27 °C, 1.8 V, at ss and sf, -40 °C, 1.62 V and at ff,
+125 °C, 1.98 V (run AD). On a scratch copy that kept NMOS inputs on the
+integrator, S started at VDD at ss, -40 °C, 1.62 V stayed at its clamp
+with C2 at -0.75 V.
 With the servo before the damping of run AA (same bench at 25 µs) C2 swung
 697 mV peak to peak at fs and the ratio read 1.81 at tt.
 
@@ -279,19 +326,22 @@ acquisition must be shortened.
 Results
 -------
 
-Run AC is ``signoff sim signoff/memcap.toml loop`` at the 45 supply points
-and at the 40 tt samples. Of the 90 ends of the 45 supply points, 57 settle
-and give a supply figure, and 24 points settle at both ends, so the supply
-row has a figure at 24 of 45 points. Seven ends latch with v_in at the half
-rail: both ends at sf, -40 °C, 1.62 and 1.8 V and at sf, 27 °C, 1.62 V,
-and the low end at sf, -40 °C, 1.98 V. The other voided ends drift by 1.07
-to 7.44 mV a period after release (largest at sf, 27 °C, 1.8 V, low end),
-from 40 to 311 nA of mean copy B current. Of the 7 points that gave a
-figure before the servo was damped (run X, and the same design in run AA),
-5 still do; ss, 27 °C, 1.62 V (0.583 mA before) and sf, 27 °C, 1.98 V
-(0.774 mA before, past the row) now void.
+Run AD is ``signoff sim signoff/memcap.toml loop`` at the 45 supply points
+and at the 40 tt samples. Of the 90 ends of the 45 supply points, 83 settle
+and give a supply figure, and 41 points settle at both ends, so the supply
+row has a figure at 41 of 45 points. The seven other ends latch with v_in
+at the half rail after release: both ends at sf, -40 °C, 1.62 and 1.8 V and
+at sf, 27 °C, 1.62 V, and the high end at ss, -40 °C, 1.62 V. No end voids
+by drift. Against run AC (24 points with a figure, 16 of them within the
+0.75 mA row), 11 points now meet the row that gave no figure or a figure
+past it, and 6 that met it now draw past it: ff, -40 °C, 1.8 V (0.723 to
+0.752 mA), ff, 125 °C, 1.62 V (0.747 to 0.771 mA), ff, 27 °C, 1.8 V (0.748
+to 0.780 mA), ss, 27 °C, 1.98 V (0.718 to 0.758 mA), tt, -40 °C, 1.98 V
+(0.750 to 0.782 mA) and tt, 125 °C, 1.8 V (0.744 to 0.777 mA), because
+the servo now holds C2 nearer V_BF0 while the input runs (section RESET
+and the Z servo).
 
-.. list-table:: Corner points of the pinch row (run AC)
+.. list-table:: Corner points of the pinch row (run AD)
    :header-rows: 1
    :widths: 10 18 18 18 18 18
 
@@ -302,71 +352,69 @@ figure before the servo was damped (run X, and the same design in run AA),
      - Copy B mean, low / high (nA)
      - V_C2 change, low / high (mV)
    * - tt
-     - 0.704 / 0.441
-     - 93.8 / 98.6
-     - 0.396 / 0.274
-     - 17 / -17
-     - 0.50 / -0.32
+     - 0.738 / 0.446
+     - 93.2 / 98.5
+     - 0.381 / 0.276
+     - 2 / -9
+     - 0.00 / -0.22
    * - ss
-     - 0.732 / 0.472
-     - 84.2 / 94.1
-     - 0.620 / 0.631
-     - -60 / -96
-     - -1.60 (void) / -2.44 (void)
+     - 0.690 / 0.436
+     - 95.2 / 99.0
+     - 0.688 / 0.751
+     - 0 / 12
+     - 0.02 / 0.32
    * - ff
-     - 0.795 / 0.486
-     - 93.4 / 97.5
-     - 0.346 / 0.225
-     - -8 / -24
-     - -0.18 / -0.55
+     - 0.818 / 0.483
+     - 93.5 / 97.6
+     - 0.349 / 0.233
+     - 2 / -4
+     - 0.05 / -0.19
    * - sf
-     - 0.560 / 0.372
-     - 98.5 / 97.6
-     - 0.854 / 0.859
-     - 309 / 165
-     - 7.44 (void) / 3.55 (void)
+     - 0.643 / 0.412
+     - 97.0 / 89.5
+     - 0.784 / 0.746
+     - -2 / -13
+     - -0.11 / -0.37
    * - fs
-     - 0.776 / 0.481
-     - 73.2 / 98.5
-     - 0.421 / 0.256
-     - -33 / -73
-     - -0.78 / -1.52 (void)
+     - 0.768 / 0.462
+     - 62.3 / 98.5
+     - 0.522 / 0.274
+     - 0 / -3
+     - -0.01 / -0.04
 
-The figures of voided ends are read from the run folders with the
-procedures of ``benches/loop.tcl``; signoff has no value there. tt and ff
-settle at both ends and give pinch figures of 98.6 and 97.5 % (the larger
-end), against 89 % from the bound of mobcap-sizer architecture, section
-Physical bounds, at I_x,peak = 100 µA. Of the 40 Monte Carlo samples at
-tt, 32 settle at both ends (pinch 96.6 to 99.3 %), and the mean copy B
-current over all samples and ends has a median magnitude of 17 nA and a
-largest of 509 nA.
+All five corners settle at both ends and give pinch figures of 98.5 (tt),
+99.0 (ss), 97.6 (ff), 97.0 (sf) and 98.5 % (fs), the larger end, against
+89 % from the bound of mobcap-sizer architecture, section Physical bounds,
+at I_x,peak = 100 µA. All 40 Monte Carlo samples at tt settle at both ends
+(pinch 96.4 to 99.3 %), and the mean copy B current over all samples and
+ends has a median magnitude of 2.7 nA and a largest of 20.9 nA.
 
-The 24 points with a value give 0.629 mA (ss, -40 °C, 1.8 V) to 0.862 mA
-(ff, 125 °C, 1.98 V); 16 of them meet the 0.75 mA row. Over the points that
-settle at both ends, the low-V_BS end draws 0.629 to 0.862 mA and the high
-end 0.394 to 0.539 mA.
+The 41 points with a value give 0.630 mA (ss, 27 °C, 1.62 V) to 0.888 mA
+(ff, 125 °C, 1.98 V); 21 of them meet the 0.75 mA row. Over the points that
+settle at both ends, the low-V_BS end draws 0.630 to 0.888 mA and the high
+end 0.399 to 0.543 mA.
 
 Supply budget
 -------------
 
-The worst supply point of the 45, with voided ends counted, is ff, 125 °C,
-1.98 V at the low-V_BS end, where the rails carry 0.862 mA (the end
-settles; its V_C2 moves 0.23 mV in the fifth period). ``doc/loop_branches.tcl``
+The worst supply point of the 45 is ff, 125 °C, 1.98 V at the low-V_BS
+end, where the rails carry 0.888 mA (the end settles; its V_C2 moves
+0.05 mV in the fifth period). ``doc/loop_branches.tcl``
 splits the rail of every branch off through its own ammeter and runs the
 loop bench's transient there; ``tests/memcap.test`` checks that its rails
 equal the loop bench's supply figure at tt, 27 °C, 1.8 V.
 
-.. csv-table:: Mean current of each branch over the fifth period, ff, 125 °C, 1.98 V, low-V_BS end (run AC), against the 750 µA of the supply row
+.. csv-table:: Mean current of each branch over the fifth period, ff, 125 °C, 1.98 V, low-V_BS end (run AD), against the 750 µA of the supply row
    :file: loop_branches.csv
    :header-rows: 1
 
-The VDTA takes 787 µA of VDD there, 37 µA more than the whole supply row,
-and 624 µA of it is in the mirrors and outputs. The servo's output stage
+The VDTA takes 805 µA of VDD there, 55 µA more than the whole supply row,
+and 639 µA of it is in the mirrors and outputs. The servo's output stage
 adds 52 µA (its tail of 28 fingers, bounded by the servo clamp), the V_BF0
 buffer 14 µA (its 8-finger tail), and the bias and proportional stage
-11 µA. The budget of mobcap-sizer architecture, section Budgets, leaves
+18 µA. The budget of mobcap-sizer architecture, section Budgets, leaves
 60 µA for the RESET buffer, the servo and the V_BS replica; these parts
-take 76 µA here, and the VDTA in the loop is above its own 0.69 mA budget
+take 83 µA here, and the VDTA in the loop is above its own 0.69 mA budget
 before they are added.
 
 Tuning
@@ -384,7 +432,7 @@ with one pole at 100 MHz (``tests/cases/eq3_memcap.spice``), C_M reads
 57.45 pF at both ends against m C1 g_mF/g_mS = 57.45 pF; with L left in it
 reads 71.9 pF.
 
-.. list-table:: Tuning on the memcap schematic (run AC): the AC figures of the tuning bench, and the ratio of the reset bench after a power-up and a 25 µs RESET hold
+.. list-table:: Tuning on the memcap schematic (run AD): the AC figures of the tuning bench, and the ratio of the reset bench after a power-up and a 25 µs RESET hold
    :header-rows: 1
    :widths: 12 18 18 16 18 18
 
@@ -395,35 +443,35 @@ reads 71.9 pF.
      - cm_ratio
      - cm_ratio after reset
    * - tt
-     - 17.34
-     - 53.54
+     - 16.54
+     - 52.22
      - 432.8
-     - 3.087
-     - 3.086
+     - 3.157
+     - 3.165
    * - ss
-     - 18.09
-     - 53.40
+     - 17.48
+     - 52.53
      - 706.7
-     - 2.952
-     - 2.954
+     - 3.005
+     - 3.012
    * - ff
-     - 17.54
-     - 51.58
+     - 16.49
+     - 49.66
      - 288.5
-     - 2.941
-     - 2.936
+     - 3.012
+     - 3.019
    * - sf
-     - 17.90
-     - 52.50
+     - 17.09
+     - 51.24
      - 418.0
-     - 2.933
-     - 2.933
+     - 2.999
+     - 3.009
    * - fs
-     - 17.22
-     - 53.06
+     - 16.51
+     - 51.93
      - 483.1
-     - 3.082
-     - 3.077
+     - 3.145
+     - 3.149
 
 The row (at least 2) is met on the schematic at every corner, both about
 the operating point, which the servo now holds (its phase margin is above
@@ -464,7 +512,7 @@ On the ideal Eq. 3 stand-in the error is 0.015 % without a pole. With one
 pole at 100 MHz (g_mF = 1.8 mS, g_mS = 0.47 mS) Eq. 11 alone leaves 27.9 %
 and the prediction with the pole carried 0.97 % (``tests/agreement.test``).
 
-.. list-table:: Agreement on the memcap schematic (run AC; void: the loop bench gives no figure)
+.. list-table:: Agreement on the memcap schematic (run AD; void: the loop bench gives no figure)
    :header-rows: 1
    :widths: 12 22 22 22 22
 
@@ -474,33 +522,33 @@ and the prediction with the pole carried 0.97 % (``tests/agreement.test``).
      - High V_BS (%)
      - Eq. 11 alone, high (%)
    * - tt
-     - 48.3
-     - 49.0
-     - 38.5
-     - 40.7
+     - 46.1
+     - 48.1
+     - 37.5
+     - 39.2
    * - ss
-     - 83.4 (void)
-     - 86.4
-     - 93.3 (void)
-     - 94.2
+     - 81.6
+     - 83.6
+     - 95.4
+     - 95.7
    * - ff
-     - 53.5
-     - 54.5
-     - 23.8
-     - 26.7
+     - 50.3
+     - 51.5
+     - 21.9
+     - 23.4
    * - sf
-     - 96.4 (void)
-     - 96.0
-     - 91.1 (void)
-     - 91.1
+     - 55.0
+     - 56.6
+     - 89.7
+     - 89.9
    * - fs
-     - 67.5
-     - 70.9
-     - 36.7 (void)
-     - 43.8
+     - 65.6
+     - 67.9
+     - 34.2
+     - 38.2
 
-Every figure misses the rows (20 % at tt, 35 % at the extremes). Both ends
-settle at tt and ff, the low end at fs, and neither end at ss and sf.
+Every figure but ff's high end (21.9 %) misses the rows (20 % at tt, 35 %
+at the extremes). Both ends settle at every corner.
 
 Parts of the agreement error
 ----------------------------
@@ -514,7 +562,7 @@ Y): the tracking of z against zc/m, the real admittance of Z at 10 MHz as a
 share of ωC1 (the quadrature part that it alone would give), and the first
 cell's span against the peak of v_in in the loop bench.
 
-.. list-table:: Parts of the agreement error (run AC; the vdta_dc columns from run Y, on the same VDTA)
+.. list-table:: Parts of the agreement error (run AD; the vdta_dc columns from run Y, on the same VDTA)
    :header-rows: 1
    :widths: 14 9 9 9 9 9 12 14 15
 
@@ -528,85 +576,71 @@ cell's span against the peak of v_in in the loop bench.
      - G_z/(ωC1) (%)
      - span_F / peak v_in (V)
    * - tt, low
-     - 48.3
-     - 30.6
-     - 16.3
-     - 26.7
-     - 20.6
+     - 46.1
+     - 36.4
+     - 5.8
+     - 19.8
+     - 19.4
      - 4.5
      - 21.0
-     - 0.120 / 0.396
+     - 0.120 / 0.381
    * - tt, high
-     - 38.5
-     - 13.9
-     - 34.2
-     - 3.8
-     - 10.3
+     - 37.5
+     - 11.5
+     - 33.9
+     - 2.8
+     - 10.6
      - 2.5
      - 8.8
-     - 0.170 / 0.274
+     - 0.170 / 0.276
    * - ss, 125 °C, 1.62 V, low
-     - 83.4
-     - 34.4
-     - 45.2
-     - 31.5
-     - 52.2
+     - 81.6
+     - 21.7
+     - 45.6
+     - 39.2
+     - 50.6
      - 4.0
      - 17.4
-     - 0.100 / 0.620
+     - 0.100 / 0.688
    * - ss, 125 °C, 1.62 V, high
-     - 93.3
-     - 2.4
-     - 51.2
-     - 38.5
-     - 67.8
+     - 95.4
+     - 3.3
+     - 53.2
+     - 44.8
+     - 65.2
      - 3.0
      - 7.4
-     - 0.100 / 0.631
+     - 0.100 / 0.751
 
-At tt the low end's error is mostly scale (30.6 %), with an offset part of
-26.7 %. The z tracking of 4.5 % explains little of it. The loop runs v_in
-to 0.40 V, three times the first cell's span, so the compression of g_mF
+At tt the low end's error is mostly scale (36.4 %), with an offset part of
+19.8 %. The z tracking of 4.5 % explains little of it. The loop runs v_in
+to 0.38 V, three times the first cell's span, so the compression of g_mF
 near the peaks of i_in, which the fit's small-signal g_mF in v_c does not
 follow, is the likely source of the scale part and the rest. At the high
-end the quadrature part, 34.2 %, is four times what the Z conductance of
+end the quadrature part, 33.9 %, is four times what the Z conductance of
 vdta_dc alone gives, so it comes from more than the conductance of Z (the
 servo's proportional stage and output stage also sit on Z in the loop, and
-vdta_dc holds them out). At ss, 125 °C, 1.62 V v_in reaches 0.62 to
-0.63 V, six times the span, and the quadrature, offset and distortion
+vdta_dc holds them out). At ss, 125 °C, 1.62 V v_in reaches 0.69 to
+0.75 V, seven times the span, and the quadrature, offset and distortion
 parts dominate: the first cell clips. These attributions are read from the
 parts and the vdta_dc figures; no run removed one mechanism at a time.
 
 Known limits
 ------------
 
-- The servo's damping with RESET asserted depends on the Z conductance of
-  the VDTA, which mismatch moves either way. At the 45 supply and
-  temperature points the phase margin is 56.9 to 86.9°, but of the 40 tt
-  samples 35 meet the 45° of the servo_margin_mismatch row, 3 give -5.9,
-  22.6 and 44.4°, and 2 give no figure: at their operating point the loop
-  gain's phase at 100 Hz is 132 to 133°, so the loop does not oppose a
-  slow error there (servo bench, run AC).
-- The servo is slower at the low supply. The fast integrator's long NMOS
-  input pair leaves its tail little headroom at 1.62 V, so its g_m falls
-  and the loop crosses over at 27 to 53 kHz at ss and sf, 1.62 V, against
-  48 to 189 kHz elsewhere (run AC). The loop bench's 12 periods of
-  acquisition do not null the copy B mean that the input brings at some
-  of these points: ss, 27 °C, 1.62 V drifts 1.76 and 2.15 mV a period after
-  release, where the servo before the damping of run AA settled.
-- A second state with RESET asserted at the cold, low-supply slow crossing.
-  At ss, -40 °C, 1.62 V, VBM is -0.149 V. With NMOS inputs on the V_BF0
-  buffer and the output stage (the design of run AA), their NMOS tails and
-  the fast integrator's had 7 to 23 mV across them and carried 0.07 to
-  0.44 µA a finger against 1.75 µA, and after a power-up with RESET held
-  for 25 µs, 4 of 10 samples were held with C2 at -0.63 to -0.75 V and the
-  buffer's output 0.40 to 0.47 V below VBM (run AB). The buffer and the
-  output stage now have PMOS inputs with tails from VDD; over the same 10
-  samples |V_C2 - V_BF0| reads 2.0 to 14.2 mV in 9, and 1 is still held
-  (C2 at -0.61 V, the buffer's output 0.08 V below VBM, 381 mV against the
-  20 mV of the reset_state_mismatch row; run AC). The fast integrator and
-  the proportional stage keep NMOS inputs: a PMOS-input integrator was
-  tried on scratch copies and not kept (``signoff/pending``).
+- The sign of the servo's loop with RESET asserted rests on the
+  proportional stage's g_m exceeding the current that the VDTA drives into
+  Z from C2, which mismatch moves either way (section RESET and the Z
+  servo). Of six tt samples probed, the least sum is +5.4 µA/V against
+  -22.1 µA/V from the VDTA alone; the margin is held over 40 tt samples
+  (54.3° the least) and 10 samples at ss, -40 °C, 1.62 V (64.2°), and no
+  Monte Carlo was run at the other corners (run AD).
+- The rest state with RESET asserted was reached in every run made: the
+  reset bench at the 45 supply and temperature points, its 10 samples at
+  ss, -40 °C, 1.62 V, and five starting states at four crossings on
+  scratch decks (section The reset bench). These runs use the schematic
+  VDTA and a 1 µs supply ramp; the extracted VDTA, a 10 ns ramp and
+  Monte Carlo at the other corners were not run.
 - The loop itself drifts after release where the servo is ideal. A
   scratch copy of ``tests/cases/vdta_loop.sp`` (not kept) with the
   ideal servo of that case (copy B's current averaged over one period,

@@ -76,17 +76,42 @@ proc device_lines {sizes} {
 }
 
 test memcap-writer-fingers {every drawn finger is one line at its drawn width, and no line carries m=} -body {
-    puts "  memcap from design/memcap/emulator.tcl: fingers of the output tail, held state and fast integrator pair"
+    puts "  memcap from design/memcap/emulator.tcl: fingers of the output and proportional tails and the held state"
     set sizes [emulator::sizes $emulator_path]
     set lines [device_lines $sizes]
     set tail [lsearch -all -inline -regexp $lines {^XOT_\d+ OC VBP VDD VDD \S+pfet\S+ w=4 l=1$}]
+    set slow [lsearch -all -inline -regexp $lines {^XLT_\d+ LC VBP VDD VDD \S+pfet\S+ w=4 l=1$}]
     set cap [lsearch -all -inline -regexp $lines {^XCS_\d+ VSS S VSS VSS \S+nfet\S+ w=10 l=10$}]
     set cap_p [lsearch -all -inline -regexp $lines {^XCP_\d+ VDD S VDD VDD \S+pfet\S+ w=10 l=10$}]
-    set chain [lsearch -all -inline -glob $lines XFP_*]
-    list [llength $tail] [llength $cap] [llength $cap_p] $chain [llength [lsearch -all -regexp $lines {\sm=}]]
-} -result [list 28 12 12 [list \
-    "XFP_1_1 FD C2 FP_1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16" \
-    "XFP_1_2 FP_1_1 C2 FC VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16"] 0] -cleanup remove_scratch
+    list [llength $tail] [llength $slow] [llength $cap] [llength $cap_p] [llength [lsearch -all -regexp $lines {\sm=}]]
+} -result {28 6 6 6 0}
+
+test memcap-writer-chain {a device with series 2 is a chain of fingers from drain to source} -body {
+    set sizes [emulator::sizes [altered {^dict set emulator device fast_pair .*$} \
+        "dict set emulator device fast_pair {model pfet w 0.42 l 16.0 fingers 1 series 2}"]]
+    lsearch -all -inline -glob [device_lines $sizes] XFP_*
+} -result [list "XFP_1_1 FD C2 FP_1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16" \
+    "XFP_1_2 FP_1_1 C2 FC VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16"] -cleanup remove_scratch
+
+test memcap-writer-tails {a tail follows its model: an nfet tail sinks to VSS from VBN, a pfet tail sources from VDD on VBP} -body {
+    set pfet [emulator::sizes $emulator_path]
+    set nfet [emulator::sizes [altered {^dict set emulator device slow_tail .*$} "dict set emulator device slow_tail {model nfet w 0.42 l 4.0 fingers 1}"]]
+    list [emulator::tail $pfet slow LT LC] [emulator::tail $nfet slow LT LC] [emulator::tail $pfet fast FT FT]
+} -result [list \
+    [list "XLT_1 LC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1" "XLT_2 LC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1" \
+        "XLT_3 LC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1" "XLT_4 LC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1" \
+        "XLT_5 LC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1" "XLT_6 LC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1"] \
+    [list "XLT_1 LC VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4"] \
+    [list "XFT_1 FT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4" "XFT_2 FT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4"]] -cleanup remove_scratch
+
+test memcap-writer-enable {the fast integrator's enable follows its tail: a pfet on RESETB from VDD, an nfet on RESET from VSS} -body {
+    set pfet [emulator::sizes $emulator_path]
+    set nfet $pfet
+    dict set nfet device fast_tail model nfet
+    dict set nfet device fast_enable model nfet
+    list [lsearch -all -inline -glob [device_lines $pfet] XFE_*] [lsearch -all -inline -glob [device_lines $nfet] XFE_*]
+} -result [list [list "XFE_1 FC RESETB FT VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35"] \
+    [list "XFE_1 FC RESET FT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35"]]
 
 test memcap-writer-ports {the top has the ports of the direct mode and the VDTA in direct-mode wiring} -body {
     set text [emulator::memcap [emulator::sizes $emulator_path]]

@@ -120,6 +120,17 @@ proc emulator::ota {sizes name prefix inputs outputs common} {
         {*}[device $sizes ${name}_load ${prefix}LO $out $diode $rail $rail]
 }
 
+# Device lines of the tail NAME_tail, labelled LABEL, from COMMON to the
+# rail of its model: an nfet tail to VSS biased by VBN, a pfet tail to VDD
+# biased by VBP. The fast integrator's tail reaches its pair through an
+# enable device of the same kind, on RESET for an nfet and on RESETB for a
+# pfet, so that it runs only while RESET is asserted
+proc emulator::tail {sizes name label common} {
+    set kind [dict get $sizes device ${name}_tail model]
+    lassign [expr {$kind eq "nfet" ? {VBN VSS} : {VBP VDD}}] gate rail
+    device $sizes ${name}_tail $label $common $gate $rail $rail
+}
+
 # The memcap top in direct mode around the VDTA subcircuit
 proc emulator::memcap {sizes} {
     variable mim
@@ -154,7 +165,7 @@ proc emulator::memcap {sizes} {
 
     lappend lines "* V_BF0 buffer, PMOS inputs with a tail from VDD"
     lappend lines {*}[ota $sizes buffer B {IBIAS VB0} {BD VB0} BC]
-    lappend lines {*}[device $sizes buffer_tail BT BC VBP VDD VDD]
+    lappend lines {*}[tail $sizes buffer BT BC]
 
     lappend lines "* RESET inverter and the tie of C2 to V_BF0"
     lappend lines {*}[device $sizes invert_p IP RESETB RESET VDD VDD]
@@ -165,14 +176,18 @@ proc emulator::memcap {sizes} {
 
     lappend lines "* Z servo: fast integrator while RESET is asserted"
     lappend lines {*}[ota $sizes fast F {C2 VB0} {FD FO} FC]
-    lappend lines {*}[device $sizes fast_enable FE FC RESET FT VSS]
-    lappend lines {*}[device $sizes fast_tail FT FT VBN VSS VSS]
+    if {[dict get $sizes device fast_tail model] eq "nfet"} {
+        lappend lines {*}[device $sizes fast_enable FE FC RESET FT VSS]
+    } else {
+        lappend lines {*}[device $sizes fast_enable FE FC RESETB FT VDD]
+    }
+    lappend lines {*}[tail $sizes fast FT FT]
     lappend lines {*}[device $sizes switch_n SN FO RESET S VSS]
     lappend lines {*}[device $sizes switch_p SP FO RESETB S VDD]
 
     lappend lines "* Z servo: proportional stage into Z"
     lappend lines {*}[ota $sizes slow L {C2 VB0} {LD Z} LC]
-    lappend lines {*}[device $sizes slow_tail LT LC VBN VSS VSS]
+    lappend lines {*}[tail $sizes slow LT LC]
 
     lappend lines "* Z servo: held state, its clamp and the output stage"
     lappend lines {*}[device $sizes hold_cap CS VSS S VSS VSS]
@@ -180,7 +195,7 @@ proc emulator::memcap {sizes} {
     lappend lines {*}[device $sizes clamp KU S S IBIAS VSS]
     lappend lines {*}[device $sizes clamp KD IBIAS IBIAS S VSS]
     lappend lines {*}[ota $sizes output O {S IBIAS} {OD Z} OC]
-    lappend lines {*}[device $sizes output_tail OT OC VBP VDD VDD]
+    lappend lines {*}[tail $sizes output OT OC]
     lappend lines ".ends"
     return [join $lines \n]
 }

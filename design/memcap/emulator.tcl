@@ -35,27 +35,32 @@ dict set emulator device switch_p     {model pfet w 0.42 l 0.35 fingers 1}
 dict set emulator device switch_n     {model nfet w 0.42 l 0.15 fingers 1}
 
 # Z servo: the fast integrator runs only while RESET is asserted, the
-# proportional stage always; both compare V_C2 with the buffered V_BF0.
-# With RESET asserted the loop through the held state crosses over at 14 to
-# 251 kHz, below the tie's pole near 433 kHz: the integrator's pair is long
-# (two 16 um fingers in series) to keep its g_m low at a tail current that
-# still slews the held state within the RESET hold, and the proportional
-# stage's four tail fingers damp Z where the VDTA's own Z conductance is low
-dict set emulator device fast_pair    {model nfet w 0.42 l 16.0 fingers 1 series 2}
-dict set emulator device fast_load    {model pfet w 0.42 l 8.0 fingers 1}
-dict set emulator device fast_tail    {model nfet w 0.42 l 2.0 fingers 1}
-dict set emulator device fast_enable  {model nfet w 0.42 l 0.15 fingers 1}
-dict set emulator device slow_pair    {model nfet w 1.0 l 4.0 fingers 1}
-dict set emulator device slow_load    {model pfet w 0.42 l 8.0 fingers 1}
-dict set emulator device slow_tail    {model nfet w 0.42 l 4.0 fingers 4}
+# proportional stage always; both compare V_C2 with the buffered V_BF0, and
+# both have PMOS inputs with tails from VDD, as the buffer has, so that they
+# keep working where C2 falls towards VSS. The integrator's pair runs in
+# weak inversion on a small tail, which keeps its g_m low and still slews
+# the held state within the RESET hold. The proportional stage closes a
+# loop from C2 to Z beside the VDTA's own: C2 is the first cell's tail
+# gate, and the current that the VDTA then drives into Z changes sign
+# between mismatch samples, while copy B and the tie turn a rise of V_Z
+# into a larger fall of V_C2. Its six tail fingers give it the g_m that
+# keeps the sum of the two paths of one sign (Emulator in direct mode,
+# section RESET and the Z servo)
+dict set emulator device fast_pair    {model pfet w 2.0 l 2.0 fingers 1}
+dict set emulator device fast_load    {model nfet w 0.42 l 8.0 fingers 1}
+dict set emulator device fast_tail    {model pfet w 1.0 l 4.0 fingers 2}
+dict set emulator device fast_enable  {model pfet w 0.42 l 0.35 fingers 1}
+dict set emulator device slow_pair    {model pfet w 4.0 l 1.0 fingers 1}
+dict set emulator device slow_load    {model nfet w 1.0 l 2.0 fingers 1}
+dict set emulator device slow_tail    {model pfet w 4.0 l 1.0 fingers 6}
 
 # integrator state: NMOS gate capacitors to VSS and PMOS gate capacitors to
 # VDD in equal parts, so that a power-up starts it near mid-rail, its clamp
 # to VBM either way, and the output stage whose tail current bounds the
 # correction into Z; the output stage has PMOS inputs with a tail from VDD,
 # as the buffer has
-dict set emulator device hold_cap     {model nfet w 10.0 l 10.0 fingers 12}
-dict set emulator device hold_cap_p   {model pfet w 10.0 l 10.0 fingers 12}
+dict set emulator device hold_cap     {model nfet w 10.0 l 10.0 fingers 6}
+dict set emulator device hold_cap_p   {model pfet w 10.0 l 10.0 fingers 6}
 dict set emulator device clamp        {model nfet w 0.42 l 1.0 fingers 1}
 dict set emulator device output_pair  {model pfet w 2.0 l 0.5 fingers 4}
 dict set emulator device output_load  {model nfet w 2.0 l 1.0 fingers 2}
