@@ -142,6 +142,10 @@ test memcap-writer-series {a series count of 0 is refused} -body {
     read_error [altered {^dict set emulator device fast_tail .*$} "dict set emulator device fast_tail {model nfet w 0.42 l 2.0 fingers 1 series 0}"]
 } -match glob -result "shown.tcl: device fast_tail: series*" -cleanup remove_scratch
 
+test memcap-writer-enable-model {an enable of another kind than the fast integrator's tail is refused} -body {
+    read_error [altered {^dict set emulator device fast_enable .*$} "dict set emulator device fast_enable {model nfet w 0.42 l 0.15 fingers 1}"]
+} -match glob -result "shown.tcl: device fast_enable: model 'nfet' is not the model of fast_tail, 'pfet'" -cleanup remove_scratch
+
 test memcap-writer-units {a MiM unit count of 0, and a unit past 30 um, are refused} -body {
     list [read_error [altered {^dict set emulator c1 .*$} "dict set emulator c1 {w 24.9 l 24.9 units 0}"]] \
         [read_error [altered {^dict set emulator c2 .*$} "dict set emulator c2 {w 30.5 l 24.9 units 4}"]]

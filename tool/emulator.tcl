@@ -61,6 +61,14 @@ proc emulator::sizes {path {shown ""}} {
         }
     }
 
+    # the fast integrator's enable sits between its tail and its pair, so it
+    # is of the tail's kind
+    set tail_model [dict get $sizes device fast_tail model]
+    set enable_model [dict get $sizes device fast_enable model]
+    if {$enable_model ne $tail_model} {
+        error "$shown: device fast_enable: model '$enable_model' is not the model of fast_tail, '$tail_model'"
+    }
+
     # MiM units of C1 and C2, and the tie
     foreach name {c1 c2} {
         set capacitor [dict get $sizes $name]
@@ -122,9 +130,7 @@ proc emulator::ota {sizes name prefix inputs outputs common} {
 
 # Device lines of the tail NAME_tail, labelled LABEL, from COMMON to the
 # rail of its model: an nfet tail to VSS biased by VBN, a pfet tail to VDD
-# biased by VBP. The fast integrator's tail reaches its pair through an
-# enable device of the same kind, on RESET for an nfet and on RESETB for a
-# pfet, so that it runs only while RESET is asserted
+# biased by VBP
 proc emulator::tail {sizes name label common} {
     set kind [dict get $sizes device ${name}_tail model]
     lassign [expr {$kind eq "nfet" ? {VBN VSS} : {VBP VDD}}] gate rail
@@ -174,6 +180,8 @@ proc emulator::memcap {sizes} {
     lappend lines {*}[device $sizes switch_p TP C2 RESETB T VDD]
     lappend lines [format "XR T VB0 VSS %s w=0.35 l=%g" $resistor [dict get $sizes tie l]]
 
+    # the fast integrator's tail reaches its pair through an enable device
+    # of the tail's kind, on RESET for an nfet and on RESETB for a pfet
     lappend lines "* Z servo: fast integrator while RESET is asserted"
     lappend lines {*}[ota $sizes fast F {C2 VB0} {FD FO} FC]
     if {[dict get $sizes device fast_tail model] eq "nfet"} {
