@@ -15,7 +15,7 @@ make         # builds every layout, netlist, fit and prediction into build/
 make test    # runs the tests, then signoff run signoff/memcap.toml
 ```
 
-`.ci/run` on a fresh clone took 1467 s on 8 cores on 2026-12-25, of which the sign-off's spec check took 479 s and its fault runs 62 s; the 2-core time was not measured again since the benches of the memcap top were added. `signoff run` spreads its ngspice runs over every core that the process may use, unless you give it `-j N`. Each ngspice run of the tests prints a line as it starts, while the sign-off prints its spec group only when the group ends.
+`.ci/run` on a fresh clone took 1310 s on 8 cores on 2026-12-26, of which the sign-off's spec check took 515 s and its fault runs 66 s; the 2-core time was not measured again since the benches of the memcap top were added. `signoff run` spreads its ngspice runs over every core that the process may use, unless you give it `-j N`. Each ngspice run of the tests prints a line as it starts, while the sign-off prints its spec group only when the group ends.
 
 Only a sign-off whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is not a sign-off. `.ci/run` installs the Debian packages it uses, runs both commands and prints the pending list.
 
