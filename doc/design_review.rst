@@ -956,14 +956,20 @@ the pinch bound).
      - Blocks row 4 after reset.
      - Slower integrator, split held state, stronger buffer.
      - Servo and reset benches.
-     - Margin 80.2 to 86.3° at 45 points; 40 tt samples 54.3° least (run AD).
+     - Margin 81.4 to 86.1° at 45 points; 40 tt samples 51.5° least (run AE).
    * - 40
      - Cold power-up sticks, C2 near VSS: NMOS servo inputs starve;
        mismatch flips the Z-C2 loop.
      - Blocks use case 1 at ss, -40 °C, 1.62 V.
      - PMOS inputs on all servo stages; stronger proportional stage.
      - reset_state_mismatch row.
-     - Met (run AD).
+     - Met (run AE).
+   * - 41
+     - The servo repair lost the supply row at six points.
+     - Row 1 loses points.
+     - Proportional stage at half its tail current; buffer kept.
+     - Loop and servo benches.
+     - One point back; five listed after three attempts (run AE).
 
 What was run
 ------------
@@ -979,8 +985,9 @@ step of the emulator study, part 1, run X with the memcap schematic
 and loop testbench of part 2, and run Y with the tuning and agreement
 testbenches of part 3, run Z with the pinch attempts of part 4, run AA
 with the damped servo, run AB on the second state at the cold crossing,
-run AC with the PMOS-input buffer and output stage, and run AD with PMOS
-inputs on every servo stage.
+run AC with the PMOS-input buffer and output stage, run AD with PMOS
+inputs on every servo stage, and run AE with the proportional stage at
+half its tail current.
 
 - Run A: ``signoff run signoff/memcap.toml`` on 2026-12-24, on the layout and
   netlist that ``make`` built from the sizes of the first VDTA. DRC, LVS and PEX of
@@ -1151,6 +1158,31 @@ inputs on every servo stage.
   ``tclsh doc/loop_branches.tcl`` at tt, 27 °C, 1.8 V (low end) on both
   designs and at ff, 125 °C, 1.98 V on the committed one. The figures are
   in Emulator in direct mode.
+- Run AE: on 2026-12-26, ``signoff sim signoff/memcap.toml`` with
+  ``--schematic`` on the committed design with the four-finger
+  proportional pair on a three-finger tail: the servo bench at the 45
+  supply points, at 40 tt samples and at 10 samples at ss, -40 °C,
+  1.62 V; the reset bench at the five corners, at the 45 points and over
+  10 samples at ss, -40 °C, 1.62 V; the tuning and agreement benches at
+  the five corners; the loop bench at the 45 points and at 40 tt samples;
+  the tuning and agreement benches at tt on a copy with
+  ``tests/faults/m9_quartered.patch`` applied and ``make netlist``; and
+  ``tclsh doc/loop_branches.tcl`` at ff, 125 °C, 1.98 V and at the eight
+  points of ``doc/attempts/supply_points.rst``, low end. On copies of
+  earlier commits: the loop bench at the 45 points and the servo bench at
+  40 tt samples on 216b596 (the design of run AD); the loop bench at
+  sf, 125 °C, 1.98 V and ff, -40 °C, 1.98 V on a809aad and ebbd9e4; and
+  ``tclsh doc/loop_branches.tcl`` at tt, -40 °C, 1.98 V and ff, 27 °C,
+  1.8 V on a809aad and 216b596. On scratch copies: the attempts of
+  ``doc/attempts/supply_points.rst`` (the loop bench at the 45 points for
+  attempts 1 and 3, the servo bench at 40 tt samples for every variant),
+  the reset deck at the five corners with holds of 10, 15, 20 and 30 µs,
+  scratch decks of the reset bench with a 1 ns ramp, a 30 µs hold and
+  five starting states at four crossings, the servo bench's decks of the 40 tt samples with the held state
+  frozen, Z held at AC ground and 1 V on C2 at 100 Hz on the committed
+  design and on that of run AD, and operating points at tt, 27 °C, 1.8 V.
+  The figures are in Emulator in direct mode and in
+  ``doc/attempts/supply_points.rst``.
 - The arrangements of row 23 that did not land were run on scratch
   netlists with a scratch deck that is not kept.
 - The sizing run behind row S2, a random search over 120 sizings of the

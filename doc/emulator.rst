@@ -100,12 +100,13 @@ The servo has three parts, and the buffer drives the tie:
        off leaves the OTA's mirror node to settle for microseconds, which
        pushes charge into the held state.
    * - Proportional stage
-     - An OTA with PMOS inputs (4/1 µm) and a six-finger tail from VDD
-       (about 10 µA), from V_C2 - V_BF0 straight into Z, always on, so its
-       10 MHz ripple and its offset are the same before and after release.
-       It is the servo's only action after release. Its g_m, 39 µS at tt,
-       keeps the loop from Z through C2 back to Z of one sign over mismatch
-       (below); PMOS inputs keep it working where C2 falls towards VSS.
+     - An OTA with PMOS inputs (four 4/1 µm fingers a side) and a
+       three-finger tail from VDD (about 5 µA), from V_C2 - V_BF0 straight
+       into Z, always on, so its 10 MHz ripple and its offset are the same
+       before and after release. It is the servo's only action after
+       release. Its g_m, 39 µS a side at tt, keeps the loop from Z through
+       C2 back to Z of one sign over mismatch (below); PMOS inputs keep it
+       working where C2 falls towards VSS.
    * - Held state and output stage
      - Six 10 by 10 µm NMOS gate capacitors to VSS and six PMOS gate
        capacitors to VDD (about 10.5 pF) hold the state, so that a power-up
@@ -119,33 +120,34 @@ With RESET asserted the loop runs from the held state through the output
 stage to Z, through copy B to C2 (the tie and C2 make a pole near
 1/(2π R_tie C2) = 433 kHz), and through the fast integrator back to the
 held state. The integrator's small g_m and the held state's capacitance
-put its crossover at 85 to 182 kHz over the 45 supply and temperature
-points, below that pole, and the phase margin is 80.2 to 86.3° there; over
-40 tt samples it is 54.3 to 87.8°, and over the 10 samples at ss, -40 °C,
-1.62 V 64.2 to 87.3° (servo bench, run AD). At release the
+put its crossover at 85 to 167 kHz over the 45 supply and temperature
+points, below that pole, and the phase margin is 81.4 to 86.1° there; over
+40 tt samples it is 51.5 to 87.6°, and over the 10 samples at ss, -40 °C,
+1.62 V 52.0 to 86.7° (servo bench, run AE). At release the
 integrator stops, so the servo's gain after release is that of the
 proportional stage alone; its loop after release was not measured.
 
 The sign of that loop rests on a second, inner loop from Z through C2 back
 to Z. Copy B and the tie turn a rise of V_Z into a fall of V_C2 about seven
 times as large (at 100 Hz, tt), and C2, the first cell's tail gate, sets
-the tail current whose mismatch offsets reach Z. With Z held at AC ground,
-the current that the VDTA alone drives into Z for 1 V on C2 read +9.6 and
-+10.4 µA/V in two tt samples and -13.6 to -22.1 µA/V in the four samples
-whose margin was low or missing with the NMOS proportional stage of run AC
-(6.0 to 7.0 µA/V from that stage; run AD, on scratch copies of the
-servo bench's runs). Where the sum is negative the
-inner loop's gain passes one and reverses the sign of Z against the output
-stage, and the servo pushes the wrong way: its loop gain's phase at 100 Hz
-read +104 to +133° instead of 0 to -90°. The proportional stage now adds
-28.0 to 35.4 µA/V, and the sum reads +5.4 to +45.0 µA/V in the same six
-samples. The servo now holds C2 nearer V_BF0 while the input runs, which
-costs supply: at tt, 27 °C, 1.8 V the loop bench's low end holds a mean
-V_C2 of 138 mV under RESET and 137 mV in the fifth period, against 157
-and 166 mV with the servo of run AC (V_BF0 is 114 mV), and draws 0.738 mA
-against 0.704 mA, 6 µA more in the proportional stage and 24 µA more in
-the first cell, whose tail C2 sets (``doc/loop_branches.tcl tt 27
-1.8 low`` on both designs, run AD).
+the tail current whose mismatch offsets reach Z. With Z held at AC ground
+and the held state frozen, the current that the VDTA alone drives into Z
+for 1 V on C2 reads -22.6 to +24.9 µA/V over the 40 tt samples of the
+servo bench, the proportional stage adds +24.4 to +45.2 µA/V, and the sum
+reads +4.6 to +67.4 µA/V, least in sample 7, whose margin is the least
+(run AE, at 100 Hz on scratch copies of the servo bench's runs, low-V_BS
+end). The NMOS proportional stage of run AC gave 6.0 to 7.0 µA/V, and the
+sum was negative in four of six samples probed (run AD). Where the sum is
+negative the inner loop's gain passes one and reverses the sign of Z
+against the output stage, and the servo pushes the wrong way: its loop
+gain's phase at 100 Hz read +104 to +133° instead of 0 to -90°. The servo
+now holds C2 nearer V_BF0 while the input runs, which costs supply: at tt,
+27 °C, 1.8 V the loop bench's low end holds a mean V_C2 of 137 mV under
+RESET and in the fifth period, against 157 and 166 mV with the servo of
+run AC (V_BF0 is 114 mV), and draws 0.735 mA against 0.704 mA (runs AE
+and AC); on the design of run AD, whose proportional stage drew 3 µA more,
+the first cell took 24 µA of the difference (``doc/loop_branches.tcl tt
+27 1.8 low`` on both designs, run AD).
 
 The servo bench
 ---------------
@@ -192,10 +194,10 @@ hold them at the five corners, and ``reset_state_mismatch`` holds
 ``vc2_offset_mv`` to at most 20 mV over 10 samples at ss, -40 °C, 1.62 V,
 the crossing where VBM sits lowest (-0.149 V) and where a power-up once
 left C2 held near VSS (section RESET and the Z servo gives the loop that
-now prevents it). The transient steps at most 5 ns; at tt the ratio reads
-3.165 against 3.163 with 1 ns steps (run AD).
+now prevents it). The transient steps at most 5 ns; at tt the ratio read
+3.165 against 3.163 with 1 ns steps on the design of run AD.
 
-.. list-table:: Reset bench at the five corners against the RESET hold (run AD; the bench holds 25 µs)
+.. list-table:: Reset bench at the five corners against the RESET hold (run AE; the bench holds 25 µs)
    :header-rows: 1
    :widths: 16 28 28 28
 
@@ -204,23 +206,23 @@ now prevents it). The transient steps at most 5 ns; at tt the ratio reads
      - Largest corner
      - cm_ratio
    * - 10
-     - 6.6 to 270 (four corners)
+     - 6.6 to 272 (four corners)
      - fs
-     - 2.76 to 3.15 (four corners)
+     - 2.87 to 3.15 (four corners)
    * - 15
-     - 0.21 to 246
+     - 0.22 to 235
      - ff
-     - 3.00 to 3.16
+     - 3.01 to 3.17
    * - 20
-     - 0.007 to 0.23
+     - 0.008 to 0.30
      - ff
      - 3.01 to 3.17
    * - 25
-     - 0.00007 to 0.0013
-     - sf
+     - 0.0003 to 0.0014
+     - ff
      - 3.01 to 3.17
    * - 30
-     - 0.000009 to 0.00006
+     - 0.00001 to 0.00005
      - sf
      - 3.01 to 3.17
 
@@ -231,18 +233,19 @@ gives no C_M (the reactance less ωL changes sign). C2 rests within the
 the RESET row of the port table keeps 25 µs, the hold of the bench and of
 every row below. With the 25 µs hold at the five corners |V_C2 - V_BF0|
 reads 3.4 to 8.0 mV, the offset of the integrator's input stage. At all 45
-supply and temperature points, C2 rests within 0.057 mV peak to peak,
-|V_C2 - V_BF0| is at most 11.4 mV (ff, 125 °C, 1.98 V) and the ratio reads
-2.30 to 3.23; the design of run AC, with NMOS inputs on the integrator and
-the proportional stage, swung 2.8 to 227 mV at 6 points, all at 125 °C
-(fs, 1.98 V the largest; run AD). Over the 10 samples of the
-reset_state_mismatch row |V_C2 - V_BF0| reads 2.5 to 11.4 mV, the larger
-of the two V_BS ends. Scratch decks of the reset bench with a 1 ns ramp
-and a 30 µs hold, started with S at VDD, with S at VSS, with Z at VSS,
-with C2 at VDD and Z at VSS, and with C2 at VSS, reached one end state for
-every start (|V_C2 - V_BF0| at most 11.3 mV at 30 µs, where the input has
-begun) at tt, 27 °C, 1.8 V, at ss and sf, -40 °C, 1.62 V and at ff,
-125 °C, 1.98 V (run AD). On a scratch copy that kept NMOS inputs on the
+supply and temperature points, C2 rests within 0.096 mV peak to peak,
+|V_C2 - V_BF0| is at most 11.4 mV (both at ff, 125 °C, 1.98 V) and the ratio
+reads 2.30 to 3.25 (run AE); the design of run AC, with NMOS inputs on the
+integrator and the proportional stage, swung 2.8 to 227 mV at 6 points, all
+at 125 °C (fs, 1.98 V the largest; run AD). Over the 10 samples of the
+reset_state_mismatch row |V_C2 - V_BF0| reads 2.9 to 16.8 mV, the larger of
+the two V_BS ends (run AE; 2.5 to 11.4 mV with the six-finger proportional
+stage of run AD). Scratch decks of the reset bench with a 1 ns ramp and a
+30 µs hold, started with S at VDD, with S at VSS, with Z at VSS, with C2 at
+VDD and Z at VSS, and with C2 at VSS, reached one end state for every start
+(|V_C2 - V_BF0| at most 11.4 mV at 30 µs, where the input has begun) at tt,
+27 °C, 1.8 V, at ss and sf, -40 °C, 1.62 V and at ff, 125 °C, 1.98 V (run
+AE). On a scratch copy that kept NMOS inputs on the
 integrator, S started at VDD at ss, -40 °C, 1.62 V stayed at its clamp
 with C2 at -0.75 V.
 With the servo before the damping of run AA (same bench at 25 µs) C2 swung
@@ -326,22 +329,32 @@ acquisition must be shortened.
 Results
 -------
 
-Run AD is ``signoff sim signoff/memcap.toml loop`` at the 45 supply points
+Run AE is ``signoff sim signoff/memcap.toml loop`` at the 45 supply points
 and at the 40 tt samples. Of the 90 ends of the 45 supply points, 83 settle
 and give a supply figure, and 41 points settle at both ends, so the supply
 row has a figure at 41 of 45 points. The seven other ends latch with v_in
 at the half rail after release: both ends at sf, -40 °C, 1.62 and 1.8 V and
 at sf, 27 °C, 1.62 V, and the high end at ss, -40 °C, 1.62 V. No end voids
-by drift. Against run AC (24 points with a figure, 16 of them within the
-0.75 mA row), 11 points now meet the row that gave no figure or a figure
-past it, and 6 that met it now draw past it: ff, -40 °C, 1.8 V (0.723 to
-0.752 mA), ff, 125 °C, 1.62 V (0.747 to 0.771 mA), ff, 27 °C, 1.8 V (0.748
-to 0.780 mA), ss, 27 °C, 1.98 V (0.718 to 0.758 mA), tt, -40 °C, 1.98 V
-(0.750 to 0.782 mA) and tt, 125 °C, 1.8 V (0.744 to 0.777 mA), because
-the servo now holds C2 nearer V_BF0 while the input runs (section RESET
-and the Z servo).
+by drift alone.
 
-.. list-table:: Corner points of the pinch row (run AD)
+The servo repair of run AD moved six points that met the 0.75 mA row in run
+AC past it, since the servo now holds C2 nearer V_BF0 while the input runs
+(section RESET and the Z servo). The proportional stage now draws about
+half the tail current for the same g_m, which wins back ff, -40 °C, 1.8 V
+(0.749 mA). The other five stay unmet, with the committed figure and the
+best figure of three attempts (``doc/attempts/supply_points.rst``): ff, 125
+°C, 1.62 V (0.769; 0.758 mA), ff, 27 °C, 1.8 V (0.777; 0.766), ss, 27 °C,
+1.98 V (0.753; 0.742), tt, -40 °C, 1.98 V (0.778; 0.767) and tt, 125 °C,
+1.8 V (0.774; 0.762). A scratch bench reading the 10th period after release
+named two more, sf, 125 °C, 1.98 V (0.796; 0.784) and ff, -40 °C, 1.98 V
+(0.816; 0.803); on the loop bench both voided by drift before the servo was
+damped, and the second read 0.795 mA in run AC. Six of these seven would
+miss the row with the buffer and the proportional stage drawing nothing;
+attempt 1 won ss, 27 °C, 1.98 V by cutting the buffer's tail, which took
+the servo's phase margin in one tt sample to 30.0°, and attempt 3, a V_BF0
+at 8.6 % less finger current, needs a new design input and the fit redone.
+
+.. list-table:: Corner points of the pinch row (run AE)
    :header-rows: 1
    :widths: 10 18 18 18 18 18
 
@@ -352,70 +365,74 @@ and the Z servo).
      - Copy B mean, low / high (nA)
      - V_C2 change, low / high (mV)
    * - tt
-     - 0.738 / 0.446
+     - 0.735 / 0.443
      - 93.2 / 98.5
      - 0.381 / 0.276
-     - 2 / -9
-     - 0.00 / -0.22
+     - 1 / -8
+     - -0.03 / -0.22
    * - ss
-     - 0.690 / 0.436
-     - 95.2 / 99.0
-     - 0.688 / 0.751
+     - 0.687 / 0.432
+     - 95.1 / 99.0
+     - 0.687 / 0.751
      - 0 / 12
-     - 0.02 / 0.32
+     - 0.03 / 0.32
    * - ff
-     - 0.818 / 0.483
-     - 93.5 / 97.6
+     - 0.816 / 0.481
+     - 93.5 / 97.5
      - 0.349 / 0.233
-     - 2 / -4
-     - 0.05 / -0.19
+     - 1 / -3
+     - 0.00 / -0.18
    * - sf
-     - 0.643 / 0.412
-     - 97.0 / 89.5
+     - 0.639 / 0.409
+     - 96.9 / 89.5
      - 0.784 / 0.746
-     - -2 / -13
-     - -0.11 / -0.37
+     - -2 / -14
+     - -0.09 / -0.36
    * - fs
-     - 0.768 / 0.462
-     - 62.3 / 98.5
-     - 0.522 / 0.274
-     - 0 / -3
-     - -0.01 / -0.04
+     - 0.765 / 0.459
+     - 62.4 / 98.5
+     - 0.520 / 0.274
+     - 0 / -4
+     - -0.01 / -0.06
 
 All five corners settle at both ends and give pinch figures of 98.5 (tt),
-99.0 (ss), 97.6 (ff), 97.0 (sf) and 98.5 % (fs), the larger end, against
+99.0 (ss), 97.5 (ff), 96.9 (sf) and 98.5 % (fs), the larger end, against
 89 % from the bound of mobcap-sizer architecture, section Physical bounds,
 at I_x,peak = 100 µA. All 40 Monte Carlo samples at tt settle at both ends
 (pinch 96.4 to 99.3 %), and the mean copy B current over all samples and
-ends has a median magnitude of 2.7 nA and a largest of 20.9 nA.
+ends has a median magnitude of 2.4 nA and a largest of 22.0 nA.
 
-The 41 points with a value give 0.630 mA (ss, 27 °C, 1.62 V) to 0.888 mA
-(ff, 125 °C, 1.98 V); 21 of them meet the 0.75 mA row. Over the points that
-settle at both ends, the low-V_BS end draws 0.630 to 0.888 mA and the high
-end 0.399 to 0.543 mA.
+The 41 points with a value give 0.628 mA (ss, 27 °C, 1.62 V) to 0.886 mA
+(ff, 125 °C, 1.98 V); 22 of them meet the 0.75 mA row. Over the points that
+settle at both ends, the low-V_BS end draws 0.628 to 0.886 mA and the high
+end 0.396 to 0.540 mA.
 
 Supply budget
 -------------
 
 The worst supply point of the 45 is ff, 125 °C, 1.98 V at the low-V_BS
-end, where the rails carry 0.888 mA (the end settles; its V_C2 moves
-0.05 mV in the fifth period). ``doc/loop_branches.tcl``
+end, where the rails carry 0.886 mA against 0.888 mA in run AD (the end
+settles; its V_C2 moves 0.04 mV in the fifth period). ``doc/loop_branches.tcl``
 splits the rail of every branch off through its own ammeter and runs the
 loop bench's transient there; ``tests/memcap.test`` checks that its rails
 equal the loop bench's supply figure at tt, 27 °C, 1.8 V.
 
-.. csv-table:: Mean current of each branch over the fifth period, ff, 125 °C, 1.98 V, low-V_BS end (run AD), against the 750 µA of the supply row
+.. csv-table:: Mean current of each branch over the fifth period, ff, 125 °C, 1.98 V, low-V_BS end (run AE), against the 750 µA of the supply row
    :file: loop_branches.csv
    :header-rows: 1
 
-The VDTA takes 805 µA of VDD there, 55 µA more than the whole supply row,
-and 639 µA of it is in the mirrors and outputs. The servo's output stage
+The VDTA takes 806 µA of VDD there, 56 µA more than the whole supply row,
+and 640 µA of it is in the mirrors and outputs. The servo's output stage
 adds 52 µA (its tail of 28 fingers, bounded by the servo clamp), the V_BF0
 buffer 14 µA (its 8-finger tail), and the bias and proportional stage
-18 µA. The budget of mobcap-sizer architecture, section Budgets, leaves
+15 µA. The budget of mobcap-sizer architecture, section Budgets, leaves
 60 µA for the RESET buffer, the servo and the V_BS replica; these parts
-take 83 µA here, and the VDTA in the loop is above its own 0.69 mA budget
-before they are added.
+take 80 µA here, and the VDTA in the loop is above its own 0.69 mA budget
+before they are added. The buffer keeps its 8-finger tail: tails of 3, 4
+and 6 fingers, with wider pairs or a shorter load to hold its g_m,
+lowered the servo's phase margin in tt sample 7 to 30.0 to 43.5°, below
+the servo_margin_mismatch row (``doc/attempts/supply_points.rst``, run
+AE).
 
 Tuning
 ------
@@ -432,7 +449,7 @@ with one pole at 100 MHz (``tests/cases/eq3_memcap.spice``), C_M reads
 57.45 pF at both ends against m C1 g_mF/g_mS = 57.45 pF; with L left in it
 reads 71.9 pF.
 
-.. list-table:: Tuning on the memcap schematic (run AD): the AC figures of the tuning bench, and the ratio of the reset bench after a power-up and a 25 µs RESET hold
+.. list-table:: Tuning on the memcap schematic (run AE): the AC figures of the tuning bench, and the ratio of the reset bench after a power-up and a 25 µs RESET hold
    :header-rows: 1
    :widths: 12 18 18 16 18 18
 
@@ -443,35 +460,35 @@ reads 71.9 pF.
      - cm_ratio
      - cm_ratio after reset
    * - tt
-     - 16.54
+     - 16.53
      - 52.22
      - 432.8
-     - 3.157
-     - 3.165
+     - 3.160
+     - 3.169
    * - ss
-     - 17.48
-     - 52.53
+     - 17.47
+     - 52.54
      - 706.7
-     - 3.005
-     - 3.012
+     - 3.007
+     - 3.014
    * - ff
-     - 16.49
-     - 49.66
+     - 16.43
+     - 49.61
      - 288.5
-     - 3.012
-     - 3.019
+     - 3.020
+     - 3.029
    * - sf
-     - 17.09
-     - 51.24
+     - 17.11
+     - 51.29
      - 418.0
-     - 2.999
-     - 3.009
+     - 2.997
+     - 3.007
    * - fs
-     - 16.51
-     - 51.93
+     - 16.45
+     - 51.89
      - 483.1
-     - 3.145
-     - 3.149
+     - 3.154
+     - 3.160
 
 The row (at least 2) is met on the schematic at every corner, both about
 the operating point, which the servo now holds (its phase margin is above
@@ -512,7 +529,7 @@ On the ideal Eq. 3 stand-in the error is 0.015 % without a pole. With one
 pole at 100 MHz (g_mF = 1.8 mS, g_mS = 0.47 mS) Eq. 11 alone leaves 27.9 %
 and the prediction with the pole carried 0.97 % (``tests/agreement.test``).
 
-.. list-table:: Agreement on the memcap schematic (run AD; void: the loop bench gives no figure)
+.. list-table:: Agreement on the memcap schematic (run AE; void: the loop bench gives no figure)
    :header-rows: 1
    :widths: 12 22 22 22 22
 
@@ -522,32 +539,32 @@ and the prediction with the pole carried 0.97 % (``tests/agreement.test``).
      - High V_BS (%)
      - Eq. 11 alone, high (%)
    * - tt
-     - 46.1
-     - 48.1
+     - 46.2
+     - 48.3
      - 37.5
      - 39.2
    * - ss
      - 81.6
-     - 83.6
+     - 83.7
      - 95.4
      - 95.7
    * - ff
-     - 50.3
-     - 51.5
-     - 21.9
-     - 23.4
+     - 50.5
+     - 51.7
+     - 21.7
+     - 23.3
    * - sf
-     - 55.0
-     - 56.6
+     - 54.2
+     - 55.8
      - 89.7
      - 89.9
    * - fs
-     - 65.6
-     - 67.9
-     - 34.2
-     - 38.2
+     - 65.4
+     - 67.8
+     - 34.1
+     - 38.1
 
-Every figure but ff's high end (21.9 %) misses the rows (20 % at tt, 35 %
+Every figure but ff's high end (21.7 %) misses the rows (20 % at tt, 35 %
 at the extremes). Both ends settle at every corner.
 
 Parts of the agreement error
@@ -562,7 +579,7 @@ Y): the tracking of z against zc/m, the real admittance of Z at 10 MHz as a
 share of ωC1 (the quadrature part that it alone would give), and the first
 cell's span against the peak of v_in in the loop bench.
 
-.. list-table:: Parts of the agreement error (run AD; the vdta_dc columns from run Y, on the same VDTA)
+.. list-table:: Parts of the agreement error (run AE; the vdta_dc columns from run Y, on the same VDTA)
    :header-rows: 1
    :widths: 14 9 9 9 9 9 12 14 15
 
@@ -576,11 +593,11 @@ cell's span against the peak of v_in in the loop bench.
      - G_z/(ωC1) (%)
      - span_F / peak v_in (V)
    * - tt, low
-     - 46.1
-     - 36.4
+     - 46.2
+     - 36.6
      - 5.8
-     - 19.8
-     - 19.4
+     - 19.7
+     - 19.5
      - 4.5
      - 21.0
      - 0.120 / 0.381
@@ -588,23 +605,23 @@ cell's span against the peak of v_in in the loop bench.
      - 37.5
      - 11.5
      - 33.9
-     - 2.8
+     - 2.9
      - 10.6
      - 2.5
      - 8.8
      - 0.170 / 0.276
    * - ss, 125 °C, 1.62 V, low
      - 81.6
-     - 21.7
+     - 21.9
      - 45.6
-     - 39.2
-     - 50.6
+     - 39.1
+     - 50.7
      - 4.0
      - 17.4
-     - 0.100 / 0.688
+     - 0.100 / 0.687
    * - ss, 125 °C, 1.62 V, high
      - 95.4
-     - 3.3
+     - 3.2
      - 53.2
      - 44.8
      - 65.2
@@ -612,8 +629,8 @@ cell's span against the peak of v_in in the loop bench.
      - 7.4
      - 0.100 / 0.751
 
-At tt the low end's error is mostly scale (36.4 %), with an offset part of
-19.8 %. The z tracking of 4.5 % explains little of it. The loop runs v_in
+At tt the low end's error is mostly scale (36.6 %), with an offset part of
+19.7 %. The z tracking of 4.5 % explains little of it. The loop runs v_in
 to 0.38 V, three times the first cell's span, so the compression of g_mF
 near the peaks of i_in, which the fit's small-signal g_mF in v_c does not
 follow, is the likely source of the scale part and the rest. At the high
@@ -631,10 +648,10 @@ Known limits
 - The sign of the servo's loop with RESET asserted rests on the
   proportional stage's g_m exceeding the current that the VDTA drives into
   Z from C2, which mismatch moves either way (section RESET and the Z
-  servo). Of six tt samples probed, the least sum is +5.4 µA/V against
-  -22.1 µA/V from the VDTA alone; the margin is held over 40 tt samples
-  (54.3° the least) and 10 samples at ss, -40 °C, 1.62 V (64.2°), and no
-  Monte Carlo was run at the other corners (run AD).
+  servo). Over 40 tt samples the least sum is +4.6 µA/V against
+  -22.6 µA/V from the VDTA alone; the margin is held over those samples
+  (51.5° the least) and 10 samples at ss, -40 °C, 1.62 V (52.0°), and no
+  Monte Carlo was run at the other corners (run AE).
 - The rest state with RESET asserted was reached in every run made: the
   reset bench at the 45 supply and temperature points, its 10 samples at
   ss, -40 °C, 1.62 V, and five starting states at four crossings on

@@ -76,15 +76,16 @@ proc device_lines {sizes} {
 }
 
 test memcap-writer-fingers {every drawn finger is one line at its drawn width, and no line carries m=} -body {
-    puts "  memcap from design/memcap/emulator.tcl: fingers of the output and proportional tails and the held state"
+    puts "  memcap from design/memcap/emulator.tcl: fingers of the output and proportional tails, the proportional pair and the held state"
     set sizes [emulator::sizes $emulator_path]
     set lines [device_lines $sizes]
     set tail [lsearch -all -inline -regexp $lines {^XOT_\d+ OC VBP VDD VDD \S+pfet\S+ w=4 l=1$}]
     set slow [lsearch -all -inline -regexp $lines {^XLT_\d+ LC VBP VDD VDD \S+pfet\S+ w=4 l=1$}]
+    set slow_pair [lsearch -all -inline -regexp $lines {^XL[PN]_\d+ (LD C2|Z VB0) LC VDD \S+pfet\S+ w=4 l=1$}]
     set cap [lsearch -all -inline -regexp $lines {^XCS_\d+ VSS S VSS VSS \S+nfet\S+ w=10 l=10$}]
     set cap_p [lsearch -all -inline -regexp $lines {^XCP_\d+ VDD S VDD VDD \S+pfet\S+ w=10 l=10$}]
-    list [llength $tail] [llength $slow] [llength $cap] [llength $cap_p] [llength [lsearch -all -regexp $lines {\sm=}]]
-} -result {28 6 6 6 0}
+    list [llength $tail] [llength $slow] [llength $slow_pair] [llength $cap] [llength $cap_p] [llength [lsearch -all -regexp $lines {\sm=}]]
+} -result {28 3 8 6 6 0}
 
 test memcap-writer-chain {a device with series 2 is a chain of fingers from drain to source} -body {
     set sizes [emulator::sizes [altered {^dict set emulator device fast_pair .*$} \
@@ -99,8 +100,7 @@ test memcap-writer-tails {a tail follows its model: an nfet tail sinks to VSS fr
     list [emulator::tail $pfet slow LT LC] [emulator::tail $nfet slow LT LC] [emulator::tail $pfet fast FT FT]
 } -result [list \
     [list "XLT_1 LC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1" "XLT_2 LC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1" \
-        "XLT_3 LC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1" "XLT_4 LC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1" \
-        "XLT_5 LC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1" "XLT_6 LC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1"] \
+        "XLT_3 LC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1"] \
     [list "XLT_1 LC VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4"] \
     [list "XFT_1 FT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4" "XFT_2 FT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4"]] -cleanup remove_scratch
 

@@ -22,7 +22,10 @@ dict set emulator device pbias_diode  {model pfet w 4.0 l 1.0 fingers 1}
 # -40 C, 1.62 V), which starves an NMOS tail below an NMOS pair. Its tail
 # of 8 fingers (14 uA) is more than the tie draws with C2 at either rail,
 # (V_BF0 + vdd/2)/R_tie = 13.7 uA at 1.98 V, and its output resistance is
-# small beside the tie's, so that the tie's pole stays near 1/(2 pi R_tie C2)
+# small beside the tie's, so that the tie's pole stays near 1/(2 pi R_tie C2).
+# Tails of 3, 4 and 6 fingers lowered the servo's phase margin in one tt
+# mismatch sample below the servo_margin_mismatch row (Emulator in direct
+# mode, section Supply budget)
 dict set emulator device buffer_pair  {model pfet w 4.0 l 1.0 fingers 2}
 dict set emulator device buffer_load  {model nfet w 1.0 l 2.0 fingers 1}
 dict set emulator device buffer_tail  {model pfet w 4.0 l 1.0 fingers 8}
@@ -43,16 +46,17 @@ dict set emulator device switch_n     {model nfet w 0.42 l 0.15 fingers 1}
 # loop from C2 to Z beside the VDTA's own: C2 is the first cell's tail
 # gate, and the current that the VDTA then drives into Z changes sign
 # between mismatch samples, while copy B and the tie turn a rise of V_Z
-# into a larger fall of V_C2. Its six tail fingers give it the g_m that
-# keeps the sum of the two paths of one sign (Emulator in direct mode,
-# section RESET and the Z servo)
+# into a larger fall of V_C2. Its g_m keeps the sum of the two paths of
+# one sign (Emulator in direct mode, section RESET and the Z servo); four
+# pair fingers a side on a three-finger tail give that g_m from about half
+# the tail current that one finger a side needs
 dict set emulator device fast_pair    {model pfet w 2.0 l 2.0 fingers 1}
 dict set emulator device fast_load    {model nfet w 0.42 l 8.0 fingers 1}
 dict set emulator device fast_tail    {model pfet w 1.0 l 4.0 fingers 2}
 dict set emulator device fast_enable  {model pfet w 0.42 l 0.35 fingers 1}
-dict set emulator device slow_pair    {model pfet w 4.0 l 1.0 fingers 1}
+dict set emulator device slow_pair    {model pfet w 4.0 l 1.0 fingers 4}
 dict set emulator device slow_load    {model nfet w 1.0 l 2.0 fingers 1}
-dict set emulator device slow_tail    {model pfet w 4.0 l 1.0 fingers 6}
+dict set emulator device slow_tail    {model pfet w 4.0 l 1.0 fingers 3}
 
 # integrator state: NMOS gate capacitors to VSS and PMOS gate capacitors to
 # VDD in equal parts, so that a power-up starts it near mid-rail, its clamp
