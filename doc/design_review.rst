@@ -969,7 +969,7 @@ the pinch bound).
      - Row 1 loses points.
      - Proportional stage at half its tail current; buffer kept.
      - Loop and servo benches.
-     - One point back; five listed after three attempts (run AE).
+     - One point back; seven listed after three attempts (run AE).
 
 What was run
 ------------
